@@ -1,0 +1,41 @@
+MODE ?= high
+CORNER ?= typ
+TEMP ?=
+PYTHON ?= python3
+CONFIG := signoff/lepstep.toml
+
+MODES := high low
+CORNERS := typ slow fast hot
+
+ifneq ($(filter-out $(MODES),$(MODE)),)
+$(error unknown MODE '$(MODE)': use one of $(MODES))
+endif
+ifneq ($(filter-out $(CORNERS),$(CORNER)),)
+$(error unknown CORNER '$(CORNER)': use one of $(CORNERS))
+endif
+
+# signoff names a run folder by corner, and by temperature when it is overridden
+AT := $(if $(TEMP),--at temp=$(TEMP))
+RUN := $(CORNER)$(if $(TEMP),_temp_$(shell $(PYTHON) -c 'print(float("$(TEMP)"))'))
+SIM := build/signoff/lepstep.sim
+
+.PHONY: sim compress compress-sweep layout model twotone datasheet test
+
+sim:
+	signoff sim $(CONFIG) sp --corner $(CORNER) $(AT)
+	signoff sim $(CONFIG) noise --corner $(CORNER) $(AT)
+	mkdir -p build/sim
+	cp $(SIM).sp/spec/sp/$(RUN)/sp_$(MODE).s2p build/sim/lepstep_$(MODE)_$(RUN).s2p
+	$(PYTHON) scripts/report_sim.py build/sim/lepstep_$(MODE)_$(RUN).s2p \
+		$(SIM).noise/spec/noise/$(RUN)/noise_$(MODE).txt $(if $(TEMP),$(TEMP),$(CORNER))
+
+compress:
+	@test "$(MODE)" = low || { echo "make compress: the compression bench runs the low range only (MODE=low)"; exit 2; }
+	signoff sim $(CONFIG) compress --corner $(CORNER) $(AT)
+
+compress-sweep layout model twotone datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 2
+
+test:
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)

@@ -1,0 +1,41 @@
+lepstep compression at 28 GHz, low range
+.include netlist/lepstep.spice
+.include netlist/lepstep_core.spice
+.include netlist/lepstep_coils.spice
+
+* supply through the bond wire
+vsupply vbond 0 {vdd}
+lbond vbond vwire 0.5n
+rbond vwire vcc 0.5
+
+* 100 ua drawn out of iref
+isink iref 0 100u
+
+* range pin through 1 kohm
+vrange rdrive 0 0
+rrange rdrive range 1k
+
+xdut rf_in rf_out vcc 0 range iref lepstep
+* -40 dbm available from 50 ohm, 6.32 mv emf
+vin source 0 dc 0 sin(0 6.32m 28e9)
+rsource source rf_in 50
+rload rf_out 0 50
+
+.options method=gear
+.control
+set wr_vecnames
+set wr_singlescale
+save v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+
+* small signal
+tran 0.5p 7n
+wrdata compress_m40.txt v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+
+* -20 dbm, 63.2 mv emf
+reset
+save v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+alter vin sin = [ 0 63.2m 28e9 ]
+tran 0.5p 7n
+wrdata compress_m20.txt v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+.endc
+.end

@@ -1,0 +1,136 @@
+lepstep coupling switch and load transformer
+* 8.19 um square puts the high-range tank peak at 28 ghz at typ
+.param c_tune_w=8.19u
+.param c_tune_l=8.19u
+
+* supply and range levels
+vvcc vcc 0 {vdd}
+vrange_high range_high 0 {vdd}
+vrange_low range_low 0 0
+
+* loaded tank, high range
+ic2_high 0 c2_high dc 0 ac 1
+xtune_high c2_high 0 cap_cmim w={c_tune_w} l={c_tune_l}
+xcout_high c2_high 0 cparasitic c=30f
+xcoils_high in_high 0 0 vcc 0 c2_high out_high tert_high vcc 0 lepstep_coils
+rin_high in_high 0 50
+rload_high out_high 0 50
+xswitch_high tert_high range_pin_high vcc 0 lepstep_switch
+rrange_high range_high range_pin_high 1k
+
+* loaded tank, low range
+ic2_low 0 c2_low dc 0 ac 1
+xtune_low c2_low 0 cap_cmim w={c_tune_w} l={c_tune_l}
+xcout_low c2_low 0 cparasitic c=30f
+xcoils_low in_low 0 0 vcc 0 c2_low out_low tert_low vcc 0 lepstep_coils
+rin_low in_low 0 50
+rload_low out_low 0 50
+xswitch_low tert_low range_pin_low vcc 0 lepstep_switch
+rrange_low range_low range_pin_low 1k
+
+* open-circuit z11 and z21, high range
+ic2_p1_high 0 c2_p1_high dc 0 ac 1
+xcoils_p1_high in_p1_high 0 0 vcc 0 c2_p1_high out_p1_high tert_p1_high vcc 0 lepstep_coils
+rin_p1_high in_p1_high 0 50
+xswitch_p1_high tert_p1_high range_pin_p1_high vcc 0 lepstep_switch
+rrange_p1_high range_high range_pin_p1_high 1k
+
+* open-circuit z22 and z12, high range
+iout_p2_high 0 out_p2_high dc 0 ac 1
+xcoils_p2_high in_p2_high 0 0 vcc 0 c2_p2_high out_p2_high tert_p2_high vcc 0 lepstep_coils
+rin_p2_high in_p2_high 0 50
+xswitch_p2_high tert_p2_high range_pin_p2_high vcc 0 lepstep_switch
+rrange_p2_high range_high range_pin_p2_high 1k
+
+* open-circuit z11 and z21, low range
+ic2_p1_low 0 c2_p1_low dc 0 ac 1
+xcoils_p1_low in_p1_low 0 0 vcc 0 c2_p1_low out_p1_low tert_p1_low vcc 0 lepstep_coils
+rin_p1_low in_p1_low 0 50
+xswitch_p1_low tert_p1_low range_pin_p1_low vcc 0 lepstep_switch
+rrange_p1_low range_low range_pin_p1_low 1k
+
+* open-circuit z22 and z12, low range
+iout_p2_low 0 out_p2_low dc 0 ac 1
+xcoils_p2_low in_p2_low 0 0 vcc 0 c2_p2_low out_p2_low tert_p2_low vcc 0 lepstep_coils
+rin_p2_low in_p2_low 0 50
+xswitch_p2_low tert_p2_low range_pin_p2_low vcc 0 lepstep_switch
+rrange_p2_low range_low range_pin_p2_low 1k
+
+* off switch under a large swing, high range
+* 5 ma peak is the whole output-stage bias, more than q4 can swing in class a
+ic2_swing 0 c2_swing dc 0 sin(0 5m 28e9)
+xtune_swing c2_swing 0 cap_cmim w={c_tune_w} l={c_tune_l}
+xcout_swing c2_swing 0 cparasitic c=30f
+xcoils_swing in_swing 0 0 vcc 0 c2_swing out_swing tert_swing vcc 0 lepstep_coils
+rin_swing in_swing 0 50
+rload_swing out_swing 0 50
+xswitch_swing tert_swing range_pin_swing vcc 0 lepstep_switch
+rrange_swing range_high range_pin_swing 1k
+
+* tuning capacitor alone
+vcap cap 0 dc 0 ac 1
+xcap cap 0 cap_cmim w={c_tune_w} l={c_tune_l}
+
+.control
+save v(c2_high) v(out_high) v(c2_low) v(out_low)
++ v(c2_p1_high) v(out_p1_high) v(c2_p2_high) v(out_p2_high)
++ v(c2_p1_low) v(out_p1_low) v(c2_p2_low) v(out_p2_low) i(vcap)
++ v(tert_swing) v(xswitch_swing.gate) @n.xswitch_swing.xswitch.nsg13_lv_nmos[vth]
+
+* figures at 28 ghz
+ac lin 1 28e9 28e9
+let omega = 2*pi*28e9
+let z21_high = abs(v(out_high))
+let z21_low = abs(v(out_low))
+let step = 20*log10(z21_high/z21_low)
+let k_high = imag(v(c2_p2_high))/sqrt(imag(v(c2_p1_high))*imag(v(out_p2_high)))
+let k_low = imag(v(c2_p2_low))/sqrt(imag(v(c2_p1_low))*imag(v(out_p2_low)))
+let c_tune = abs(imag(i(vcap)))/omega*1e15
+echo "z21_high_ohm = $&z21_high"
+echo "z21_low_ohm = $&z21_low"
+echo "step_db = $&step"
+echo "k_eff_high = $&k_high"
+echo "k_eff_low = $&k_low"
+echo "c_tune_ff = $&c_tune"
+
+* tank peak by parabola through the largest sample
+ac lin 1001 10e9 60e9
+let f_step = real(frequency[1] - frequency[0])
+foreach node c2_high c2_low
+  let z = abs(v($node))
+  let last = length(z) - 2
+  let top = 1
+  let i = 1
+  while i <= last
+    if z[i] > z[top]
+      let top = i
+    end
+    let i = i + 1
+  end
+  let below = z[top-1]
+  let peak = z[top]
+  let above = z[top+1]
+  let shift = 0.5*(below - above)/(below - 2*peak + above)
+  let f_peak = (real(frequency[top]) + shift*f_step)/1e9
+  * a peak on the edge of the sweep is no resonance, so its figure is left out
+  if top = 1 or top = last
+    echo "error: $node peaks at the edge of the sweep"
+  else
+    if $node eq c2_high
+      echo "f_res_high_ghz = $&f_peak"
+    else
+      echo "f_res_low_ghz = $&f_peak"
+    end
+  end
+end
+
+* off switch, tert is the source while it swings below gnd
+op
+let vth = @n.xswitch_swing.xswitch.nsg13_lv_nmos[vth]
+echo "vth_off_v = $&vth"
+tran 0.5p 1.5n 0 0.5p
+let vgs_off = v(xswitch_swing.gate) - (v(tert_swing) - abs(v(tert_swing)))/2
+let vgs_off_max = vecmax(vgs_off)
+echo "vgs_off_max_v = $&vgs_off_max"
+.endc
+.end

@@ -1,0 +1,33 @@
+lepstep whole-circuit tone, range toggled
+.include netlist/lepstep.spice
+.include netlist/lepstep_core.spice
+.include netlist/lepstep_coils.spice
+
+* supply through the bond wire
+vsupply vbond 0 {vdd}
+lbond vbond vwire 0.5n
+rbond vwire vcc 0.5
+
+* 100 ua drawn out of iref
+isink iref 0 100u
+
+* range pin through 1 kohm
+* high range, then low from 5 ns with a 100 ps edge
+vrange rdrive 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+rrange rdrive range 1k
+
+xdut rf_in rf_out vcc 0 range iref lepstep
+* -40 dbm available from 50 ohm
+vin source 0 dc 0 sin(0 6.32m 28e9)
+rsource source rf_in 50
+rload rf_out 0 50
+
+.options method=gear
+.control
+set wr_vecnames
+set wr_singlescale
+save v(rf_out) v(source) v(range) v(xdut.xcore.xswitch.gate)
+tran 0.5p 10n
+wrdata function.txt v(rf_out) v(source) v(range) v(xdut.xcore.xswitch.gate)
+.endc
+.end

@@ -1,0 +1,38 @@
+lepstep noise figure at 28 GHz, both ranges
+.include netlist/lepstep.spice
+.include netlist/lepstep_core.spice
+.include netlist/lepstep_coils.spice
+
+* supply through the bond wire
+vsupply vbond 0 {vdd}
+lbond vbond vwire 0.5n
+rbond vwire vcc 0.5
+
+* 100 ua drawn out of iref
+isink iref 0 100u
+
+* range pin through 1 kohm
+vrange rdrive 0 {vdd}
+rrange rdrive range 1k
+
+* the source resistor is plain, at the circuit temperature, and the load is noiseless
+xdut rf_in rf_out vcc 0 range iref lepstep
+vin source 0 dc 0 ac 1
+rsource source rf_in 50
+rload rf_out 0 50 noisy=0
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* high range
+noise v(rf_out) vin lin 1 28e9 28e9
+wrdata noise_high.txt inoise_spectrum
+
+* low range
+reset
+alter vrange dc=0
+noise v(rf_out) vin lin 1 28e9 28e9
+wrdata noise_low.txt inoise_spectrum
+.endc
+.end

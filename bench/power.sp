@@ -1,0 +1,39 @@
+lepstep supply power after power-up, both ranges
+.include netlist/lepstep.spice
+.include netlist/lepstep_core.spice
+.include netlist/lepstep_coils.spice
+
+* supply through the bond wire
+vsupply vbond 0 {vdd}
+lbond vbond vwire 0.5n
+rbond vwire vcc 0.5
+
+* 100 ua drawn out of iref
+isink iref 0 100u
+
+* range pin through 1 kohm
+vrange rdrive 0 {vdd}
+rrange rdrive range 1k
+
+xdut rf_in rf_out vcc 0 range iref lepstep
+rsource 0 rf_in 50
+rload rf_out 0 50
+
+.options method=gear
+.control
+set wr_vecnames
+set wr_singlescale
+save i(vsupply) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]
+
+* high range
+tran 1p 3n
+wrdata power_high.txt i(vsupply) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]
+
+* low range
+reset
+save i(vsupply) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]
+alter vrange dc=0
+tran 1p 3n
+wrdata power_low.txt i(vsupply) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]
+.endc
+.end

@@ -1,0 +1,36 @@
+lepstep s-parameters, both ranges
+.include netlist/lepstep.spice
+.include netlist/lepstep_core.spice
+.include netlist/lepstep_coils.spice
+
+* supply through the bond wire
+vsupply vbond 0 {vdd}
+lbond vbond vwire 0.5n
+rbond vwire vcc 0.5
+
+* 100 ua drawn out of iref
+isink iref 0 100u
+
+* range pin through 1 kohm
+vrange rdrive 0 {vdd}
+rrange rdrive range 1k
+
+xdut rf_in rf_out vcc 0 range iref lepstep
+vin rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vout rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+let Rbase = 50
+
+* high range
+sp lin 119 1e9 60e9
+wrs2p sp_high.s2p
+
+* low range
+reset
+alter vrange dc=0
+sp lin 119 1e9 60e9
+let Rbase = 50
+wrs2p sp_low.s2p
+.endc
+.end

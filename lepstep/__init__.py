@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A simulation result that cannot be trusted or read."""

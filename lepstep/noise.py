@@ -1,0 +1,28 @@
+import numpy as np
+from scipy.constants import k, zero_Celsius
+
+from lepstep import MeasurementError
+from lepstep.readers import read_table
+
+T0 = 290.0
+
+
+def noise_factor(vn, temperature, r_source):
+    return 1 + (vn**2 - 4 * k * temperature * r_source) / (4 * k * T0 * r_source)
+
+
+def noise_figure_db(path, temp_c, r_source=50.0, frequency=28e9):
+    table = read_table(path, ["inoise_spectrum"], end=frequency, min_rows=1)
+    f = table["frequency"]
+    row = np.flatnonzero(np.abs(f - frequency) <= 1e-6 * frequency)
+    if row.size == 0:
+        raise MeasurementError(f"{path}: no noise density at {frequency:g} Hz")
+    vn = table["inoise_spectrum"][row[0]]
+
+    # the input-referred density can never fall below the source's own
+    # thermal noise, so a lower one means the wrong source or temperature
+    temperature = temp_c + zero_Celsius
+    if vn**2 < 4 * k * temperature * r_source * (1 - 1e-6):
+        raise MeasurementError(f"{path}: noise density {vn:g} V/sqrt(Hz) is below that of the source resistor")
+
+    return float(10 * np.log10(noise_factor(vn, temperature, r_source)))

@@ -1,0 +1,157 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lepstep import MeasurementError
+from lepstep.noise import noise_figure_db
+from lepstep.readers import check_log, read_table, read_touchstone
+from lepstep.rf import s11_max_db, s21_db, stability_worst
+from lepstep.tone import gain_drop_db, tone_amplitude, tone_step_db, transducer_gain_db
+from lepstep.worst import highest, lowest
+
+TONE = 28e9
+PERIODS = 56
+
+# collector and emitter nets of every hbt, as the testbench names them
+HBTS = {
+    "q1": ("v(xdut.xcore.xinput.q1c)", "v(xdut.e1)"),
+    "q2": ("v(xdut.c1)", "v(xdut.xcore.xinput.q1c)"),
+    "q3": ("v(xdut.xcore.xoutput.q3c)", "v(xdut.e2)"),
+    "q4": ("v(xdut.c2)", "v(xdut.xcore.xoutput.q3c)"),
+    "qref1": ("v(xdut.xcore.xbias.ref1)", "v(xdut.xcore.xbias.eref1)"),
+    "qref2": ("v(xdut.xcore.xbias.ref2)", "v(xdut.xcore.xbias.eref2)"),
+}
+Q1_CURRENT = "@q.xdut.xcore.xinput.xq1.qnpn13g2[ic]"
+Q1B_CURRENT = "@q.xdut.xcore.xinput.xq1b.qnpn13g2[ic]"
+Q3_CURRENT = "@q.xdut.xcore.xoutput.xq3.qnpn13g2[ic]"
+Q3B_CURRENT = "@q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]"
+Q4_CURRENT = "@q.xdut.xcore.xoutput.xq4.qnpn13g2[ic]"
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value in (None, ""):
+        raise MeasurementError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
+def window(table, stop):
+    keep = table["time"] <= stop * (1 + 1e-9)
+    return {name: values[keep] for name, values in table.items()}
+
+
+def amplitude(table, name):
+    return tone_amplitude(table["time"], table[name], TONE, PERIODS)
+
+
+def mean_over_window(table, name):
+    keep = table["time"] >= table["time"][-1] - PERIODS / TONE
+    return float(np.mean(table[name][keep]))
+
+
+def tone_gain(table):
+    return transducer_gain_db(amplitude(table, "v(rf_out)"), amplitude(table, "v(source)"))
+
+
+def sp(run):
+    high = read_touchstone(run / "sp_high.s2p", 1e9, 60e9)
+    low = read_touchstone(run / "sp_low.s2p", 1e9, 60e9)
+    k_min, delta_max = stability_worst([high, low])
+    report("s21_high_db", s21_db(high))
+    report("s21_low_db", s21_db(low))
+    report("gain_step_db", s21_db(high) - s21_db(low))
+    report("s11_max_db", s11_max_db([high, low]))
+    report("k_min", k_min)
+    report("delta_max", delta_max)
+
+
+def noise(run):
+    temp_c = float(environment("SIGNOFF_TEMP"))
+    high = noise_figure_db(run / "noise_high.txt", temp_c)
+    low = noise_figure_db(run / "noise_low.txt", temp_c)
+    report("nf_high_db", high)
+    report("nf_low_db", low)
+    report("nf_change_db", abs(high - low))
+
+
+def compress(run):
+    names = ["v(rf_out)", "v(source)", "v(xdut.c1)", "v(xdut.xcore.vb2)", Q3_CURRENT, Q1_CURRENT]
+    small = read_table(run / "compress_m40.txt", names, end=7e-9)
+    large = read_table(run / "compress_m20.txt", names, end=7e-9)
+    report("gain_small_db", tone_gain(small))
+    report("gain_large_db", tone_gain(large))
+    report("gain_drop_db", gain_drop_db(tone_gain(small), tone_gain(large)))
+    report("c1_swing_v", amplitude(large, "v(xdut.c1)"))
+    report("q3_base_swing_v", amplitude(large, "v(xdut.xcore.vb2)"))
+    report("q3_current_small_ma", 1e3 * mean_over_window(small, Q3_CURRENT))
+    report("q3_current_large_ma", 1e3 * mean_over_window(large, Q3_CURRENT))
+    report("q1_ac_ratio", amplitude(large, Q1_CURRENT) / mean_over_window(large, Q1_CURRENT))
+
+
+def headroom(run):
+    nets = sorted({net for pair in HBTS.values() for net in pair})
+    peaks, lows = [], []
+    for mode in ("high", "low"):
+        table = read_table(run / f"headroom_{mode}.txt", nets + [Q4_CURRENT, Q1_CURRENT], end=7e-9)
+        keep = table["time"] >= table["time"][-1] - PERIODS / TONE
+        for collector, emitter in HBTS.values():
+            vce = table[collector][keep] - table[emitter][keep]
+            peaks.append(vce.max())
+            lows.append(vce.min())
+        report(f"c2_swing_{mode}_v", amplitude(table, "v(xdut.c2)"))
+        report(f"q4_ac_ratio_{mode}", amplitude(table, Q4_CURRENT) / mean_over_window(table, Q4_CURRENT))
+        report(f"q1_ac_ratio_{mode}", amplitude(table, Q1_CURRENT) / mean_over_window(table, Q1_CURRENT))
+    report("vce_peak_v", highest(peaks))
+    report("vce_min_v", lowest(lows))
+
+
+def power(run):
+    vdd = float(environment("SIGNOFF_VDD"))
+    powers = []
+    for mode in ("high", "low"):
+        table = read_table(run / f"power_{mode}.txt", ["i(vsupply)", Q1_CURRENT, Q1B_CURRENT, Q3_CURRENT, Q3B_CURRENT], end=3e-9)
+        keep = table["time"] >= table["time"][-1] - 1e-9
+        supply = -np.mean(table["i(vsupply)"][keep])
+        powers.append(1e3 * vdd * supply)
+        report(f"supply_{mode}_ma", 1e3 * supply)
+        report(f"input_stage_{mode}_ma", 1e3 * np.mean(table[Q1_CURRENT][keep] + table[Q1B_CURRENT][keep]))
+        report(f"output_stage_{mode}_ma", 1e3 * np.mean(table[Q3_CURRENT][keep] + table[Q3B_CURRENT][keep]))
+    report("dc_power_mw", highest(powers))
+
+
+def function(run):
+    table = read_table(run / "function.txt", ["v(rf_out)", "v(source)", "v(xdut.xcore.xswitch.gate)"], end=10e-9)
+    high = tone_gain(window(table, 5e-9))
+    low = tone_gain(table)
+    report("tone_gain_high_db", high)
+    report("tone_gain_low_db", low)
+    report("tone_step_db", tone_step_db(high, low))
+
+
+BENCHES = {"sp": sp, "noise": noise, "compress": compress, "headroom": headroom, "power": power, "function": function}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m lepstep.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    run = Path(environment("SIGNOFF_DIR"))
+    check_log(run / "run.log")
+    BENCHES[argv[1]](run)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

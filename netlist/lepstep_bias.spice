@@ -1,0 +1,37 @@
+.subckt lepstep_bias iref vb1 vb2 vcc gnd
+
+* pmos multiplier, n-well on vcc
+xmdiode iref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 0.24 V overdrive at 100 uA, leaves 0.3 V of margin in the legs at slow
+xmleg1 ref1 iref vcc vcc sg13_lv_pmos w=204u l=1u ng=51 as=39.36p ad=39.36p ps=227.68u pd=227.68u ; 51:10 gives 5.0 mA in q1 at typ, self-heated
+xmleg2 ref2 iref vcc vcc sg13_lv_pmos w=204u l=1u ng=51 as=39.36p ad=39.36p ps=227.68u pd=227.68u ; 51:10 gives 5.0 mA in q3 at typ, self-heated
+
+* The compensation resistors are rsil like the isolation resistors, so that both
+* drops track over process and temperature. With rppd, q1 ran 9% low at hot.
+* The bypass capacitors hold each reference base to its collector at high
+* frequency. Without them the loop through the 15 kohm resistor rings, and the
+* impedance at ref peaks up to 2.8 times its DC value between 0.25 and 0.53 GHz.
+
+* input stage reference
+xqref1 ref1 base1 eref1 gnd npn13G2 Nx=2 ; a tenth of the two q1 halves, at their current density
+xreref1 eref1 gnd gnd rsil w=1u l=0.73u ; ten times the series loss of le, so the coil's dc drop does not move the copy
+xrref1 ref1 base1 gnd rsil w=0.5u l=27u b=39 ; 15 kohm, ten times xriso1
+xcbypass1 ref1 base1 cap_cmim w=18u l=18u ; 0.49 pF
+xcref1 ref1 gnd cap_cmim w=36.5u l=36.5u ; 2.0 pF, under 3 ohm at 28 GHz
+xriso1 ref1 vb1 gnd rsil w=0.5u l=27u b=3 ; 1.50 kohm
+xwref1 ref1 gnd cparasitic c=20f ; route from the multiplier
+xwbase1 base1 gnd cparasitic c=3f
+
+* output stage reference
+xqref2 ref2 base2 eref2 gnd npn13G2 Nx=2 ; a tenth of the two q3 halves, at their current density
+xreref2 eref2 gnd gnd rsil w=2u l=3.74u ; ten times the series loss of le2
+xrref2 ref2 base2 gnd rsil w=0.5u l=27u b=39 ; 15 kohm, ten times xriso2
+xcbypass2 ref2 base2 cap_cmim w=18u l=18u ; 0.49 pF
+xcref2 ref2 gnd cap_cmim w=36.5u l=36.5u ; 2.0 pF, under 3 ohm at 28 GHz
+xriso2 ref2 vb2 gnd rsil w=0.5u l=27u b=3 ; 1.50 kohm
+xwref2 ref2 gnd cparasitic c=20f ; route from the multiplier
+xwbase2 base2 gnd cparasitic c=3f
+
+* gate line
+xwgate iref gnd cparasitic c=10f
+
+.ends lepstep_bias

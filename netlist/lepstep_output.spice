@@ -1,0 +1,29 @@
+* lepstep output stage
+.subckt lepstep_output c1 e2 c2 out vb2 vcc gnd
+
+* interstage coupling
+xcc c1 vb2 cap_cmim w=16u l=16u
+
+* gain device, two nx=10 halves for half the base resistance
+* le2 at e2 sets the stage gain; 150 ph keeps the emitter swing within q3's headroom at slow
+xq3 q3c vb2 e2 gnd npn13G2 Nx=10
+xq3b q3c vb2 e2 gnd npn13G2 Nx=10
+
+* cascode, three nx=10 at low density: its lower vbe is q3's collector-emitter headroom
+xq4 c2 cb2 q3c gnd npn13G2 Nx=10
+xq4b c2 cb2 q3c gnd npn13G2 Nx=10
+xq4c c2 cb2 q3c gnd npn13G2 Nx=10
+xrcb2 vcc cb2 gnd rsil w=1u l=28u
+xccb2 cb2 gnd cap_cmim w=26u l=26u
+
+* c2 tuning against lp, centres the step over corners
+xct c2 gnd cap_cmim w=5.5u l=5.5u
+
+* estimated wire loads
+xw1 c1 gnd cparasitic c=4f
+xw2 vb2 gnd cparasitic c=6f
+xw3 e2 gnd cparasitic c=4f
+xw4 q3c gnd cparasitic c=3f
+xw5 c2 gnd cparasitic c=8f
+xw6 out gnd cparasitic c=5f
+.ends lepstep_output

@@ -1,0 +1,77 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from lepstep import MeasurementError
+from lepstep.readers import read_touchstone
+from lepstep.rf import rollett, s11_max_db, s21_db, stability_worst
+
+CASES = Path(__file__).parent / "cases"
+
+
+def two_port(f_ghz, s11, s21, s12, s22):
+    s = np.zeros((len(f_ghz), 2, 2), dtype=complex)
+    s[:, 0, 0] = s11
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = s12
+    s[:, 1, 1] = s22
+    return skrf.Network(frequency=skrf.Frequency.from_f(np.array(f_ghz) * 1e9, unit="Hz"), s=s, z0=50)
+
+
+@pytest.fixture
+def pad():
+    return read_touchstone(CASES / "pad6.s2p", 1e9, 60e9)
+
+
+def test_pad_s21(pad):
+    assert s21_db(pad) == pytest.approx(20 * np.log10(0.5), abs=1e-9)
+
+
+def test_pad_rollett(pad):
+    # K = (1 + 0.25**2) / (2 * 0.25) for a matched pad with S21 = S12 = 0.5
+    k, delta = rollett(pad)
+    assert np.allclose(k, 2.125)
+    assert np.allclose(delta, 0.25)
+    assert stability_worst([pad]) == pytest.approx((2.125, 0.25))
+
+
+def test_s21_interpolated_in_db():
+    network = two_port([27.5, 28.5], 0.1, [0.5, 1.0], 0.01, 0.1)
+    assert s21_db(network) == pytest.approx(10 * np.log10(0.5), abs=1e-9)
+
+
+def test_s21_outside_sweep():
+    network = two_port([1, 20], 0.1, 0.5, 0.01, 0.1)
+    with pytest.raises(MeasurementError, match="outside"):
+        s21_db(network)
+
+
+def test_s11_band_edges_over_networks():
+    f_ghz = [26, 26.5, 28, 29.5, 30]
+    low_edge = two_port(f_ghz, [0.9, 0.2, 0.1, 0.15, 0.9], 2.0, 0.01, 0.1)
+    high_edge = two_port(f_ghz, [0.9, 0.1, 0.1, 0.3, 0.9], 2.0, 0.01, 0.1)
+    assert s11_max_db([low_edge]) == pytest.approx(20 * np.log10(0.2))
+    assert s11_max_db([high_edge]) == pytest.approx(20 * np.log10(0.3))
+    assert s11_max_db([low_edge, high_edge]) == pytest.approx(20 * np.log10(0.3))
+    assert s11_max_db([high_edge, low_edge]) == pytest.approx(20 * np.log10(0.3))
+
+
+def test_s11_band_not_covered():
+    network = two_port([20, 28], 0.1, 2.0, 0.01, 0.1)
+    with pytest.raises(MeasurementError, match="short of"):
+        s11_max_db([network])
+
+
+def test_stability_band_edges_over_networks():
+    # s12 is raised outside 1 to 60 GHz, where K falls to 0.98 and |delta| rises to 0.99
+    f_ghz = [0.5, 1, 30, 60, 61]
+    s12 = [0.5, 0.01, 0.01, 0.01, 0.5]
+    first = two_port(f_ghz, 0.1, 2.0, s12, 0.1)
+    second = two_port(f_ghz, [0.1, 0.4, 0.1, 0.1, 0.1], 2.0, s12, 0.1)
+
+    # in band, first has K = 24.5025 and |delta| = 0.01, second at 1 GHz K = 20.76 and |delta| = 0.02
+    assert stability_worst([first]) == pytest.approx((24.5025, 0.01))
+    assert stability_worst([first, second]) == pytest.approx((20.76, 0.02))
+    assert stability_worst([second, first]) == pytest.approx((20.76, 0.02))
