@@ -22,19 +22,28 @@ SIM := build/signoff/lepstep.sim
 .PHONY: sim compress compress-sweep layout model twotone datasheet test
 
 sim:
-	signoff sim $(CONFIG) sp --corner $(CORNER) $(AT)
-	signoff sim $(CONFIG) noise --corner $(CORNER) $(AT)
+	signoff sim $(CONFIG) sp --corner $(CORNER) --samples 0 $(AT)
+	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0 $(AT)
 	mkdir -p build/sim
 	cp $(SIM).sp/spec/sp/$(RUN)/sp_$(MODE).s2p build/sim/lepstep_$(MODE)_$(RUN).s2p
-	$(PYTHON) scripts/report_sim.py build/sim/lepstep_$(MODE)_$(RUN).s2p \
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/report_sim.py build/sim/lepstep_$(MODE)_$(RUN).s2p \
 		$(SIM).noise/spec/noise/$(RUN)/noise_$(MODE).txt $(if $(TEMP),$(TEMP),$(CORNER))
 
 compress:
 	@test "$(MODE)" = low || { echo "make compress: the compression bench runs the low range only (MODE=low)"; exit 2; }
-	signoff sim $(CONFIG) compress --corner $(CORNER) $(AT)
+	signoff sim $(CONFIG) compress --corner $(CORNER) --samples 0 $(AT)
 
-compress-sweep layout model twotone datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 2
+compress-sweep:
+	@echo "make compress-sweep: not built yet, the compression-curve bench is missing (signoff/pending, records)"; exit 2
+
+layout:
+	@echo "make layout: not built yet, the core's Magic script, DRC, LVS and extraction are missing (signoff/pending, core_layout)"; exit 2
+
+model:
+	@echo "make model: not built yet, the Python model and its command bench are missing (signoff/pending, model_agreement)"; exit 2
+
+twotone datasheet:
+	@echo "make $@: not built yet, the model's two-tone and dynamic-range records are missing (signoff/pending, records)"; exit 2
 
 test:
 	$(PYTHON) -m pytest -q tests

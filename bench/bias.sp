@@ -5,26 +5,32 @@ vbias vccbias 0 dc {vdd}
 iref iref 0 dc 100u
 xbias iref vb1 vb2 vccbias 0 lepstep_bias
 
-* input stage replica
+* input stage replica, with the coils' series loss
 xq1 c1 vb1 e1 0 npn13G2 Nx=10
-le e1 0 150p
+xq1b c1 vb1 e1 0 npn13G2 Nx=10
+le e1 eloss1 120p
+rle eloss1 0 1.41
 vmeter1 e2 c1 dc 0
 xq2 collector2 cascode1 e2 0 npn13G2 Nx=10
-xrcascode1 vcc cascode1 0 rsil w=0.5u l=10u
-xccascode1 cascode1 0 cap_cmim w=20u l=20u
-l1 vcc collector2 300p
-xcblock1 in1 vb1 cap_cmim w=15u l=15u
+xrcascode1 vcc cascode1 0 rsil w=1u l=28u
+xccascode1 cascode1 0 cap_cmim w=26u l=26u
+l1 vcc collector2 200p
+xcblock1 in1 vb1 cap_cmim w=18u l=18u
 rsource1 in1 0 50
 
 * output stage replica
 xq3 c3 vb2 e3 0 npn13G2 Nx=10
-le2 e3 0 300p
+xq3b c3 vb2 e3 0 npn13G2 Nx=10
+le2 e3 eloss3 150p
+rle2 eloss3 0 1.76
 vmeter3 e4 c3 dc 0
 xq4 collector4 cascode3 e4 0 npn13G2 Nx=10
-xrcascode3 vcc cascode3 0 rsil w=0.5u l=10u
-xccascode3 cascode3 0 cap_cmim w=20u l=20u
+xq4b collector4 cascode3 e4 0 npn13G2 Nx=10
+xq4c collector4 cascode3 e4 0 npn13G2 Nx=10
+xrcascode3 vcc cascode3 0 rsil w=1u l=28u
+xccascode3 cascode3 0 cap_cmim w=26u l=26u
 lp vcc collector4 250p
-xcblock3 in3 vb2 cap_cmim w=15u l=15u
+xcblock3 in3 vb2 cap_cmim w=16u l=16u
 rsource3 in3 0 50
 
 .control

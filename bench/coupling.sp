@@ -1,4 +1,5 @@
 lepstep coupling switch and load transformer
+.include netlist/lepstep_coils.spice
 * 8.19 um square puts the high-range tank peak at 28 ghz at typ
 .param c_tune_w=8.19u
 .param c_tune_l=8.19u

@@ -115,16 +115,19 @@ def headroom(run):
 
 def power(run):
     vdd = float(environment("SIGNOFF_VDD"))
-    powers = []
+    powers, pins = [], []
     for mode in ("high", "low"):
-        table = read_table(run / f"power_{mode}.txt", ["i(vsupply)", Q1_CURRENT, Q1B_CURRENT, Q3_CURRENT, Q3B_CURRENT], end=3e-9)
+        names = ["i(vsupply)", "v(vcc)", "v(iref)", Q1_CURRENT, Q1B_CURRENT, Q3_CURRENT, Q3B_CURRENT]
+        table = read_table(run / f"power_{mode}.txt", names, end=3e-9)
         keep = table["time"] >= table["time"][-1] - 1e-9
         supply = -np.mean(table["i(vsupply)"][keep])
         powers.append(1e3 * vdd * supply)
         report(f"supply_{mode}_ma", 1e3 * supply)
         report(f"input_stage_{mode}_ma", 1e3 * np.mean(table[Q1_CURRENT][keep] + table[Q1B_CURRENT][keep]))
         report(f"output_stage_{mode}_ma", 1e3 * np.mean(table[Q3_CURRENT][keep] + table[Q3B_CURRENT][keep]))
+        pins.append(np.mean(table["v(vcc)"][keep] - table["v(iref)"][keep]))
     report("dc_power_mw", highest(powers))
+    report("iref_pin_v", lowest(pins))
 
 
 def function(run):

@@ -43,12 +43,13 @@ def read_table(path, names, end=None, rel_tol=1e-6, min_rows=2):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file is missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    text = path.read_text(errors="replace")
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not lines:
         raise MeasurementError(f"{path}: file is empty")
 
     # header
-    header = [name.lower() for name in lines[0].split()]
+    header = [name.lower() for name in lines[0][1].split()]
     if not header or any(_is_number(name) for name in header):
         raise MeasurementError(f"{path}: no header line of vector names")
     for name in names:
@@ -57,7 +58,7 @@ def read_table(path, names, end=None, rel_tol=1e-6, min_rows=2):
 
     # rows
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in lines[1:]:
         fields = line.split()
         if len(fields) != len(header):
             raise MeasurementError(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
