@@ -19,7 +19,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 RUN := $(CORNER)$(if $(TEMP),_temp_$(shell $(PYTHON) -c 'print(float("$(TEMP)"))'))
 SIM := build/signoff/lepstep.sim
 
-.PHONY: sim compress compress-sweep layout model twotone datasheet test
+.PHONY: sim compress compress-sweep layout model twotone datasheet test plots
 
 sim:
 	signoff sim $(CONFIG) sp --corner $(CORNER) --samples 0 $(AT)
@@ -48,3 +48,9 @@ twotone datasheet:
 test:
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+
+# doc/sp_typ.png is generated here from the typical-corner sp bench and committed
+plots:
+	signoff sim $(CONFIG) sp --corner typ --samples 0
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/plot_sp.py $(SIM).sp/spec/sp/typ/sp_high.s2p \
+		$(SIM).sp/spec/sp/typ/sp_low.s2p doc/sp_typ.png

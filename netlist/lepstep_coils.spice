@@ -9,9 +9,9 @@
 .param l_ls=200p
 .param l_l3=200p
 .param k_ps=0.7
-* k(p,3) = k(s,3) = 0.56 gives a 6.3 db step at typ and 5.0 to 7.1 db over corners,
-* which centres the 4 to 8 db limit. an effective coupling of 0.3 when shorted
-* would need about 0.78 each and detune c2 to 44 ghz.
+* k(p,3) = k(s,3) = 0.58 gives a 6.5 db step at typ and 5.4 to 7.3 db over corners in the
+* whole circuit. an effective coupling of 0.3 when shorted would need about 0.78 each and
+* detune c2 to 44 ghz.
 .param k_p3=0.58
 .param k_s3=0.58
 
