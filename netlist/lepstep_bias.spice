@@ -5,11 +5,9 @@ xmdiode iref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u
 xmleg1 ref1 iref vcc vcc sg13_lv_pmos w=204u l=1u ng=51 as=39.36p ad=39.36p ps=227.68u pd=227.68u ; 51:10 gives 5.0 mA in q1 at typ, self-heated
 xmleg2 ref2 iref vcc vcc sg13_lv_pmos w=204u l=1u ng=51 as=39.36p ad=39.36p ps=227.68u pd=227.68u ; 51:10 gives 5.0 mA in q3 at typ, self-heated
 
-* The compensation resistors are rsil like the isolation resistors, so that both
-* drops track over process and temperature. With rppd, q1 ran 9% low at hot.
-* The bypass capacitors hold each reference base to its collector at high
-* frequency. Without them the loop through the 15 kohm resistor rings, and the
-* impedance at ref peaks up to 2.8 times its DC value between 0.25 and 0.53 GHz.
+* compensation resistors are rsil like the isolation resistors, so that both drops track
+* over process and temperature (with rppd, q1 ran 9% low at hot)
+* the bypass capacitors stop the loop through the 15 kohm resistor from ringing near 0.4 ghz
 
 * input stage reference
 xqref1 ref1 base1 eref1 gnd npn13G2 Nx=2 ; a tenth of the two q1 halves, at their current density
