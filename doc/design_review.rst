@@ -66,6 +66,6 @@ The plan was reviewed before any design work by three independent passes that re
      - iref was described as sunk into the pin, while the PMOS diode behind it conducts only when current is drawn out. A source pushing current in leaves the amplifier unbiased.
      - function
      - The port table and the benches state that an external sink draws 100 uA out of iref to gnd, with the pin about one PMOS Vgs below vcc.
-     - project row iref_pin (power bench) at every corner.
+     - project row iref_pin (power bench) at every corner. The power bench with 100 uA pushed into the pin, run once at typ outside CI, gave 66 nA in each stage and the pin 0.85 V above vcc, which fails iref_pin and dc_power.
 
 The sizing has moved from the plan in two places since the review: Le2 is 150 pH rather than 0.2 to 0.4 nH, and a 420 ohm load lies across L1. Both are recorded with their reasons in doc/failures.rst. They have not had an independent review yet, which is listed in signoff/pending.
