@@ -25,17 +25,18 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+set probes = ( v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] )
+save $probes
 
 * small signal
 tran 0.5p 7n
-wrdata compress_m40.txt v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+wrdata compress_m40.txt $probes
 
 * -20 dbm, 63.2 mv emf
 reset
-save v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+save $probes
 alter vin sin = [ 0 63.2m 28e9 ]
 tran 0.5p 7n
-wrdata compress_m20.txt v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+wrdata compress_m20.txt $probes
 .endc
 .end

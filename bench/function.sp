@@ -26,8 +26,9 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rf_out) v(source) v(range) v(xdut.xcore.xswitch.gate)
+set probes = ( v(rf_out) v(source) v(range) v(xdut.xcore.xswitch.gate) )
+save $probes
 tran 0.5p 10n
-wrdata function.txt v(rf_out) v(source) v(range) v(xdut.xcore.xswitch.gate)
+wrdata function.txt $probes
 .endc
 .end

@@ -25,17 +25,18 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-save v(xdut.xcore.xinput.q1c) v(xdut.e1) v(xdut.c1) v(xdut.xcore.xoutput.q3c) v(xdut.e2) v(xdut.c2) v(xdut.xcore.xbias.ref1) v(xdut.xcore.xbias.eref1) v(xdut.xcore.xbias.ref2) v(xdut.xcore.xbias.eref2) v(rf_out) v(source) @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+set probes = ( v(xdut.xcore.xinput.q1c) v(xdut.e1) v(xdut.c1) v(xdut.xcore.xoutput.q3c) v(xdut.e2) v(xdut.c2) v(xdut.xcore.xbias.ref1) v(xdut.xcore.xbias.eref1) v(xdut.xcore.xbias.ref2) v(xdut.xcore.xbias.eref2) v(rf_out) v(source) @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] )
+save $probes
 
 * high range
 tran 0.5p 7n
-wrdata headroom_high.txt v(xdut.xcore.xinput.q1c) v(xdut.e1) v(xdut.c1) v(xdut.xcore.xoutput.q3c) v(xdut.e2) v(xdut.c2) v(xdut.xcore.xbias.ref1) v(xdut.xcore.xbias.eref1) v(xdut.xcore.xbias.ref2) v(xdut.xcore.xbias.eref2) v(rf_out) v(source) @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+wrdata headroom_high.txt $probes
 
 * low range
 reset
-save v(xdut.xcore.xinput.q1c) v(xdut.e1) v(xdut.c1) v(xdut.xcore.xoutput.q3c) v(xdut.e2) v(xdut.c2) v(xdut.xcore.xbias.ref1) v(xdut.xcore.xbias.eref1) v(xdut.xcore.xbias.ref2) v(xdut.xcore.xbias.eref2) v(rf_out) v(source) @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+save $probes
 alter vrange dc=0
 tran 0.5p 7n
-wrdata headroom_low.txt v(xdut.xcore.xinput.q1c) v(xdut.e1) v(xdut.c1) v(xdut.xcore.xoutput.q3c) v(xdut.e2) v(xdut.c2) v(xdut.xcore.xbias.ref1) v(xdut.xcore.xbias.eref1) v(xdut.xcore.xbias.ref2) v(xdut.xcore.xbias.eref2) v(rf_out) v(source) @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic]
+wrdata headroom_low.txt $probes
 .endc
 .end

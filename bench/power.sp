@@ -23,17 +23,18 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-save i(vsupply) v(vcc) v(iref) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]
+set probes = ( i(vsupply) v(vcc) v(iref) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic] )
+save $probes
 
 * high range
 tran 1p 3n
-wrdata power_high.txt i(vsupply) v(vcc) v(iref) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]
+wrdata power_high.txt $probes
 
 * low range
 reset
-save i(vsupply) v(vcc) v(iref) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]
+save $probes
 alter vrange dc=0
 tran 1p 3n
-wrdata power_low.txt i(vsupply) v(vcc) v(iref) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]
+wrdata power_low.txt $probes
 .endc
 .end
