@@ -1,46 +1,31 @@
-lepstep bias block with replicas of both cascode stages
+lepstep bias block with both stages as its load
+.include netlist/lepstep_bias.spice
+.include netlist/lepstep_input.spice
+.include netlist/lepstep_output.spice
+.include netlist/lepstep_coils.spice
 
+* the bias block has its own supply so its current reads apart
 vsupply vcc 0 dc {vdd}
 vbias vccbias 0 dc {vdd}
 iref iref 0 dc 100u
 xbias iref vb1 vb2 vccbias 0 lepstep_bias
 
-* input stage replica, with the coils' series loss
-xq1 c1 vb1 e1 0 npn13G2 Nx=10
-xq1b c1 vb1 e1 0 npn13G2 Nx=10
-le e1 eloss1 120p
-rle eloss1 0 1.41
-vmeter1 e2 c1 dc 0
-xq2 collector2 cascode1 e2 0 npn13G2 Nx=10
-xrcascode1 vcc cascode1 0 rsil w=1u l=28u
-xccascode1 cascode1 0 cap_cmim w=26u l=26u
-l1 vcc collector2 200p
-xcblock1 in1 vb1 cap_cmim w=18u l=18u
-rsource1 in1 0 50
-
-* output stage replica
-xq3 c3 vb2 e3 0 npn13G2 Nx=10
-xq3b c3 vb2 e3 0 npn13G2 Nx=10
-le2 e3 eloss3 150p
-rle2 eloss3 0 1.76
-vmeter3 e4 c3 dc 0
-xq4 collector4 cascode3 e4 0 npn13G2 Nx=10
-xq4b collector4 cascode3 e4 0 npn13G2 Nx=10
-xq4c collector4 cascode3 e4 0 npn13G2 Nx=10
-xrcascode3 vcc cascode3 0 rsil w=1u l=28u
-xccascode3 cascode3 0 cap_cmim w=26u l=26u
-lp vcc collector4 250p
-xcblock3 in3 vb2 cap_cmim w=16u l=16u
-rsource3 in3 0 50
+* both stages and the coils as loads, emitter currents on the e1 and e2 lines
+xinput lg e1_stage c1 vb1 vcc 0 lepstep_input
+xoutput c1 e2_stage c2 out vb2 vcc 0 lepstep_output
+vemitter1 e1_stage e1 dc 0
+vemitter2 e2_stage e2 dc 0
+xcoils 0 lg e1 c1 e2 c2 out tert vcc 0 lepstep_coils
+rload out 0 50
 
 .control
 op
 
-let ic_q1_ma = i(vmeter1)*1000
-let ic_q3_ma = i(vmeter3)*1000
+let input_stage_ma = i(vemitter1)*1000
+let output_stage_ma = i(vemitter2)*1000
 let bias_current_ma = -i(vbias)*1000
 let iref_pin_v = v(vccbias) - v(iref)
-let vce_q1_v = v(c1) - v(e1)
+let vce_q1_v = v(xinput.q1c) - v(e1_stage)
 
 * saturation margin, vsd less vdsat
 let margin_diode = v(vccbias) - v(iref) - @n.xbias.xmdiode.nsg13_lv_pmos[vdss]
@@ -54,8 +39,8 @@ if margin_leg2 < pmos_margin_v
   let pmos_margin_v = margin_leg2
 end
 
-echo "ic_q1_ma = $&ic_q1_ma"
-echo "ic_q3_ma = $&ic_q3_ma"
+echo "input_stage_ma = $&input_stage_ma"
+echo "output_stage_ma = $&output_stage_ma"
 echo "bias_current_ma = $&bias_current_ma"
 echo "iref_pin_v = $&iref_pin_v"
 echo "pmos_margin_v = $&pmos_margin_v"

@@ -1,6 +1,4 @@
 lepstep compression at 28 GHz, low range
-.include netlist/lepstep.spice
-.include netlist/lepstep_core.spice
 .include netlist/lepstep_coils.spice
 
 * supply through the bond wire
@@ -15,7 +13,11 @@ isink iref 0 100u
 vrange rdrive 0 0
 rrange rdrive range 1k
 
-xdut rf_in rf_out vcc 0 range iref lepstep
+* core and coils, with the stage currents read on the emitter lines
+xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+vemitter1 e1_core e1 dc 0
+vemitter2 e2_core e2 dc 0
+xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 lepstep_coils
 * -40 dbm available from 50 ohm, 6.32 mv emf
 vin source 0 dc 0 sin(0 6.32m 28e9)
 rsource source rf_in 50
@@ -25,7 +27,7 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-set probes = ( v(rf_out) v(source) v(xdut.c1) v(xdut.xcore.vb2) v(xdut.c2) @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] )
+set probes = ( v(rf_out) v(source) v(c1) v(xcore.vb2) v(c2) i(vemitter2) i(vemitter1) )
 save $probes
 
 * small signal

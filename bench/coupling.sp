@@ -1,4 +1,5 @@
 lepstep coupling switch and load transformer
+.include netlist/lepstep_switch.spice
 .include netlist/lepstep_coils.spice
 * 8.19 um square puts the high-range tank peak at 28 ghz at typ
 .param c_tune_w=8.19u
@@ -68,6 +69,18 @@ rload_swing out_swing 0 50
 xswitch_swing tert_swing range_pin_swing vcc 0 lepstep_switch
 rrange_swing range_high range_pin_swing 1k
 
+* coil q, one coil of the transformer driven at a time with the others open
+iq_lg 0 q_lg dc 0 ac 1
+iq_e1 0 q_e1 dc 0 ac 1
+iq_c1 0 q_c1 dc 0 ac 1
+iq_e2 0 q_e2 dc 0 ac 1
+iq_c2 0 q_c2 dc 0 ac 1
+xcoils_q 0 q_lg q_e1 q_c1 q_e2 q_c2 q_out q_tert vcc 0 lepstep_coils
+iq_out 0 qs_out dc 0 ac 1
+xcoils_qs 0 qs_lg qs_e1 qs_c1 qs_e2 qs_c2 qs_out qs_tert vcc 0 lepstep_coils
+iq_tert 0 q3_tert dc 0 ac 1
+xcoils_q3 0 q3_lg q3_e1 q3_c1 q3_e2 q3_c2 q3_out q3_tert vcc 0 lepstep_coils
+
 * tuning capacitor alone
 vcap cap 0 dc 0 ac 1
 xcap cap 0 cap_cmim w={c_tune_w} l={c_tune_l}
@@ -76,6 +89,9 @@ xcap cap 0 cap_cmim w={c_tune_w} l={c_tune_l}
 save v(c2_high) v(out_high) v(c2_low) v(out_low)
 + v(c2_p1_high) v(out_p1_high) v(c2_p2_high) v(out_p2_high)
 + v(c2_p1_low) v(out_p1_low) v(c2_p2_low) v(out_p2_low) i(vcap)
++ v(q_lg) v(xcoils_q.lg_hot) v(xcoils_q.le_hot) v(xcoils_q.le_cold) v(xcoils_q.l1_hot) v(xcoils_q.l1_cold)
++ v(xcoils_q.le2_hot) v(xcoils_q.le2_cold) v(xcoils_q.lp_hot) v(xcoils_q.lp_cold)
++ v(xcoils_qs.ls_hot) v(xcoils_qs.ls_cold) v(xcoils_q3.l3_hot) v(xcoils_q3.l3_cold)
 + v(tert_swing) v(xswitch_swing.gate) @n.xswitch_swing.xswitch.nsg13_lv_nmos[vth]
 
 * figures at 28 ghz
@@ -93,6 +109,29 @@ echo "step_db = $&step"
 echo "k_eff_high = $&k_high"
 echo "k_eff_low = $&k_low"
 echo "c_tune_ff = $&c_tune"
+
+* each coil's q between its own ends, wires left out
+let z = v(q_lg) - v(xcoils_q.lg_hot)
+let q_lg = imag(z)/real(z)
+let z = v(xcoils_q.le_hot) - v(xcoils_q.le_cold)
+let q_le = imag(z)/real(z)
+let z = v(xcoils_q.l1_hot) - v(xcoils_q.l1_cold)
+let q_l1 = imag(z)/real(z)
+let z = v(xcoils_q.le2_hot) - v(xcoils_q.le2_cold)
+let q_le2 = imag(z)/real(z)
+let z = v(xcoils_q.lp_hot) - v(xcoils_q.lp_cold)
+let q_lp = imag(z)/real(z)
+let z = v(xcoils_qs.ls_hot) - v(xcoils_qs.ls_cold)
+let q_ls = imag(z)/real(z)
+let z = v(xcoils_q3.l3_hot) - v(xcoils_q3.l3_cold)
+let q_l3 = imag(z)/real(z)
+echo "q_lg = $&q_lg"
+echo "q_le = $&q_le"
+echo "q_l1 = $&q_l1"
+echo "q_le2 = $&q_le2"
+echo "q_lp = $&q_lp"
+echo "q_ls = $&q_ls"
+echo "q_l3 = $&q_l3"
 
 * tank peak by parabola through the largest sample
 ac lin 1001 10e9 60e9

@@ -1,6 +1,4 @@
 lepstep whole-circuit tone, range toggled
-.include netlist/lepstep.spice
-.include netlist/lepstep_core.spice
 .include netlist/lepstep_coils.spice
 
 * supply through the bond wire
@@ -16,7 +14,11 @@ isink iref 0 100u
 vrange rdrive 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 rrange rdrive range 1k
 
-xdut rf_in rf_out vcc 0 range iref lepstep
+* core and coils, with the stage currents read on the emitter lines
+xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+vemitter1 e1_core e1 dc 0
+vemitter2 e2_core e2 dc 0
+xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 lepstep_coils
 * -40 dbm available from 50 ohm
 vin source 0 dc 0 sin(0 6.32m 28e9)
 rsource source rf_in 50
@@ -26,7 +28,7 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-set probes = ( v(rf_out) v(source) v(range) v(xdut.xcore.xswitch.gate) )
+set probes = ( v(rf_out) v(source) v(range) v(xcore.xswitch.gate) )
 save $probes
 tran 0.5p 10n
 wrdata function.txt $probes

@@ -1,6 +1,4 @@
 lepstep collector-emitter voltages at -20 dBm, both ranges
-.include netlist/lepstep.spice
-.include netlist/lepstep_core.spice
 .include netlist/lepstep_coils.spice
 
 * supply through the bond wire
@@ -15,7 +13,11 @@ isink iref 0 100u
 vrange rdrive 0 {vdd}
 rrange rdrive range 1k
 
-xdut rf_in rf_out vcc 0 range iref lepstep
+* core and coils, with the stage currents read on the emitter lines
+xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+vemitter1 e1_core e1 dc 0
+vemitter2 e2_core e2 dc 0
+xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 lepstep_coils
 * -20 dbm available from 50 ohm, 63.2 mv emf
 vin source 0 dc 0 sin(0 63.2m 28e9)
 rsource source rf_in 50
@@ -25,7 +27,7 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-set probes = ( v(xdut.xcore.xinput.q1c) v(xdut.e1) v(xdut.c1) v(xdut.xcore.xoutput.q3c) v(xdut.e2) v(xdut.c2) v(xdut.xcore.xbias.ref1) v(xdut.xcore.xbias.eref1) v(xdut.xcore.xbias.ref2) v(xdut.xcore.xbias.eref2) v(rf_out) v(source) @q.xdut.xcore.xoutput.xq4.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] )
+set probes = ( v(xcore.xinput.q1c) v(e1_core) v(c1) v(xcore.xoutput.q3c) v(e2_core) v(c2) v(xcore.xbias.ref1) v(xcore.xbias.eref1) v(xcore.xbias.ref2) v(xcore.xbias.eref2) v(rf_out) v(source) i(vemitter2) i(vemitter1) )
 save $probes
 
 * high range

@@ -1,6 +1,4 @@
 lepstep noise figure at 28 GHz, both ranges
-.include netlist/lepstep.spice
-.include netlist/lepstep_core.spice
 .include netlist/lepstep_coils.spice
 
 * supply through the bond wire
@@ -16,7 +14,11 @@ vrange rdrive 0 {vdd}
 rrange rdrive range 1k
 
 * the source resistor is plain, at the circuit temperature, and the load is noiseless
-xdut rf_in rf_out vcc 0 range iref lepstep
+* core and coils, with the stage currents read on the emitter lines
+xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+vemitter1 e1_core e1 dc 0
+vemitter2 e2_core e2 dc 0
+xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 lepstep_coils
 vin source 0 dc 0 ac 1
 rsource source rf_in 50
 rload rf_out 0 50 noisy=0

@@ -1,6 +1,4 @@
 lepstep supply power after power-up, both ranges
-.include netlist/lepstep.spice
-.include netlist/lepstep_core.spice
 .include netlist/lepstep_coils.spice
 
 * supply through the bond wire
@@ -15,7 +13,11 @@ isink iref 0 100u
 vrange rdrive 0 {vdd}
 rrange rdrive range 1k
 
-xdut rf_in rf_out vcc 0 range iref lepstep
+* core and coils, with the stage currents read on the emitter lines
+xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+vemitter1 e1_core e1 dc 0
+vemitter2 e2_core e2 dc 0
+xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 lepstep_coils
 rsource 0 rf_in 50
 rload rf_out 0 50
 
@@ -23,7 +25,7 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-set probes = ( i(vsupply) v(vcc) v(iref) @q.xdut.xcore.xinput.xq1.qnpn13g2[ic] @q.xdut.xcore.xinput.xq1b.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3.qnpn13g2[ic] @q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic] )
+set probes = ( i(vsupply) v(vcc) v(iref) i(vemitter1) i(vemitter2) )
 save $probes
 
 * high range

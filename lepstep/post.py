@@ -16,19 +16,18 @@ PERIODS = 56
 
 # collector and emitter nets of every hbt, as the testbench names them
 HBTS = {
-    "q1": ("v(xdut.xcore.xinput.q1c)", "v(xdut.e1)"),
-    "q2": ("v(xdut.c1)", "v(xdut.xcore.xinput.q1c)"),
-    "q3": ("v(xdut.xcore.xoutput.q3c)", "v(xdut.e2)"),
-    "q4": ("v(xdut.c2)", "v(xdut.xcore.xoutput.q3c)"),
-    "qref1": ("v(xdut.xcore.xbias.ref1)", "v(xdut.xcore.xbias.eref1)"),
-    "qref2": ("v(xdut.xcore.xbias.ref2)", "v(xdut.xcore.xbias.eref2)"),
+    "q1": ("v(xcore.xinput.q1c)", "v(e1_core)"),
+    "q2": ("v(c1)", "v(xcore.xinput.q1c)"),
+    "q3": ("v(xcore.xoutput.q3c)", "v(e2_core)"),
+    "q4": ("v(c2)", "v(xcore.xoutput.q3c)"),
+    "qref1": ("v(xcore.xbias.ref1)", "v(xcore.xbias.eref1)"),
+    "qref2": ("v(xcore.xbias.ref2)", "v(xcore.xbias.eref2)"),
 }
-Q1_CURRENT = "@q.xdut.xcore.xinput.xq1.qnpn13g2[ic]"
-Q1B_CURRENT = "@q.xdut.xcore.xinput.xq1b.qnpn13g2[ic]"
-Q3_CURRENT = "@q.xdut.xcore.xoutput.xq3.qnpn13g2[ic]"
-Q3B_CURRENT = "@q.xdut.xcore.xoutput.xq3b.qnpn13g2[ic]"
-Q4_CURRENT = "@q.xdut.xcore.xoutput.xq4.qnpn13g2[ic]"
 
+# emitter currents of each stage, from the zero-volt sources on the e1 and e2 lines
+# (the extraction renumbers hbts that share their nets, so no device is probed)
+INPUT_CURRENT = "i(vemitter1)"
+OUTPUT_CURRENT = "i(vemitter2)"
 
 def report(name, value):
     if not np.isfinite(value):
@@ -83,32 +82,32 @@ def noise(run):
 
 
 def compress(run):
-    names = ["v(rf_out)", "v(source)", "v(xdut.c1)", "v(xdut.xcore.vb2)", Q3_CURRENT, Q1_CURRENT]
+    names = ["v(rf_out)", "v(source)", "v(c1)", "v(xcore.vb2)", OUTPUT_CURRENT, INPUT_CURRENT]
     small = read_table(run / "compress_m40.txt", names, end=7e-9)
     large = read_table(run / "compress_m20.txt", names, end=7e-9)
     report("gain_small_db", tone_gain(small))
     report("gain_large_db", tone_gain(large))
     report("gain_drop_db", gain_drop_db(tone_gain(small), tone_gain(large)))
-    report("c1_swing_v", amplitude(large, "v(xdut.c1)"))
-    report("q3_base_swing_v", amplitude(large, "v(xdut.xcore.vb2)"))
-    report("q3_current_small_ma", 1e3 * mean_over_window(small, Q3_CURRENT))
-    report("q3_current_large_ma", 1e3 * mean_over_window(large, Q3_CURRENT))
-    report("q1_ac_ratio", amplitude(large, Q1_CURRENT) / mean_over_window(large, Q1_CURRENT))
+    report("c1_swing_v", amplitude(large, "v(c1)"))
+    report("q3_base_swing_v", amplitude(large, "v(xcore.vb2)"))
+    report("output_current_small_ma", 1e3 * mean_over_window(small, OUTPUT_CURRENT))
+    report("output_current_large_ma", 1e3 * mean_over_window(large, OUTPUT_CURRENT))
+    report("input_ac_ratio", amplitude(large, INPUT_CURRENT) / mean_over_window(large, INPUT_CURRENT))
 
 
 def headroom(run):
     nets = sorted({net for pair in HBTS.values() for net in pair})
     peaks, lows = [], []
     for mode in ("high", "low"):
-        table = read_table(run / f"headroom_{mode}.txt", nets + [Q4_CURRENT, Q1_CURRENT], end=7e-9)
+        table = read_table(run / f"headroom_{mode}.txt", nets + [OUTPUT_CURRENT, INPUT_CURRENT], end=7e-9)
         keep = table["time"] >= table["time"][-1] - PERIODS / TONE
         for collector, emitter in HBTS.values():
             vce = table[collector][keep] - table[emitter][keep]
             peaks.append(vce.max())
             lows.append(vce.min())
-        report(f"c2_swing_{mode}_v", amplitude(table, "v(xdut.c2)"))
-        report(f"q4_ac_ratio_{mode}", amplitude(table, Q4_CURRENT) / mean_over_window(table, Q4_CURRENT))
-        report(f"q1_ac_ratio_{mode}", amplitude(table, Q1_CURRENT) / mean_over_window(table, Q1_CURRENT))
+        report(f"c2_swing_{mode}_v", amplitude(table, "v(c2)"))
+        report(f"output_ac_ratio_{mode}", amplitude(table, OUTPUT_CURRENT) / mean_over_window(table, OUTPUT_CURRENT))
+        report(f"input_ac_ratio_{mode}", amplitude(table, INPUT_CURRENT) / mean_over_window(table, INPUT_CURRENT))
     report("vce_peak_v", highest(peaks))
     report("vce_min_v", lowest(lows))
 
@@ -117,21 +116,21 @@ def power(run):
     vdd = float(environment("SIGNOFF_VDD"))
     powers, pins = [], []
     for mode in ("high", "low"):
-        names = ["i(vsupply)", "v(vcc)", "v(iref)", Q1_CURRENT, Q1B_CURRENT, Q3_CURRENT, Q3B_CURRENT]
+        names = ["i(vsupply)", "v(vcc)", "v(iref)", INPUT_CURRENT, OUTPUT_CURRENT]
         table = read_table(run / f"power_{mode}.txt", names, end=3e-9)
         keep = table["time"] >= table["time"][-1] - 1e-9
         supply = -np.mean(table["i(vsupply)"][keep])
         powers.append(1e3 * vdd * supply)
         report(f"supply_{mode}_ma", 1e3 * supply)
-        report(f"input_stage_{mode}_ma", 1e3 * np.mean(table[Q1_CURRENT][keep] + table[Q1B_CURRENT][keep]))
-        report(f"output_stage_{mode}_ma", 1e3 * np.mean(table[Q3_CURRENT][keep] + table[Q3B_CURRENT][keep]))
+        report(f"input_stage_{mode}_ma", 1e3 * np.mean(table[INPUT_CURRENT][keep]))
+        report(f"output_stage_{mode}_ma", 1e3 * np.mean(table[OUTPUT_CURRENT][keep]))
         pins.append(np.mean(table["v(vcc)"][keep] - table["v(iref)"][keep]))
     report("dc_power_mw", highest(powers))
     report("iref_pin_v", lowest(pins))
 
 
 def function(run):
-    table = read_table(run / "function.txt", ["v(rf_out)", "v(source)", "v(xdut.xcore.xswitch.gate)"], end=10e-9)
+    table = read_table(run / "function.txt", ["v(rf_out)", "v(source)", "v(xcore.xswitch.gate)"], end=10e-9)
     high = tone_gain(window(table, 5e-9))
     low = tone_gain(table)
     report("tone_gain_high_db", high)

@@ -20,10 +20,4 @@ xccb cb gnd cap_cmim w=26u l=26u
 * it holds the gain near 17 db, so that -20 dbm in the high range leaves q3 and q4 their headroom
 xrc1 c1 vcc gnd rppd w=2u l=3u
 
-* estimated wire loads
-xw1 vb1 gnd cparasitic c=8f
-xw2 e1 gnd cparasitic c=5f
-xw3 q1c gnd cparasitic c=4f
-xw4 c1 gnd cparasitic c=8f
-xw5 lg gnd cparasitic c=5f
 .ends lepstep_input

@@ -19,11 +19,4 @@ xccb2 cb2 gnd cap_cmim w=26u l=26u
 * c2 tuning against lp, centres the step over corners
 xct c2 gnd cap_cmim w=5.5u l=5.5u
 
-* estimated wire loads
-xw1 c1 gnd cparasitic c=4f
-xw2 vb2 gnd cparasitic c=6f
-xw3 e2 gnd cparasitic c=4f
-xw4 q3c gnd cparasitic c=3f
-xw5 c2 gnd cparasitic c=8f
-xw6 out gnd cparasitic c=5f
 .ends lepstep_output

@@ -11,8 +11,4 @@ xrgate drive gate gnd rppd w=0.5u l=9u b=0
 * 64 um balances ron (7.7 ohm) against coff (31 ff) on the 200 ph tertiary, 4 um fingers
 xswitch tert gate gnd gnd sg13_lv_nmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
-* estimated wire loads
-xwdrive drive gnd cparasitic c=1f
-xwgate gate gnd cparasitic c=2f
-xwtert tert gnd cparasitic c=2f
 .ends lepstep_switch

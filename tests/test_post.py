@@ -20,19 +20,19 @@ def headroom_columns(low_vce):
     time = np.linspace(0, 7e-9, 7001)
     tone = np.sin(2 * np.pi * TONE * time)
     flat = {
-        "v(xdut.e1)": 0.0, "v(xdut.xcore.xinput.q1c)": 0.6, "v(xdut.c1)": 1.5,
-        "v(xdut.xcore.xoutput.q3c)": 0.6,
-        "v(xdut.xcore.xbias.ref1)": 0.9, "v(xdut.xcore.xbias.eref1)": 0.01,
-        "v(xdut.xcore.xbias.ref2)": 0.9, "v(xdut.xcore.xbias.eref2)": 0.01,
+        "v(e1_core)": 0.0, "v(xcore.xinput.q1c)": 0.6, "v(c1)": 1.5,
+        "v(xcore.xoutput.q3c)": 0.6,
+        "v(xcore.xbias.ref1)": 0.9, "v(xcore.xbias.eref1)": 0.01,
+        "v(xcore.xbias.ref2)": 0.9, "v(xcore.xbias.eref2)": 0.01,
     }
     columns = {"time": time}
     columns.update({net: np.full_like(time, value) for net, value in flat.items()})
 
     # q3 swings down to low_vce, q4 up to 1.2 V
-    columns["v(xdut.e2)"] = 0.6 - (low_vce + 0.1) + 0.1 * tone
-    columns["v(xdut.c2)"] = 0.6 + 1.0 + 0.2 * tone
-    columns[post.Q4_CURRENT] = 5e-3 + 2e-3 * tone
-    columns[post.Q1_CURRENT] = 2.5e-3 + 0.5e-3 * tone
+    columns["v(e2_core)"] = 0.6 - (low_vce + 0.1) + 0.1 * tone
+    columns["v(c2)"] = 0.6 + 1.0 + 0.2 * tone
+    columns[post.OUTPUT_CURRENT] = 5e-3 + 2e-3 * tone
+    columns[post.INPUT_CURRENT] = 5e-3 + 1e-3 * tone
     return columns
 
 
@@ -44,12 +44,12 @@ def test_headroom_takes_the_worst_device_and_range(tmp_path, capsys):
     assert float(printed["vce_min_v"]) == pytest.approx(0.41, abs=2e-3)
     assert float(printed["vce_peak_v"]) == pytest.approx(1.2, abs=2e-3)
     assert float(printed["c2_swing_high_v"]) == pytest.approx(0.2, abs=2e-3)
-    assert float(printed["q4_ac_ratio_high"]) == pytest.approx(0.4, abs=5e-3)
+    assert float(printed["output_ac_ratio_high"]) == pytest.approx(0.4, abs=5e-3)
 
 
 def test_headroom_refuses_a_missing_device(tmp_path):
     columns = headroom_columns(0.45)
-    del columns["v(xdut.xcore.xbias.eref2)"]
+    del columns["v(xcore.xbias.eref2)"]
     write_table(tmp_path / "headroom_high.txt", columns)
     write_table(tmp_path / "headroom_low.txt", headroom_columns(0.45))
     with pytest.raises(MeasurementError):
@@ -62,7 +62,7 @@ def test_function_reads_each_range_in_its_own_window(tmp_path, capsys):
 
     # gain 8 (18.06 db) before the toggle at 5 ns, 4 (12.04 db) after it
     output = np.where(time <= 5e-9, 4.0, 2.0) * source
-    write_table(tmp_path / "function.txt", {"time": time, "v(rf_out)": output, "v(source)": source, "v(xdut.xcore.xswitch.gate)": 0 * time})
+    write_table(tmp_path / "function.txt", {"time": time, "v(rf_out)": output, "v(source)": source, "v(xcore.xswitch.gate)": 0 * time})
     post.function(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["tone_gain_high_db"]) == pytest.approx(20 * np.log10(8), abs=0.02)
@@ -76,11 +76,11 @@ def test_power_takes_the_higher_range(tmp_path, capsys, monkeypatch):
     for mode, current in (("high", 10e-3), ("low", 12e-3)):
         write_table(tmp_path / f"power_{mode}.txt", {
             "time": time, "i(vsupply)": -current + 0 * time, "v(vcc)": 1.5 + 0 * time, "v(iref)": 0.9 + 0 * time,
-            post.Q1_CURRENT: 2.5e-3 + 0 * time, post.Q1B_CURRENT: 2.5e-3 + 0 * time,
-            post.Q3_CURRENT: 2.5e-3 + 0 * time, post.Q3B_CURRENT: 2.5e-3 + 0 * time,
+            post.INPUT_CURRENT: 5e-3 + 0 * time, post.OUTPUT_CURRENT: 4.8e-3 + 0 * time,
         })
     post.power(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["dc_power_mw"]) == pytest.approx(18.0, rel=1e-6)
     assert float(printed["iref_pin_v"]) == pytest.approx(0.6, rel=1e-6)
     assert float(printed["input_stage_high_ma"]) == pytest.approx(5.0, rel=1e-6)
+    assert float(printed["output_stage_high_ma"]) == pytest.approx(4.8, rel=1e-6)
