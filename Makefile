@@ -39,6 +39,18 @@ compress-sweep:
 layout:
 	@echo "make layout: not built yet, the core's Magic script, DRC, LVS and extraction are missing (signoff/pending, core_layout)"; exit 2
 
+.PHONY: draw layout-plot
+
+# the drawn core: the kit's pcells from KLayout, then the Magic script, with no simulation
+draw:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pcells.py
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lepstep_core.tcl
+
+# doc/lepstep_core.png is generated here from the drawn core and committed
+layout-plot: draw
+	klayout -zz -r layout/plot.py
+
 model:
 	@echo "make model: not built yet, the Python model and its command bench are missing (signoff/pending, model_agreement)"; exit 2
 

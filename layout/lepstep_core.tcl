@@ -1,0 +1,525 @@
+# device sizes that the netlist may still move
+set xreref1_w 6
+set xreref1_l 0.88
+set xreref2_w 6
+set xreref2_l 1.34
+set xct_w 5.5
+set xct_l 5.5
+
+gds readonly true
+gds read build/layout/lepstep_pcells.gds
+cellname create lepstep_core
+load lepstep_core
+
+# drawing helpers, in um from the current group origin
+set origin_x 0
+set origin_y 0
+
+proc origin {x y} {
+    global origin_x origin_y
+    set origin_x $x
+    set origin_y $y
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    global origin_x origin_y
+    set left [expr {min($x1, $x2) + $origin_x}]
+    set right [expr {max($x1, $x2) + $origin_x}]
+    set bottom [expr {min($y1, $y2) + $origin_y}]
+    set top [expr {max($y1, $y2) + $origin_y}]
+    box $left $bottom $right $top
+    paint $layer
+}
+
+proc place {cell name x y {orientation 0}} {
+    global origin_x origin_y
+    set x [expr {$x + $origin_x}]
+    set y [expr {$y + $origin_y}]
+    box $x $y $x $y
+    if {$orientation == 0} {
+        getcell $cell child 0 0 parent $x $y
+    } else {
+        getcell $cell $orientation child 0 0 parent $x $y
+    }
+    identify $name
+}
+
+# via stack from metal level bottom to top (6 is TopMetal1, 7 TopMetal2); the lower cuts
+# sit 60 nm inside the metal, since magic leaves 5 nm that the via enclosure rules refuse
+proc stack {bottom top x1 y1 x2 y2} {
+    for {set level $bottom} {$level < $top} {incr level} {
+        if {$level < 5} {
+            rect metal$level $x1 $y1 $x2 $y2
+            rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
+            rect via$level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+        } elseif {$level == 5} {
+            rect via5 [expr {$x1 + 0.32}] [expr {$y1 + 0.32}] [expr {$x2 - 0.32}] [expr {$y2 - 0.32}]
+            rect metal6 $x1 $y1 $x2 $y2
+        } else {
+            rect via6 $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+# kit mos pcell with its sources (even strips) on a bus beside a tap row and its drains
+# (odd strips) on a bus beyond the gate; dir 1 has the gate above the channel, -1 below
+proc mos {cell name x y fingers pitch length width dir {well psub}} {
+    place $cell $name $x $y [expr {$dir > 0 ? 0 : "v"}]
+    set active [expr {$x + 0.34 + ($fingers - 1) * $pitch + $length + 0.27}]
+    set bar [expr {$y + $dir * ($width + 0.18)}]
+    rect poly [expr {$x + 0.34}] $bar [expr {$active - 0.27}] [expr {$bar + $dir * 0.3}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set left [expr {$x + 0.07 + $strip * $pitch}]
+        if {$strip % 2 == 0} {
+            rect metal1 $left [expr {$y - $dir * 0.7}] [expr {$left + 0.16}] $y
+        } else {
+            rect metal1 $left [expr {$y + $dir * $width}] [expr {$left + 0.16}] [expr {$bar + $dir * 0.75}]
+        }
+    }
+    set last [expr {$x + 0.07 + ($fingers - 1 + $fingers % 2) * $pitch + 0.16}]
+    rect metal1 [expr {$x + 0.07 + $pitch}] [expr {$bar + $dir * 0.75}] $last [expr {$bar + $dir * 1.25}]
+    rect metal1 [expr {$x - 0.2}] [expr {$y - $dir * 0.7}] [expr {$active + 0.2}] [expr {$y - $dir * 1.7}]
+    if {$well == "nwell"} {
+        rect nsd $x [expr {$y - $dir * 1.05}] $active [expr {$y - $dir * 1.55}]
+        rect nsc [expr {$x + 0.17}] [expr {$y - $dir * 1.22}] [expr {$active - 0.17}] [expr {$y - $dir * 1.38}]
+    } else {
+        rect psd $x [expr {$y - $dir * 1.05}] $active [expr {$y - $dir * 1.55}]
+        rect psc [expr {$x + 0.17}] [expr {$y - $dir * 1.22}] [expr {$active - 0.17}] [expr {$y - $dir * 1.38}]
+    }
+}
+
+# gate contact at the west end of a row's poly bar
+proc gate {x bar dir} {
+    rect poly [expr {$x - 0.8}] [expr {$bar - $dir * 0.05}] [expr {$x + 0.4}] [expr {$bar + $dir * 0.35}]
+    rect pc [expr {$x - 0.68}] [expr {$bar + $dir * 0.07}] [expr {$x - 0.52}] [expr {$bar + $dir * 0.23}]
+    rect metal1 [expr {$x - 0.8}] [expr {$bar - $dir * 0.05}] [expr {$x - 0.4}] [expr {$bar + $dir * 0.35}]
+}
+
+# substrate tie along a ring or row, contacts 0.12 um inside its edges
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+}
+
+proc name {text layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $text c $layer
+}
+
+proc pin {text layer x1 y1 x2 y2} {
+    name $text $layer $x1 $y1 $x2 $y2
+    port make
+}
+
+# an hbt emitter bar on Metal2 up to TopMetal2, with TopMetal1 wide enough for TopVia2
+proc emitter {x1 y1 x2 y2} {
+    stack 2 5 $x1 $y1 $x2 $y2
+    stack 5 7 $x1 [expr {$y1 - 0.18}] $x2 [expr {$y2 + 0.18}]
+}
+
+# input stage: the q1 halves share the ring on their axis, xq1 flipped so that both
+# collectors face it; q2 flipped so that its collector faces the interstage capacitor
+origin 48 87
+place npn13G2_nx10 xq1b 0 -3.33
+place npn13G2_nx10 xq1 0 3.33 v
+place npn13G2_nx10 xq2 24 0 v
+place cmim_6p3 xcbe -16.5 -3.15
+place cmim_18 xcin -30 -27
+place npn13G2_nx2 xqref1 0 -9.54
+place rsil_reref1 xreref1 7 -16
+
+# q1 collectors joined between the halves, on to the cascode emitter
+rect metal1 -0.925 -2.31 17.575 2.31
+rect via1 11 -0.6 17.4 0.6
+rect metal2 11 -0.77 25 0.77
+name xinput_q1c metal2 19.5 -0.77 21.5 0.77
+
+# shared emitter strap, one connection for each q1 half
+rect metal7 -1.5 -4.8 17.6 4.8
+rect metal7 -48 -2.5 -1.5 2.5
+pin e1 metal7 -48 -2.5 -45 2.5
+emitter -0.9 2.56 17.55 4.115 ;# xq1
+emitter -0.9 -4.115 17.55 -2.56 ;# xq1b
+
+# base feed, equal lengths from the centre of the bar to both halves
+rect metal1 -6 4.35 -0.975 4.59
+rect metal1 -6 -4.59 -0.975 -4.35
+rect metal1 -6 -4.59 -4.8 4.59
+stack 1 6 -7.8 -1 -4.8 1
+name vb1 metal1 -6 -1 -4.8 1
+
+# base-emitter capacitor
+rect metal6 -10.6 -1 -7.8 1
+rect metal5 -21.9 -1.5 -16.9 1.5
+stack 5 7 -21.9 -1.5 -19.2 1.5
+
+# dc block, lg on its top plate
+rect metal6 -36 -22 -29.5 -14
+stack 6 7 -35.5 -21.5 -31.5 -14.5
+rect metal7 -48 -22 -31 -14
+pin lg metal7 -48 -22 -45 -14
+rect metal5 -13 -10 -6.4 -8
+rect metal5 -8.4 -10 -6.4 1
+
+# cascode collector down to the interstage capacitor, and up to c1 on the north edge
+rect metal1 28 -5.4 36 -1.02
+stack 1 6 28 -5.4 36 -3.6
+rect metal6 28 -9 36 -3.6
+stack 6 7 29.5 -7.5 34.5 -3.8
+rect metal7 29.5 -7.5 34.5 53
+pin c1 metal7 29.5 50 34.5 53
+
+# cascode base up to its capacitor and resistor
+rect metal1 23.025 1.02 41.625 5
+stack 1 6 24 3.3 41 5
+rect metal6 24 3.3 41 12
+rect metal1 23.1 5 24.1 13
+rect metal1 16 12.6 24.1 13
+name xinput_cb metal1 23.1 6 24.1 8
+place cmim_26 xccb 18.5 11
+place rsil_1x28 xrcb 16 13
+rect metal1 16 41.07 17 43
+stack 1 6 15.5 43 18 48.5
+rect metal6 15.5 43 18 53
+
+# c1 load resistor, at the foot of the c1 wire
+place rppd_2x3 xrc1 32 42
+rect metal1 32 39.3 34 41.87
+stack 1 7 31.6 39.3 34.4 41.5
+rect metal1 32 45.13 34 47
+stack 1 6 31 45.5 35 48.5
+rect metal6 31 45.5 35 53
+
+# input stage reference: collector and base up between q1 and q2, emitter to its resistor
+rect metal1 2.7 -8.52 19 -8.08
+stack 1 3 18.4 -8.6 19 -8
+rect metal3 18.4 -8.6 19 11.6
+name xbias_ref1 metal1 3.5 -8.52 6 -8.08
+rect metal1 2.8 -10.8 20.2 -10.56
+stack 1 3 19.6 -10.9 20.2 -10.3
+rect metal3 19.6 -10.9 20.2 14.2
+name xbias_base1 metal1 10 -10.8 12 -10.56
+rect metal2 2.7 -10.3 9 -9.6
+rect metal2 7 [expr {min(-10.3, -16 + $xreref1_l + 0.02)}] 9 [expr {max(-9.6, -16 + $xreref1_l + 0.38)}]
+rect via1 7.1 [expr {-16 + $xreref1_l + 0.1}] [expr {6.9 + min($xreref1_w, 2)}] [expr {-16 + $xreref1_l + 0.3}]
+name xbias_eref1 metal2 4 -10.3 6 -9.6
+rect metal1 7.5 -17 10 -16.07
+stack 1 5 7.5 -18 10 -17
+
+# vb1 isolation resistor, north of q1
+place rsil_0p5x27_s4 xriso1 -6 10.9 90
+rect metal1 -7.8 8 -6.07 8.5
+stack 1 3 -7.8 7.9 -7 8.6
+rect metal3 -7.8 0.5 -7 8.6
+rect metal1 -7.8 10.4 -6.07 10.9
+stack 1 3 -7.8 10.3 -7 11
+rect metal3 -7.8 10.3 19 11
+
+# ring ties: q1 on its east side, q2 on its east side, both to the ground spine
+# magic reports that these ties and the pcell rings under them disagree on pSD; the
+# written gds passes the kit's deck
+ptap 19.3 -5.8 19.8 5.8
+rect metal1 19.3 -6.8 19.8 5.8
+rect metal1 19.3 -6.8 22 -6
+stack 1 5 21 -6.8 22 -6
+rect metal5 8 -6.8 46.5 -6
+rect metal5 7.5 -18 10 -6
+ptap 43.3 -3.2 43.8 2.7
+rect metal1 43.3 -3.2 46.5 2.7
+stack 1 5 44.5 -3.2 46.5 2.7
+
+# interstage
+origin 74 63
+place cmim_16 xcc 0 0
+
+# output stage: the q3 row and the q4 row share a ring row
+origin 98 51
+place npn13G2_nx10 xq3 0 0
+place npn13G2_nx10 xq3b 22.45 0
+place npn13G2_nx2 xqref2 44.9 0
+place npn13G2_nx10 xq4 0 6.21
+place npn13G2_nx10 xq4b 22.45 6.21
+place npn13G2_nx10 xq4c 44.9 6.21
+
+# q3 collectors up to the three cascode emitters
+rect metal1 17.5 1.02 21.55 1.46
+rect via1 1.06 1.08 6.94 1.4
+rect metal2 1 1.02 7 5.6
+rect via1 23.51 1.08 29.39 1.4
+rect metal2 23.45 1.02 29.45 5.6
+rect via1 38.06 1.08 39.94 1.4
+rect metal2 38 1.02 50.5 1.5
+rect metal2 44.5 1.02 50.5 5.6
+name xoutput_q3c metal2 2 2 6 3
+
+# q3 emitters down to e2
+emitter -0.9 -0.785 17.55 0.77
+emitter 21.55 -0.785 40 0.77
+rect metal7 -0.9 -1 40 1
+rect metal7 19 -51 24 -1
+pin e2 metal7 19 -51 24 -48
+
+# q3 bases joined and fed from the west
+rect metal1 17.6 -1.26 21.5 -1.02
+rect metal1 -3.5 -1.26 -0.975 -1.02
+rect metal1 -9.4 -1.6 -3.5 -0.7
+stack 1 5 -9.4 -2 -7 -0.4
+rect metal5 -9.4 -2 -7.4 12
+name vb2 metal1 -6 -1.6 -4 -0.7
+
+# cascode bases joined, down to their capacitor and resistor
+rect metal1 17.6 4.95 21.5 5.19
+rect metal1 40.05 4.95 43.95 5.19
+rect metal1 -6.5 4.95 -0.975 5.19
+stack 1 3 -6.5 4.3 -4.5 5.9
+name xoutput_cb2 metal1 -4.4 4.95 -1.5 5.19
+
+# cascode collectors out to c2 on the east edge
+rect metal1 17.5 7.23 21.55 7.67
+rect metal1 39.95 7.23 44 7.67
+foreach x {0.1 18.5 41 60.4} {
+    rect metal1 $x 7.23 [expr {$x + 2}] 9
+    stack 1 7 $x 8 [expr {$x + 2}] 10.4
+}
+rect metal7 0.1 8 87 11
+pin c2 metal7 84 8 87 11
+
+# c2 tuning capacitor
+place cmim_ct xct 66.5 0
+rect metal6 66.8 [expr {$xct_l / 2}] 68.8 12
+stack 6 7 66.8 9 68.8 12
+rect metal5 66.5 0 87 2
+
+# ring tie on the west side, above the cascode base feed
+ptap -3.15 6.4 -2.65 9.5
+rect metal1 -6 6.4 -2.65 8.5
+stack 1 5 -6 6.5 -3.6 8.5
+
+# output stage reference, its emitter resistor beside it
+rect metal1 47.6 1.02 51.8 1.46
+stack 1 3 51 1 51.8 1.5
+rect metal3 51 -43 51.8 1.5
+name xbias_ref2 metal1 48 1.02 50 1.46
+rect metal1 47.7 -1.26 53.1 -1.02
+stack 1 3 52.3 -1.3 53.1 -0.98
+rect metal3 52.3 -45.2 53.1 -0.98
+name xbias_base2 metal1 50 -1.26 51.5 -1.02
+rect metal2 47.6 -0.5 58 0.2
+place rsil_reref2 xreref2 56 -3.5
+rect metal2 56 [expr {min(-0.5, -3.5 + $xreref2_l + 0.02)}] 58 [expr {max(0.2, -3.5 + $xreref2_l + 0.38)}]
+rect via1 56.1 [expr {-3.5 + $xreref2_l + 0.1}] [expr {55.9 + min($xreref2_w, 2)}] [expr {-3.5 + $xreref2_l + 0.3}]
+name xbias_eref2 metal2 48 -0.5 49.5 0.2
+rect metal1 56.5 -4.5 59 -3.57
+stack 1 5 56.5 -5.5 59 -4.5
+rect metal5 56.5 -5.5 68 -3.5
+rect metal5 66.5 -5.5 68.5 0
+
+# coupling switch at the tert pin: 16 fingers of 4 um
+origin 170 80
+mos nmos_16x4 xswitch 0 0 16 0.51 0.13 4 1
+gate 0 4.18 1
+rect metal1 0.58 4.93 7.88 7
+stack 1 7 1 5 7 7
+rect metal7 1 5 15 8
+pin tert metal7 12 5 15 8
+rect metal1 -0.2 -1.7 13 -0.7
+stack 1 5 11 -2 13 0
+
+# gate resistor, its far head on the gate contact
+place rppd_0p5x9 xrgate -3.5 -6.5
+rect metal1 -3.48 2.63 -0.4 2.93
+rect metal1 -0.8 2.63 -0.4 4.53
+name xswitch_gate metal1 -3.48 2.63 -2 2.93
+
+# inverter, drains facing the gate resistor
+place nmos_0p5 xinvn -1 -11 h
+place pmos_1 xinvp -1 -8 h
+rect metal1 -2.4 -11 -1.58 -7
+rect metal1 -3.7 -8 -1.58 -7.4
+name xswitch_drive metal1 -2.4 -10.5 -1.58 -10.2
+rect poly -1.47 -10.4 -1.34 -8.1
+rect poly -3 -9.5 -1.34 -9.1
+rect pc -2.9 -9.38 -2.74 -9.22
+rect metal1 -2.95 -9.5 -2.6 -9.1
+rect metal1 -5 -9.5 -2.6 -9.1
+rect metal1 -5 -9.5 -4.1 -5.5
+rect metal1 -1.23 -11.8 -1.07 -11
+ptap -1.6 -12.5 0 -12
+rect metal1 -1.6 -12.6 2 -11.8
+rect metal1 -1.23 -7 -1.07 -5.8
+rect nwell -2.12 -8.5 0.5 -4.5
+rect nsd -1.5 -6 0 -5.5
+rect nsc -1.38 -5.83 -0.12 -5.67
+rect metal1 -1.5 -6.1 2 -5.4
+
+# inverter supplies: ground to the east spine, vcc up to the north rail
+stack 1 5 0.2 -13.4 2.2 -11.8
+rect metal5 0.2 -13.4 15 -12.4
+rect metal5 11 -2 15 0
+rect metal1 2 -6.1 11.5 -5.4
+stack 1 6 9 -7 11.5 -4.5
+rect metal6 9 -7 11.5 60
+rect metal6 8 17 11.5 57
+
+# the gate resistor's input, from the inverter output
+rect metal1 -3.48 -7.4 -3.02 -6.6
+
+# range pin on the east edge
+stack 1 3 -5 -9.5 -4.1 -8.5
+rect metal3 -5 -9.5 7 -8.7
+stack 3 7 4 -11.5 7 -8.5
+rect metal7 4 -11.5 15 -8.5
+pin range metal7 12 -11.5 15 -8.5
+
+# out, the hot end of the secondary, reaches the edge only
+pin out metal7 12 10 15 13
+
+# north side: input stage reference capacitors over its compensation resistor
+origin 0 0
+place cmim_36p5 xcref1 4 97.5
+place cmim_18 xcbypass1 44.5 97.5
+place rsil_0p5x27_s40 xrref1 6 101
+rect metal6 40.2 105 45 109
+rect metal6 48 93 56 98.5
+stack 3 6 48 93 56 95.4
+rect metal3 48 95 49 98
+rect metal3 4.6 97.3 41 98
+rect metal1 37.22 97.3 37.68 100.93
+stack 1 3 36.9 97.3 38 98
+rect metal3 5.5 100.6 68.2 101.2
+stack 1 3 5.5 100 6.48 100.93
+stack 3 5 50 100.6 53 102.6
+rect metal5 10 134 30 140
+
+# north side: supply decoupling over a tied ground plane
+place cmim_40 xdec1 96.5 97.5
+place cmim_40 xdec2 139 97.5
+foreach y {100 105 110 115 120 125 130} {
+    rect metal1 97 $y 178 [expr {$y + 3}]
+    ptap 97 [expr {$y + 1.25}] 178 [expr {$y + 1.75}]
+    foreach x {100 120 140 160 175} {
+        stack 1 5 $x $y [expr {$x + 2}] [expr {$y + 3}]
+    }
+}
+
+# north rails, vcc on TopMetal1 over gnd on Metal5
+rect metal6 0 136 185 140
+rect metal5 0 136 185 140
+stack 6 7 104 136.5 114 140
+pin vcc metal7 104 136.5 114 140
+
+# supply spine between the stages, vcc on TopMetal2 over gnd on Metal5
+rect metal7 92 0 94.5 140
+rect metal5 92 0 94.5 140
+stack 6 7 92 0.2 94.5 3.8
+stack 6 7 92 136.2 94.5 139.8
+rect metal5 183 50 185 140
+
+# south side: supply decoupling over the bias multiplier
+place cmim_40 xdec3 1.5 5.5
+place cmim_40 xdec4 46 5.5
+rect metal6 0 0 94.5 4
+rect metal5 0 0 185 4
+rect metal6 2 3 41 7
+rect metal6 46.5 3 85.5 7
+rect metal5 2 3 41 6
+rect metal5 46.5 3 85.5 6
+rect metal6 40 15 47.5 23
+stack 1 6 42.6 17.2 44.9 20.8
+foreach y {30 35 40} {
+    rect metal1 2 $y 86 [expr {$y + 3}]
+    ptap 2 [expr {$y + 1.25}] 86 [expr {$y + 1.75}]
+    foreach x {15 55 65} {
+        stack 1 5 $x $y [expr {$x + 2}] [expr {$y + 3}]
+    }
+}
+
+# pmos multiplier, two rows: each leg's halves sit diagonally about the diode's halves
+mos pmos_l1_26x4 xmleg1a 8 22 26 1.38 1 4 1 nwell
+mos pmos_l1_5x4 xmdiodea 44.98 22 5 1.38 1 4 1 nwell
+mos pmos_l1_25x4 xmleg2a 52.91 22 25 1.38 1 4 1 nwell
+mos pmos_l1_26x4 xmleg2b 8 16 26 1.38 1 4 -1 nwell
+mos pmos_l1_5x4 xmdiodeb 44.98 16 5 1.38 1 4 -1 nwell
+mos pmos_l1_25x4 xmleg1b 52.91 16 25 1.38 1 4 -1 nwell
+rect poly 43.8 26.18 45.4 26.48
+rect poly 51.8 26.18 53.3 26.48
+rect poly 43.8 11.52 45.4 11.82
+rect poly 51.8 11.52 53.3 11.82
+gate 8 26.18 1
+gate 8 11.82 -1
+rect metal1 7.8 16.7 88.7 21.3
+rect nwell 6.5 9.4 88.2 28.6
+
+# iref: gate contacts and diode drains, out to the west edge
+stack 1 2 7.1 26 7.7 26.7
+stack 1 2 47.5 26.93 50 27.43
+rect metal2 6 28 50.5 28.5
+rect metal2 7.1 26 7.7 28.5
+rect metal2 47.5 26.93 50 28.5
+stack 1 2 7.1 11.4 7.7 12.1
+stack 1 2 47.5 10.57 50 11.07
+rect metal2 6 9.5 50.5 10
+rect metal2 7.1 9.5 7.7 12.1
+rect metal2 47.5 9.5 50 11.07
+rect metal2 6 9.5 6.6 49
+rect metal2 0.5 48 6.6 49
+stack 2 7 0.5 48 3.5 51
+pin iref metal7 0 48 3.5 51
+
+# ref1: leg drains up the west side to the input stage reference
+stack 1 3 20 26.93 24 27.43
+rect metal3 4.6 26.9 24 27.5
+stack 1 3 70 10.57 74 11.07
+rect metal3 70 7.4 74 11.07
+rect metal3 4.6 7.4 74 8
+rect metal3 4.6 7.4 5.2 98
+
+# ref2: leg drains up to a Metal4 run along the band's south edge
+stack 1 4 75 26.93 79 27.43
+rect metal4 75 26.93 79 45.8
+stack 1 4 30 10.57 32 11.07
+rect metal4 30 10.57 31 45.8
+rect metal4 30 45.2 149.8 45.8
+
+# south side: cascode base capacitor over the vb2 isolation resistor
+place cmim_26 xccb2 88 5.5
+rect metal5 88 3 114 6
+place rsil_0p5x27_s4 xriso2 92 44 180
+rect metal1 89.12 44.07 89.58 49.1
+rect metal1 91.52 44.07 91.98 45
+stack 1 4 91.3 45 92.3 46
+rect metal3 93 35 93.8 55.3
+rect metal3 93 35 99 35.8
+stack 3 6 96 32.6 99 35.8
+rect metal6 96 30 99 35.8
+place rsil_1x28 xrcb2 95 6
+stack 1 3 95 34 96 35.8
+rect metal1 88.2 5.6 95.98 6
+rect metal1 88.2 5.6 88.7 21.3
+
+# south side: output stage reference capacitors over its compensation resistor
+place cmim_36p5 xcref2 125.5 5.5
+place cmim_18 xcbypass2 164 5.5
+place rsil_0p5x27_s40 xrref2 127 9
+rect metal5 127 3 160 6
+rect metal6 161.5 15 164.7 19
+rect metal6 143 41 149.4 45.3
+stack 3 6 143 43.7 149.4 45.3
+stack 3 4 149 7.2 149.8 8
+rect metal4 149 7.2 159.2 8
+stack 1 4 158.22 7.2 159.2 8
+rect metal1 158.22 7.2 158.68 8.93
+rect metal3 126.5 5.8 166 6.4
+stack 1 3 126.5 5.8 127.48 6.6
+rect metal1 127.02 5.8 127.48 8.93
+stack 3 5 164 5.8 166 7.8
+stack 3 4 149 45.2 149.8 45.8
+
+# gnd pin on the south edge
+stack 5 7 170 0 178 3.5
+pin gnd metal7 170 0 178 3.5
+
+select top cell
+puts "core bbox [box values]"
+gds write build/layout/lepstep_core.gds
+quit -noprompt

@@ -1,0 +1,59 @@
+import re
+
+import pya
+
+# sizes that the netlist may still move are set once, at the top of the magic script
+sized = {}
+with open("layout/lepstep_core.tcl") as script:
+    for line in script:
+        match = re.match(r"set (x\w+)_([wl]) ([0-9.]+)", line)
+        if match:
+            sized[match.group(1), match.group(2)] = match.group(3) + "u"
+
+cells = {
+    "npn13G2_nx10": ("npn13G2", {"Nx": 10}),
+    "npn13G2_nx2": ("npn13G2", {"Nx": 2}),
+
+    "cmim_40": ("cmim", {"w": "40u", "l": "40u"}),
+    "cmim_36p5": ("cmim", {"w": "36.5u", "l": "36.5u"}),
+    "cmim_26": ("cmim", {"w": "26u", "l": "26u"}),
+    "cmim_18": ("cmim", {"w": "18u", "l": "18u"}),
+    "cmim_16": ("cmim", {"w": "16u", "l": "16u"}),
+    "cmim_6p3": ("cmim", {"w": "6.3u", "l": "6.3u"}),
+    "cmim_ct": ("cmim", {"w": sized["xct", "w"], "l": sized["xct", "l"]}),
+
+    "rppd_2x3": ("rppd", {"w": "2u", "l": "3u"}),
+    "rppd_0p5x9": ("rppd", {"w": "0.5u", "l": "9u"}),
+    "rsil_1x28": ("rsil", {"w": "1u", "l": "28u"}),
+    "rsil_reref1": ("rsil", {"w": sized["xreref1", "w"], "l": sized["xreref1", "l"]}),
+    "rsil_reref2": ("rsil", {"w": sized["xreref2", "w"], "l": sized["xreref2", "l"]}),
+
+    # bent resistors as straight 27 um segments in series, which lvs merges; at 0.8 um
+    # pitch the segments' EXTBlock merges, a wider pitch leaves an EXT.b notch
+    "rsil_0p5x27_s40": ("rsil", {"w": "0.5u", "l": "27u", "NumberOfSegments": 40,
+                                 "SegmentConnection": "Serial", "SegmentSpacing": "0.8u"}),
+    "rsil_0p5x27_s4": ("rsil", {"w": "0.5u", "l": "27u", "NumberOfSegments": 4,
+                                "SegmentConnection": "Serial", "SegmentSpacing": "0.8u"}),
+
+    "nmos_16x4": ("nmos", {"w": "64u", "l": "0.13u", "ng": 16}),
+    "nmos_0p5": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1}),
+    "pmos_1": ("pmos", {"w": "1u", "l": "0.13u", "ng": 1}),
+
+    # multiplier halves: the diode in two of 5 fingers, each leg in 26 and 25, which lvs merges
+    "pmos_l1_5x4": ("pmos", {"w": "20u", "l": "1u", "ng": 5}),
+    "pmos_l1_26x4": ("pmos", {"w": "104u", "l": "1u", "ng": 26}),
+    "pmos_l1_25x4": ("pmos", {"w": "100u", "l": "1u", "ng": 25}),
+}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+for name, (pcell, parameters) in cells.items():
+    variant = layout.create_cell(pcell, "SG13_dev", parameters)
+    static = layout.convert_cell_to_static(variant.cell_index())
+    layout.delete_cell(variant.cell_index())
+    layout.cell(static).name = name
+layout.cleanup()
+
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+layout.write("build/layout/lepstep_pcells.gds", options)
