@@ -19,9 +19,9 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 RUN := $(CORNER)$(if $(TEMP),_temp_$(shell $(PYTHON) -c 'print(float("$(TEMP)"))'))
 SIM := build/signoff/lepstep.sim
 
-.PHONY: sim compress compress-sweep layout model twotone datasheet test plots
+.PHONY: sim compress compress-sweep layout draw layout-plot model twotone datasheet test plots
 
-sim:
+sim: draw
 	signoff sim $(CONFIG) sp --corner $(CORNER) --samples 0 $(AT)
 	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0 $(AT)
 	mkdir -p build/sim
@@ -29,23 +29,26 @@ sim:
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/report_sim.py build/sim/lepstep_$(MODE)_$(RUN).s2p \
 		$(SIM).noise/spec/noise/$(RUN)/noise_$(MODE).txt $(if $(TEMP),$(TEMP),$(CORNER))
 
-compress:
+compress: draw
 	@test "$(MODE)" = low || { echo "make compress: the compression bench runs the low range only (MODE=low)"; exit 2; }
 	signoff sim $(CONFIG) compress --corner $(CORNER) --samples 0 $(AT)
 
 compress-sweep:
 	@echo "make compress-sweep: not built yet, the compression-curve bench is missing (signoff/pending, records)"; exit 2
 
-layout:
-	@echo "make layout: not built yet, the core's Magic script, DRC, LVS and extraction are missing (signoff/pending, core_layout)"; exit 2
-
-.PHONY: draw layout-plot
+# the drawn core's own checks, then every bench on its extraction, then its plot
+layout: draw
+	signoff run signoff/lepstep_core.toml
+	signoff run $(CONFIG)
+	$(MAKE) layout-plot
 
 # the drawn core: the kit's pcells from KLayout, then the Magic script, with no simulation
 draw:
 	mkdir -p build/layout
+	rm -f build/layout/lepstep_pcells.gds build/layout/lepstep_core.gds
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pcells.py
-	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lepstep_core.tcl
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lepstep_core.tcl </dev/null
+	@test -s build/layout/lepstep_core.gds || { echo "make draw: Magic wrote no build/layout/lepstep_core.gds"; exit 1; }
 
 # doc/lepstep_core.png is generated here from the drawn core and committed
 layout-plot: draw
@@ -57,12 +60,13 @@ model:
 twotone datasheet:
 	@echo "make $@: not built yet, the model's two-tone and dynamic-range records are missing (signoff/pending, records)"; exit 2
 
-test:
+test: draw
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/lepstep_core.toml
 
 # doc/sp_typ.png is generated here from the typical-corner sp bench and committed
-plots:
+plots: draw
 	signoff sim $(CONFIG) sp --corner typ --samples 0
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/plot_sp.py $(SIM).sp/spec/sp/typ/sp_high.s2p \
 		$(SIM).sp/spec/sp/typ/sp_low.s2p doc/sp_typ.png

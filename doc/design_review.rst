@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three independent passes that read only the specification and the plan, and a second review later added two cases. Each case below held for the plan. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
+The plan was reviewed before any design work by three independent passes that read only the specification and the plan (cases 1 to 9). The landed schematic design was reviewed in a second round (cases 10 to 15), and the layout plan in a third (cases 16 to 20). Case 21 was found when the port table was checked against the bias block. Each case below held for the design as it then stood. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
 
 .. list-table::
    :header-rows: 1
@@ -21,17 +21,17 @@ The plan was reviewed before any design work by three independent passes that re
      - Q3 is overdriven at -20 dBm in the low range, with about 100 mV at its base and no degeneration.
      - binding row
      - Le2 (150 pH) degenerates Q3, the gain is held near 18 dB by a load across L1, and Q3's current at both levels is printed.
-     - compress bench at every corner: gain_drop with c1_swing_v, q3_base_swing_v, q3_current_small_ma and q3_current_large_ma.
+     - compress bench at every corner: gain_drop with c1_swing_v, q3_base_swing_v, output_current_small_ma and output_current_large_ma.
    * - 3
      - A 3 mA output stage cannot carry the -20 dBm output current in the high range.
      - binding row
      - The output stage carries 5 mA (two Nx=10 for Q3, three Nx=10 for Q4) and the gain is bounded near 19 dB at fast.
-     - headroom bench at fast: vce_peak with c2_swing_high_v and q4_ac_ratio_high, and the compress bench at fast.
+     - headroom bench at fast: vce_peak with c2_swing_high_v and output_ac_ratio_high, and the compress bench at fast.
    * - 4
      - Q1's added base-emitter capacitance was sized at typ only, so its ac current at -20 dBm reaches 0.75 of its bias at fast.
      - binding row
      - Q1 is two Nx=10 devices with 60 fF added. Its ac current is 0.34 of its bias at typ and 0.40 at fast.
-     - compress bench (q1_ac_ratio) and headroom bench (q1_ac_ratio_high) at fast, noise bench at hot (nf_high).
+     - compress bench (input_ac_ratio) and headroom bench (input_ac_ratio_high) at fast, noise bench at hot (nf_high).
    * - 5
      - Q1 keeps only 0.37 to 0.38 V at slow under swing with a Nx=4 cascode.
      - binding row
@@ -58,14 +58,64 @@ The plan was reviewed before any design work by three independent passes that re
      - Each range and level writes its own file, and the readers refuse truncation, a missing node, NaN, 'timestep too small' and a failed operating point.
      - pytest reader and worst-case cases (tests/test_readers.py, tests/test_worst.py).
    * - 10
-     - No configuration judges the extracted core, so an LVS mismatch or the wiring capacitance at c1 and c2 could pass on the schematic.
-     - binding rows
-     - Not built yet. Once the core is drawn, a configuration of kind analog for lepstep_core carries every binding row and the model's agreement, with benches that join the extracted core to lepstep_coils.
-     - signoff/pending, core_layout.
+     - The low range is a detuned amplifier. Across 26.5 to 29.5 GHz the step runs from 7.3 to 5.3 dB at typ, and the range change turns S21's phase by 32 to 43 degrees at 28 GHz, which a phased-array user calibrates per range.
+     - accuracy
+     - The sp bench is to print the least and greatest step over the band, the phase change at 28 GHz and the highest S22 in each range, and the datasheet is to show them. Not built yet.
+     - signoff/pending, band_figures.
    * - 11
+     - The highest safe RF input is not stated. At -13 dBm in the high range Q4's collector-emitter voltage passes BVceo.
+     - rating
+     - The compression sweep is to record every HBT's peak Vce at each level, and the datasheet to state the highest input under 1.5 V at fast. Not built yet.
+     - signoff/pending, records.
+   * - 12
+     - The step has little mismatch margin at fast, where 3 sigma of the seeds at typ would reach 8.2 dB.
+     - binding row
+     - The step is centred on the extraction by the c2 tuning capacitor (4 um) and k(p,3) = k(s,3) = 0.64, with three recorded attempts.
+     - 30 seeds at typ, fast and hot on the extraction, outside CI, in doc/failures.rst (Step off centre on the extraction), then gain_step at every corner and gain_step_mismatch.
+   * - 13
+     - The reference emitter resistors copy a coil loss that a drawn coil does not have at DC, so on silicon both stages would run 8 to 10% high.
+     - accuracy
+     - Each coil has its spiral's DC resistance and a skin-loss ladder for the rest of its Q, and the reference emitter resistors are ten times the DC resistance of each emitter path, coil and wires.
+     - coupling bench (q_lg to q_l3, each 15 at 28 GHz) and the power bench with input_stage_current at typ.
+   * - 14
+     - No row shows that the bias references are stable. Without the bypass capacitor a reference loop peaks 1.7 to 2.8 times between 0.25 and 0.53 GHz and every row still passes.
+     - stability
+     - The bias bench is to print each reference node's impedance peak over its DC value from 10 MHz to 5 GHz, held by a row at every corner, with a planted fault that removes a bypass capacitor. Not built yet.
+     - signoff/pending, bias_stability.
+   * - 15
+     - The output stage runs past its current budget at fast, and Q4 keeps 0.37 to 0.38 V at the crossings of fast process with 85 C or wcs passives with bcs HBTs.
+     - headroom, not bound
+     - None beyond the listing, since the specification binds 0.4 V at slow only. The crossings were run again on the extraction.
+     - crossed-corner runs on the extraction, outside CI, in doc/failures.rst, and signoff/pending, crossing_headroom.
+   * - 16
+     - Both configurations would list lepstep_core with only its own file, so LVS and extraction stop on the missing block subcircuits, and the block benches lose theirs.
+     - function
+     - The core's schematic key lists the core file and its four block files. The bias and coupling benches include their block's netlist and say in their rows that they judge the schematic.
+     - signoff/lepstep_core.toml (lvs, pex) and signoff/lepstep.toml, whole, in CI.
+   * - 17
+     - Inner probes under the lepstep wrapper and the device currents of merged HBTs would not survive extraction, so the headroom, compress, power and function benches would fail.
+     - function
+     - Each deck instantiates lepstep_core and lepstep_coils, reads the stage currents on zero-volt sources in the e1 and e2 lines, and probes nets that are labelled in the core's top cell. The table reader takes a probe under its flattened name.
+     - every bench at every corner on the extraction in CI, and tests/test_readers.py for the flattened names.
+   * - 18
+     - The first planted fault patched the schematic only, which the extraction would not see, and a patch to the Magic script is not redrawn without a build.
+     - coverage
+     - The switch fault patches the switch's schematic and its drawing alike, and each fault that touches the drawing rebuilds it with make draw. A third fault leaves one Q1 half's emitter off the strap.
+     - faults check of both configurations: switch_gate_from_range fails spec:gain_step and q1_emitter_off_strap fails lvs.
+   * - 19
+     - A clean clone has no layout, since the GDS is built into build/, and the new locked file would fail the lock check until copied.
+     - function
+     - The locked file is copied, make test depends on make draw, and CI checks Magic, netgen and KLayout before it runs.
+     - .ci/run on a clean clone with a copy of the shared folder beside it.
+   * - 20
+     - A 19 pH wire at c2, in series with Lp but not coupled to L3, moves the step by about 1 dB unseen.
+     - binding row
+     - Each connection between the core and a coil and each coil's return is its own uncoupled wire in netlist/lepstep_coils.spice, sized from the drawn length and width, and the coils are shortened by their wires. The step is centred with them in.
+     - gain_step at every corner, and the run with the c2 wire 50% high and low in doc/failures.rst.
+   * - 21
      - iref was described as sunk into the pin, while the PMOS diode behind it conducts only when current is drawn out. A source pushing current in leaves the amplifier unbiased.
      - function
      - The port table and the benches state that an external sink draws 100 uA out of iref to gnd, with the pin about one PMOS Vgs below vcc.
-     - project row iref_pin (power bench) at every corner. The power bench with 100 uA pushed into the pin, run once at typ outside CI, gave 66 nA in each stage and the pin 0.85 V above vcc, which fails iref_pin and dc_power.
+     - project row iref_pin (power bench) at every corner. The power bench with 100 uA pushed into the pin, run once at typ outside CI on the schematic, gave 66 nA in each stage and the pin 0.85 V above vcc, which fails iref_pin and dc_power.
 
-The sizing has moved from the plan in two places since the review: Le2 is 150 pH rather than 0.2 to 0.4 nH, and a 420 ohm load lies across L1. Both are recorded with their reasons in doc/failures.rst. They have not had an independent review yet, which is listed in signoff/pending.
+The two sizing changes from the plan, Le2 of 150 pH rather than 0.2 to 0.4 nH and the 420 ohm load across L1, were found sound in the second round. Their reasons are in doc/failures.rst.

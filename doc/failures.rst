@@ -8,6 +8,55 @@ Coil loss moved the bias
 
 With the coils' series loss in the emitters (1.4 ohm in Le, 3.5 ohm in a 300 pH Le2), Q1 ran at 4.56 mA and Q3 at 3.84 mA at typ, because the mirror references had no matching drop. Each reference now has an rsil in its emitter at ten times the series loss of its stage's coil, which brings both stages to 5.02 mA at typ (power bench).
 
+Coil loss copied a DC drop the metal lacks
+------------------------------------------
+
+Each coil's loss was a series resistor sized for a Q of 15 at 28 GHz, so Le dropped 7 mV and Le2 9 mV of DC, and each reference emitter resistor copied that drop. A drawn top-metal spiral has about 0.2 to 0.3 ohm at DC, so on silicon both stages would have run 8 to 10% high. Each coil now has its spiral's DC resistance (1.8 ohm per nH) in series and a skin-loss ladder (a resistor of twice the remaining loss across an inductor of equal reactance at 28 GHz) that makes up the rest of the Q and carries no DC. The coupling bench prints a Q of 15.0 for every coil at typ. The reference emitter resistors are now ten times the DC resistance of each emitter path, coil and wires (2.5 and 3.1 ohm), and the input stage carries 5.03 mA at typ (power bench, schematic, typ).
+
+Wires diluted the transformer coupling
+--------------------------------------
+
+With each core-to-coil connection and each coil return drawn in as its own uncoupled inductor (0.55 pH per um of 5 um TopMetal2, lengths from the floorplan), the effective coupling from c2 to rf_out fell from 0.72 to 0.62 with the switch open, below the 0.65 of the coupling_open row, and the step fell to 5.3 dB at typ once k(p,s) was raised alone. k(p,s) is now 0.79 between the coils (0.70 effective). The wire lengths were then replaced by the drawn ones, and the step was centred on the extracted core (next entry).
+
+Step off centre on the extraction
+---------------------------------
+
+The first extraction, with the drawn wire lengths in the coil netlist and the 5.5 um tuning capacitor, put the high-range peak at 27 GHz and the step at 4.55 dB at typ, because about 17 fF of drawn wiring sits at c2. Each attempt below was run with the sp bench on the extraction, nominal at each corner and with the 30 fixed mismatch seeds at typ, fast and hot (`signoff sim signoff/lepstep.toml sp --corner C --samples 30`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - nominal step, typ / fast / hot
+     - 30 seeds
+     - result
+   * - tuning capacitor 4.9 um, k(p,3) = k(s,3) = 0.66
+     - 6.28 / 7.17 / 5.12 dB
+     - hot 4.34 to 5.83 dB, sigma 0.43 dB
+     - 3 sigma below the hot nominal is 3.8 dB, outside 4 dB
+   * - 4.9 um, 0.675
+     - 6.71 / 7.61 / 5.50 dB
+     - fast 7.18 to 7.90 dB, sigma 0.20 dB
+     - 3 sigma above the fast nominal is 8.2 dB, outside 8 dB
+   * - 4.0 um, 0.64
+     - 6.54 / 6.96 / 5.80 dB
+     - mean and sigma 6.52 and 0.21 dB at typ, 6.95 and 0.09 dB at fast, 5.78 and 0.32 dB at hot
+     - mean less 3 sigma 5.90, 6.68 and 4.82 dB, mean plus 3 sigma 7.14, 7.22 and 6.75 dB, within 4 to 8 dB
+
+The spread between fast and hot comes from the c2 tank moving with the corner (peak at 29.5 GHz at fast and 26.5 GHz at hot with the 4.9 um capacitor). Nominal runs at k(p,3) = 0.668 showed it falling from 2.5 dB with a 5.3 um capacitor to 1.7 dB with 4.5 um, and to 0.8 dB with 3.5 um (k 0.62), where the high range tilts by 1.7 dB across 26.5 to 29.5 GHz. The 4 um capacitor puts the high-range peak at 29.5 GHz at typ, with 17.6 to 18.8 dB across the band.
+
+With the c2 wire's inductance 50% low and 50% high and the coil unchanged, the nominal step reads 6.86 and 5.97 dB at typ, 7.07 and 6.71 dB at fast, and 6.40 and 4.91 dB at hot. The 50% high case at hot would leave 3 sigma of mismatch (0.96 dB) just below 4 dB.
+
+Operating point stalled on the extraction
+-----------------------------------------
+
+On the extracted core, ngspice's first direct Newton solve hit a singular matrix in the segmented 15 kohm rsil chains and took 27 s to recover through gmin stepping at typ. With the c2 wire changed by 50%, gmin and source stepping both failed and the run fell back to a transient operating point that had not finished after 15 minutes. Every configuration now sets noopiter, which goes to gmin stepping at once, and the operating point takes 0.5 to 0.7 s in each of those cases.
+
+Probes renamed by the extraction
+--------------------------------
+
+On the extraction ngspice writes an inner probe under its flattened name (v(xcore.xinput_q1c) for v(xcore.xinput.q1c)), so the headroom and function measurements stopped with a missing vector. The table reader now takes either spelling of a probe, and the exact one first.
+
 Poly compensation resistor drifted
 ----------------------------------
 

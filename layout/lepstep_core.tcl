@@ -1,10 +1,10 @@
 # device sizes that the netlist may still move
 set xreref1_w 6
-set xreref1_l 0.88
+set xreref1_l 1.29
 set xreref2_w 6
-set xreref2_l 1.34
-set xct_w 5.5
-set xct_l 5.5
+set xreref2_l 1.8
+set xct_w 4
+set xct_l 4
 
 gds readonly true
 gds read build/layout/lepstep_pcells.gds

@@ -52,8 +52,13 @@ def read_table(path, names, end=None, rel_tol=1e-6, min_rows=2):
     header = [name.lower() for name in lines[0][1].split()]
     if not header or any(_is_number(name) for name in header):
         raise MeasurementError(f"{path}: no header line of vector names")
+    columns = {}
     for name in names:
-        if name.lower() not in header:
+        for spelling in (name.lower(), extracted_name(name).lower()):
+            if spelling in header:
+                columns[name] = header.index(spelling)
+                break
+        else:
             raise MeasurementError(f"{path}: vector {name} is missing")
 
     # rows
@@ -80,9 +85,17 @@ def read_table(path, names, end=None, rel_tol=1e-6, min_rows=2):
         raise MeasurementError(f"{path}: truncated, {header[0]} ends at {scale[-1]:g}, short of {end:g}")
 
     table = {header[0]: scale}
-    for name in names:
-        table[name] = data[:, header.index(name.lower())]
+    for name, column in columns.items():
+        table[name] = data[:, column]
     return table
+
+
+def extracted_name(name):
+    """The name of a probe once its cell is extracted flat: v(xcore.xinput.q1c) is v(xcore.xinput_q1c)."""
+    match = re.fullmatch(r"(\w+\()([^.()]+)\.([^()]+)(\))", name)
+    if not match:
+        return name
+    return match[1] + match[2] + "." + match[3].replace(".", "_") + match[4]
 
 
 def read_touchstone(path, f_start, f_stop, rel_tol=1e-6):

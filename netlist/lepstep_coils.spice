@@ -9,73 +9,80 @@
 .param l_ls=200p
 .param l_l3=200p
 
-* transformer couplings, between the coils alone
+* transformer couplings, between the coils alone. 0.79 gives 0.70 from c2 to rf_out
+* with the wires in series
 .param k_ps=0.79
 * k(p,3) = k(s,3) sets the step at fixed high-range tuning. an effective coupling of 0.3
 * when shorted would need about 0.78 each and detune c2 to 44 ghz.
-.param k_p3=0.63
-.param k_s3=0.63
+.param k_p3=0.64
+.param k_s3=0.64
 
-* wires between core pins and coils, 5 um topmetal2 about 10 um over the ground plane
-* (0.55 ph/um, 2.2 mohm/um), lengths in um from the floorplan. each return is the
-* coil's cold end to the vcc or gnd plane.
-.param wire_h_per_um=0.55p
-.param wire_ohm_per_um=2.2m
-.param wire_lg=30
-.param wire_e1=15
-.param wire_c1=30
-.param wire_e2=15
-.param wire_c2=25
-.param wire_out=20
-.param wire_tert=20
-.param wire_return=15
+* wires between the devices and each coil, in um: the drawn run inside the core
+* plus 10 um from the core edge to the coil. topmetal2 about 10 um over the
+* ground plane, 11 mohm per square. each return is the coil's cold end to the
+* vcc or gnd plane.
+.param wire_height=10
+.param wire_sheet=0.011
+.param wire_lg=28 width_lg=8
+* e1 is 47 um at 5 um and the 19 um strap over the q1 halves at 9.6 um
+.param wire_e1=76 width_e1=6
+.param wire_c1=64.5 width_c1=5
+.param wire_e2=60 width_e2=5
+* c2 counts a third of the 62 um bar that feeds the q4 row at four points
+.param wire_c2=55 width_c2=3
+.param wire_out=10 width_out=5
+.param wire_tert=17 width_tert=3
+.param wire_return=15 width_return=5
+.func wire_l(length, width) {0.2e-12*length*ln(8*wire_height/width+width/(4*wire_height))}
+.func wire_r(length, width) {wire_sheet*length/width}
 
 * top-metal spiral resistance at dc, about 0.2 to 0.3 ohm for 120 to 150 ph
 .param coil_ohm_per_h=1.8e9
 
 * each coil less its wires
-.param lt_lg={l_lg-wire_h_per_um*wire_lg}
-.param lt_le={l_le-wire_h_per_um*(wire_e1+wire_return)}
-.param lt_l1={l_l1-wire_h_per_um*(wire_c1+wire_return)}
-.param lt_le2={l_le2-wire_h_per_um*(wire_e2+wire_return)}
-.param lt_lp={l_lp-wire_h_per_um*(wire_c2+wire_return)}
-.param lt_ls={l_ls-wire_h_per_um*(wire_out+wire_return)}
-.param lt_l3={l_l3-wire_h_per_um*(wire_tert+wire_return)}
+.param lw_return={wire_l(wire_return, width_return)}
+.param lt_lg={l_lg-wire_l(wire_lg, width_lg)}
+.param lt_le={l_le-wire_l(wire_e1, width_e1)-lw_return}
+.param lt_l1={l_l1-wire_l(wire_c1, width_c1)-lw_return}
+.param lt_le2={l_le2-wire_l(wire_e2, width_e2)-lw_return}
+.param lt_lp={l_lp-wire_l(wire_c2, width_c2)-lw_return}
+.param lt_ls={l_ls-wire_l(wire_out, width_out)-lw_return}
+.param lt_l3={l_l3-wire_l(wire_tert, width_tert)-lw_return}
 
 * input and degeneration coils
-xwlg rf_in lg_hot lepstep_wire l={wire_h_per_um*wire_lg} r={wire_ohm_per_um*wire_lg}
+xwlg rf_in lg_hot lepstep_wire l={wire_l(wire_lg, width_lg)} r={wire_r(wire_lg, width_lg)}
 xlg lg_hot lg lepstep_coil l={lt_lg} r={coil_ohm_per_h*lt_lg}
-xwle e1 le_hot lepstep_wire l={wire_h_per_um*wire_e1} r={wire_ohm_per_um*wire_e1}
+xwle e1 le_hot lepstep_wire l={wire_l(wire_e1, width_e1)} r={wire_r(wire_e1, width_e1)}
 xle le_hot le_cold lepstep_coil l={lt_le} r={coil_ohm_per_h*lt_le}
-xwleret le_cold gnd lepstep_wire l={wire_h_per_um*wire_return} r={wire_ohm_per_um*wire_return}
-xwl1 c1 l1_hot lepstep_wire l={wire_h_per_um*wire_c1} r={wire_ohm_per_um*wire_c1}
+xwleret le_cold gnd lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
+xwl1 c1 l1_hot lepstep_wire l={wire_l(wire_c1, width_c1)} r={wire_r(wire_c1, width_c1)}
 xl1 l1_hot l1_cold lepstep_coil l={lt_l1} r={coil_ohm_per_h*lt_l1}
-xwl1ret l1_cold vcc lepstep_wire l={wire_h_per_um*wire_return} r={wire_ohm_per_um*wire_return}
-xwle2 e2 le2_hot lepstep_wire l={wire_h_per_um*wire_e2} r={wire_ohm_per_um*wire_e2}
+xwl1ret l1_cold vcc lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
+xwle2 e2 le2_hot lepstep_wire l={wire_l(wire_e2, width_e2)} r={wire_r(wire_e2, width_e2)}
 xle2 le2_hot le2_cold lepstep_coil l={lt_le2} r={coil_ohm_per_h*lt_le2}
-xwle2ret le2_cold gnd lepstep_wire l={wire_h_per_um*wire_return} r={wire_ohm_per_um*wire_return}
+xwle2ret le2_cold gnd lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
 
 * load transformer and tertiary coil, coupled here so the loss ladders stay outside
 * the c2 wire is in series with lp but not coupled to l3, so it lowers the step
 .param rs_lp={coil_rs(lt_lp)}
 .param rs_ls={coil_rs(lt_ls)}
 .param rs_l3={coil_rs(lt_l3)}
-xwlp c2 lp_hot lepstep_wire l={wire_h_per_um*wire_c2} r={wire_ohm_per_um*wire_c2}
+xwlp c2 lp_hot lepstep_wire l={wire_l(wire_c2, width_c2)} r={wire_r(wire_c2, width_c2)}
 lp lp_hot lp_loss {lt_lp-rs_lp/omega0}
 xlploss lp_loss lp_dc lepstep_loss r={rs_lp}
 rlpdc lp_dc lp_cold {coil_ohm_per_h*lt_lp}
-xwlpret lp_cold vcc lepstep_wire l={wire_h_per_um*wire_return} r={wire_ohm_per_um*wire_return}
-xwls out ls_hot lepstep_wire l={wire_h_per_um*wire_out} r={wire_ohm_per_um*wire_out}
+xwlpret lp_cold vcc lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
+xwls out ls_hot lepstep_wire l={wire_l(wire_out, width_out)} r={wire_r(wire_out, width_out)}
 ls ls_hot ls_loss {lt_ls-rs_ls/omega0}
 xlsloss ls_loss ls_dc lepstep_loss r={rs_ls}
 rlsdc ls_dc ls_cold {coil_ohm_per_h*lt_ls}
-xwlsret ls_cold gnd lepstep_wire l={wire_h_per_um*wire_return} r={wire_ohm_per_um*wire_return}
+xwlsret ls_cold gnd lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
 * same size as the secondary, so the switch sees about 35 ohm of reactance
-xwl3 tert l3_hot lepstep_wire l={wire_h_per_um*wire_tert} r={wire_ohm_per_um*wire_tert}
+xwl3 tert l3_hot lepstep_wire l={wire_l(wire_tert, width_tert)} r={wire_r(wire_tert, width_tert)}
 l3 l3_hot l3_loss {lt_l3-rs_l3/omega0}
 xl3loss l3_loss l3_dc lepstep_loss r={rs_l3}
 rl3dc l3_dc l3_cold {coil_ohm_per_h*lt_l3}
-xwl3ret l3_cold gnd lepstep_wire l={wire_h_per_um*wire_return} r={wire_ohm_per_um*wire_return}
+xwl3ret l3_cold gnd lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
 kps lp ls {k_ps}
 kp3 lp l3 {k_p3}
 ks3 ls l3 {k_s3}

@@ -128,6 +128,27 @@ def test_table_missing_node():
         read_table(CASES / "tone_pad.txt", ["v(rf_out)", "v(xdut.x1.c1)"], end=200e-12)
 
 
+def test_table_reads_an_extracted_probe_by_its_schematic_name(tmp_path):
+    path = tmp_path / "probes.txt"
+    path.write_text("time v(xcore.xinput_q1c) v(xcore.vb2)\n0 0.61 0.9\n1e-9 0.62 0.9\n")
+    table = read_table(path, ["v(xcore.xinput.q1c)", "v(xcore.vb2)"], end=1e-9)
+    assert list(table["v(xcore.xinput.q1c)"]) == [0.61, 0.62]
+
+
+def test_table_prefers_the_exact_spelling(tmp_path):
+    path = tmp_path / "probes.txt"
+    path.write_text("time v(xcore.xinput_q1c) v(xcore.xinput.q1c)\n0 0.3 0.61\n1e-9 0.3 0.62\n")
+    table = read_table(path, ["v(xcore.xinput.q1c)"], end=1e-9)
+    assert list(table["v(xcore.xinput.q1c)"]) == [0.61, 0.62]
+
+
+def test_table_missing_under_both_spellings(tmp_path):
+    path = tmp_path / "probes.txt"
+    path.write_text("time v(xcore.xinput_q3c)\n0 0.61\n1e-9 0.62\n")
+    with pytest.raises(MeasurementError, match=r"v\(xcore.xinput.q1c\) is missing"):
+        read_table(path, ["v(xcore.xinput.q1c)"], end=1e-9)
+
+
 def test_table_missing_header(tmp_path):
     data = tmp_path / "tone_pad.txt"
     data.write_text("".join((CASES / "tone_pad.txt").read_text().splitlines(keepends=True)[1:]))
