@@ -85,8 +85,8 @@ The plan was reviewed before any design work by three independent passes that re
    * - 15
      - The output stage runs past its current budget at fast, and Q4 keeps 0.37 to 0.38 V at the crossings of fast process with 85 C or wcs passives with bcs HBTs.
      - headroom, not bound
-     - None beyond the listing, since the specification binds 0.4 V at slow only. The crossings were run again on the extraction.
-     - crossed-corner runs on the extraction, outside CI, in doc/failures.rst, and signoff/pending, crossing_headroom.
+     - The specification binds 0.4 V at slow only, but the case grew on the extraction (0.33 V). Le2 was raised from 150 to 200 pH, which holds the c2 swing and the output stage's ac current (0.66 of its bias at fast, on the e2 line), and every HBT keeps at least 0.42 V at every crossing.
+     - crossed-corner runs on the extraction, outside CI, in doc/failures.rst (Q4 headroom at the crossed corners).
    * - 16
      - Both configurations would list lepstep_core with only its own file, so LVS and extraction stop on the missing block subcircuits, and the block benches lose theirs.
      - function
@@ -118,4 +118,4 @@ The plan was reviewed before any design work by three independent passes that re
      - The port table and the benches state that an external sink draws 100 uA out of iref to gnd, with the pin about one PMOS Vgs below vcc.
      - project row iref_pin (power bench) at every corner. The power bench with 100 uA pushed into the pin, run once at typ outside CI on the schematic, gave 66 nA in each stage and the pin 0.85 V above vcc, which fails iref_pin and dc_power.
 
-The two sizing changes from the plan, Le2 of 150 pH rather than 0.2 to 0.4 nH and the 420 ohm load across L1, were found sound in the second round. Their reasons are in doc/failures.rst.
+The two sizing changes from the plan, Le2 of 150 pH rather than 0.2 to 0.4 nH and the 420 ohm load across L1, were found sound in the second round. Le2 has since returned to 200 pH, inside the plan's range, to hold Q4's headroom on the extraction. The reasons for each are in doc/failures.rst.

@@ -6,12 +6,12 @@ Each entry gives what failed, its cause and the fix. Figures come from the whole
 Coil loss moved the bias
 ------------------------
 
-With the coils' series loss in the emitters (1.4 ohm in Le, 3.5 ohm in a 300 pH Le2), Q1 ran at 4.56 mA and Q3 at 3.84 mA at typ, because the mirror references had no matching drop. Each reference now has an rsil in its emitter at ten times the series loss of its stage's coil, which brings both stages to 5.02 mA at typ (power bench).
+With the coils' series loss in the emitters (1.4 ohm in Le, 3.5 ohm in a 300 pH Le2), Q1 ran at 4.56 mA and Q3 at 3.84 mA at typ, because the mirror references had no matching drop. Each reference was given an rsil in its emitter at ten times the series loss of its stage's coil, which brought both stages to 5.02 mA at typ (power bench, schematic). The next entry replaces that loss.
 
 Coil loss copied a DC drop the metal lacks
 ------------------------------------------
 
-Each coil's loss was a series resistor sized for a Q of 15 at 28 GHz, so Le dropped 7 mV and Le2 9 mV of DC, and each reference emitter resistor copied that drop. A drawn top-metal spiral has about 0.2 to 0.3 ohm at DC, so on silicon both stages would have run 8 to 10% high. Each coil now has its spiral's DC resistance (1.8 ohm per nH) in series and a skin-loss ladder (a resistor of twice the remaining loss across an inductor of equal reactance at 28 GHz) that makes up the rest of the Q and carries no DC. The coupling bench prints a Q of 15.0 for every coil at typ. The reference emitter resistors are now ten times the DC resistance of each emitter path, coil and wires (2.5 and 3.1 ohm), and the input stage carries 5.03 mA at typ (power bench, schematic, typ).
+Each coil's loss was a series resistor sized for a Q of 15 at 28 GHz, so Le dropped 7 mV and Le2 9 mV of DC, and each reference emitter resistor copied that drop. A drawn top-metal spiral has about 0.2 to 0.3 ohm at DC, so on silicon both stages would have run 8 to 10% high. Each coil now has its spiral's DC resistance (1.8 ohm per nH) in series and a skin-loss ladder (a resistor of twice the remaining loss across an inductor of equal reactance at 28 GHz) that makes up the rest of the Q and carries no DC. The coupling bench prints a Q of 15.0 for every coil at typ. The reference emitter resistors are now ten times the DC resistance of each emitter path, coil and wires. With the floorplan's wire estimates they were 2.5 and 3.1 ohm and the input stage carried 5.03 mA at typ (power bench, schematic). With the drawn wires and Le2 of 200 pH they are 3.0 and 4.5 ohm, and the input stage carries 5.04 mA on the extraction.
 
 Wires diluted the transformer coupling
 --------------------------------------
@@ -42,10 +42,19 @@ The first extraction, with the drawn wire lengths in the coil netlist and the 5.
      - 6.54 / 6.96 / 5.80 dB
      - mean and sigma 6.52 and 0.21 dB at typ, 6.95 and 0.09 dB at fast, 5.78 and 0.32 dB at hot
      - mean less 3 sigma 5.90, 6.68 and 4.82 dB, mean plus 3 sigma 7.14, 7.22 and 6.75 dB, within 4 to 8 dB
+   * - 4.0 um, 0.64, with Le2 raised to 200 pH (next entry but one)
+     - 6.67 / 7.03 / 5.96 dB
+     - mean and sigma 6.65 and 0.19 dB at typ, 7.02 and 0.07 dB at fast, 5.94 and 0.31 dB at hot
+     - mean less 3 sigma 6.09, 6.81 and 5.01 dB, mean plus 3 sigma 7.21, 7.23 and 6.88 dB, within 4 to 8 dB
 
-The spread between fast and hot comes from the c2 tank moving with the corner (peak at 29.5 GHz at fast and 26.5 GHz at hot with the 4.9 um capacitor). Nominal runs at k(p,3) = 0.668 showed it falling from 2.5 dB with a 5.3 um capacitor to 1.7 dB with 4.5 um, and to 0.8 dB with 3.5 um (k 0.62), where the high range tilts by 1.7 dB across 26.5 to 29.5 GHz. The 4 um capacitor puts the high-range peak at 29.5 GHz at typ, with 17.6 to 18.8 dB across the band.
+The spread between fast and hot comes from the c2 tank moving with the corner (peak at 29.5 GHz at fast and 26.5 GHz at hot with the 4.9 um capacitor). Nominal runs at k(p,3) = 0.668 showed it falling from 2.5 dB with a 5.3 um capacitor to 1.7 dB with 4.5 um, and to 0.8 dB with 3.5 um (k 0.62), where the high range tilts by 1.7 dB across 26.5 to 29.5 GHz. The 4 um capacitor put the high-range peak at 29.5 GHz at typ, with 17.6 to 18.8 dB across the band. With Le2 of 200 pH the peak is at 30 GHz, with 15.5 to 17.2 dB across the band (sp bench at typ, from make plots).
 
-With the c2 wire's inductance 50% low and 50% high and the coil unchanged, the nominal step reads 6.86 and 5.97 dB at typ, 7.07 and 6.71 dB at fast, and 6.40 and 4.91 dB at hot. The 50% high case at hot would leave 3 sigma of mismatch (0.96 dB) just below 4 dB.
+With the c2 wire's inductance 50% low and 50% high and the coil unchanged, the nominal step read 6.86 and 5.97 dB at typ, 7.07 and 6.71 dB at fast, and 6.40 and 4.91 dB at hot with Le2 of 150 pH. With Le2 of 200 pH it reads 6.95 and 6.15 dB at typ, 7.11 and 6.83 dB at fast, and 6.53 and 5.10 dB at hot, so even the 50% high case at hot keeps 3 sigma of mismatch (0.93 dB) above 4 dB.
+
+Q4 lost its headroom on the extraction
+--------------------------------------
+
+On the extraction, with the step centred, the high range gave 18.5 dB at typ and c2 swung 0.48 V at -20 dBm, so Q4 kept only 0.38 V at typ and at fast, and 0.33 to 0.35 V at the crossings of fast process with 85 C and of wcs passives with bcs HBTs (headroom bench). The row binds 0.4 V at slow only, where Q4 kept 0.42 V. A smaller load across L1 was tried first on the schematic: 225 ohm in place of 420 ohm cut the gain by 0.6 dB but added 0.15 dB of noise figure at hot and gave back only 18 mV. Raising Le2 from 150 to 200 pH, inside the plan's 0.2 to 0.4 nH, lowers the output stage's transconductance without touching the noise of the input stage. S21 falls to 16.6 dB at typ, the noise figure at hot rises from 4.09 to 4.15 dB, Q4 keeps 0.46 V at typ, 0.48 V at fast and 0.42 V at those two crossings, and the lowest Vce at slow is 0.42 V, now on Q3 (sp, noise and headroom benches on the extraction, one run at each corner). The reference emitter resistor of the output stage follows the new coil (4.5 ohm).
 
 Operating point stalled on the extraction
 -----------------------------------------
@@ -75,12 +84,12 @@ The first cut had Q1 as one Nx=10 device at 4.8 mA, and the noise figure was 3.9
 Gain too high for -20 dBm
 -------------------------
 
-With Le2 of 300 to 600 pH, as the plan sized it, and no load across L1, the high-range gain was 21 to 24 dB at typ. At -20 dBm in the high range the output stage then had to deliver up to +4 dBm. Q4's collector-emitter voltage fell to 0.29 V at typ, and Q3's to 0.17 V at slow with 600 pH, because Q3's emitter swings by its ac current times the reactance of Le2 and its collector sits only one Vbe below vcc. The gain is now held near 18 dB at typ, Le2 is 150 pH, and Q4 is three Nx=10 devices at a low current density, whose lower Vbe raises Q3's collector. The lowest collector-emitter voltage at slow is 0.43 V in the sign-off run.
+With Le2 of 300 to 600 pH, as the plan sized it, and no load across L1, the high-range gain was 21 to 24 dB at typ. At -20 dBm in the high range the output stage then had to deliver up to +4 dBm. Q4's collector-emitter voltage fell to 0.29 V at typ, and Q3's to 0.17 V at slow with 600 pH, because Q3's emitter swings by its ac current times the reactance of Le2 and its collector sits only one Vbe below vcc. The gain was then held near 18 dB at typ with Le2 of 150 pH, and Q4 became three Nx=10 devices at a low current density, whose lower Vbe raises Q3's collector. The lowest collector-emitter voltage at slow was 0.43 V in the sign-off run of the schematic. Le2 is now 200 pH (see Q4 lost its headroom on the extraction).
 
 Load resistor alone cost noise
 ------------------------------
 
-Holding the gain near 17 dB with a small Le2 (60 to 100 pH) and a 100 to 170 ohm load across L1 put the noise figure at 3.5 to 4.0 dB at typ. The first stage's transconductance at 28 GHz is only about 35 mS, so the load's noise, referred to the input, is large. Gain taken after Q3's base costs less noise, so Le2 went up to 150 pH, which Q3's headroom still allows, and the load across L1 went up to 420 ohm. The noise figure is 2.73 dB at typ and 3.96 dB at hot in the sign-off run.
+Holding the gain near 17 dB with a small Le2 (60 to 100 pH) and a 100 to 170 ohm load across L1 put the noise figure at 3.5 to 4.0 dB at typ. The first stage's transconductance at 28 GHz is only about 35 mS, so the load's noise, referred to the input, is large. Gain taken after Q3's base costs less noise, so Le2 went up to 150 pH, which Q3's headroom still allows, and the load across L1 went up to 420 ohm. The noise figure was 2.73 dB at typ and 3.96 dB at hot in the sign-off run of the schematic.
 
 Tapped interstage overdrove Q2
 ------------------------------
@@ -100,26 +109,74 @@ After `reset` the device-current vectors named by `save` were no longer saved, a
 Q4 headroom at the crossed corners
 ----------------------------------
 
-The crossed-corner runs (whole circuit, sp, noise, compress and headroom decks through the product's measurement code, outside CI) gave these lowest collector-emitter voltages at -20 dBm, all on Q4 in the high range:
+The crossed-corner runs (sp, noise, compress and headroom decks through the product's measurement code, outside CI) were made on the schematic first. The lowest collector-emitter voltage at -20 dBm, on Q4 in the high range, was 0.37 V with wcs passives and bcs HBTs and 0.38 V for fast process at 85 C at either supply, against a row that binds 0.4 V at slow only. They were run again on the extraction after Le2 was raised to 200 pH (Q4 lost its headroom on the extraction), with the corners defined in a scratch configuration beside signoff/lepstep.toml and each deck copied with iref changed for the last two rows:
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
+     - S21 high
+     - step
+     - noise figure
+     - highest S11
+     - gain drop
      - lowest Vce
+     - peak Vce
    * - fast process at 85 C, 1.425 V
-     - 0.38 V
+     - 15.9 dB
+     - 6.90 dB
+     - 2.96 dB
+     - -14.9 dB
+     - 0.09 dB
+     - 0.42 V
+     - 1.06 V
    * - fast process at 85 C, 1.575 V
-     - 0.38 V
+     - 15.9 dB
+     - 6.94 dB
+     - 2.93 dB
+     - -14.7 dB
+     - 0.08 dB
+     - 0.42 V
+     - 1.06 V
    * - wcs passives with bcs HBTs, 1.5 V, 27 C
-     - 0.37 V
+     - 17.2 dB
+     - 6.96 dB
+     - 2.50 dB
+     - -15.1 dB
+     - 0.09 dB
+     - 0.42 V
+     - 1.17 V
    * - bcs passives with wcs HBTs, 1.5 V, 27 C
-     - 0.49 V
+     - 15.8 dB
+     - 6.32 dB
+     - 3.31 dB
+     - -15.8 dB
+     - 0.14 dB
+     - 0.51 V
+     - 1.11 V
    * - slow at 1.575 V, -40 C
-     - 0.48 V
+     - 17.4 dB
+     - 6.22 dB
+     - 2.63 dB
+     - -16.1 dB
+     - 0.14 dB
+     - 0.49 V
+     - 1.24 V
    * - typ with iref at 90 uA
-     - 0.44 V
+     - 16.3 dB
+     - 6.67 dB
+     - 2.94 dB
+     - -16.4 dB
+     - 0.15 dB
+     - 0.47 V
+     - 1.12 V
    * - typ with iref at 110 uA
-     - 0.41 V
+     - 17.0 dB
+     - 6.67 dB
+     - 2.81 dB
+     - -15.3 dB
+     - 0.10 dB
+     - 0.45 V
+     - 1.16 V
 
-Q4's collector-emitter voltage is its own Vbe plus 10 mV at DC, and Vbe is lowest when hot or with bcs HBTs, where the gain and the c2 swing are also high. The specification binds this headroom at the slow corner only, so no row fails, but the case is listed in signoff/pending. Every other row was met at every crossing: S21 16.7 to 18.8 dB, step 5.7 to 7.1 dB, noise figure at most 3.16 dB, S11 at most -14.9 dB, gain drop at most 0.24 dB.
+Every row held at every crossing, and every HBT kept at least 0.42 V.

@@ -2,7 +2,7 @@
 set xreref1_w 6
 set xreref1_l 1.29
 set xreref2_w 6
-set xreref2_l 1.8
+set xreref2_l 2.58
 set xct_w 4
 set xct_l 4
 

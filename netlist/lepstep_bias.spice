@@ -19,7 +19,7 @@ xriso1 ref1 vb1 gnd rsil w=0.5u l=27u b=3 ; 1.50 kohm
 
 * output stage reference
 xqref2 ref2 base2 eref2 gnd npn13G2 Nx=2 ; a tenth of the two q3 halves, at their current density
-xreref2 eref2 gnd gnd rsil w=6u l=1.8u ; 3.6 ohm, ten times the dc resistance of le2 and its wires
+xreref2 eref2 gnd gnd rsil w=6u l=2.58u ; 4.5 ohm, ten times the dc resistance of le2 and its wires
 xrref2 ref2 base2 gnd rsil w=0.5u l=27u b=39 ; 15 kohm, ten times xriso2
 xcbypass2 ref2 base2 cap_cmim w=18u l=18u ; 0.49 pF
 xcref2 ref2 gnd cap_cmim w=36.5u l=36.5u ; 2.0 pF, under 3 ohm at 28 GHz

@@ -4,7 +4,7 @@
 .param l_lg=250p
 .param l_le=120p
 .param l_l1=200p
-.param l_le2=150p
+.param l_le2=200p
 .param l_lp=250p
 .param l_ls=200p
 .param l_l3=200p

@@ -5,7 +5,8 @@
 xcc c1 vb2 cap_cmim w=16u l=16u
 
 * gain device, two nx=10 halves for half the base resistance
-* le2 at e2 sets the stage gain; 150 ph keeps the emitter swing within q3's headroom at slow
+* le2 at e2 sets the stage gain. 200 ph holds the c2 swing at -20 dbm, so q4 keeps 0.4 v
+* at the crossed corners, while q3's emitter swing stays within its headroom at slow
 xq3 q3c vb2 e2 gnd npn13G2 Nx=10
 xq3b q3c vb2 e2 gnd npn13G2 Nx=10
 
@@ -17,7 +18,7 @@ xrcb2 vcc cb2 gnd rsil w=1u l=28u
 xccb2 cb2 gnd cap_cmim w=26u l=26u
 
 * c2 tuning against lp, with about 17 fF of drawn wiring beside it. the high range
-* peaks near 29.5 ghz at typ, which halves the step's spread between fast and hot
+* peaks near 30 ghz at typ, which halves the step's spread between fast and hot
 xct c2 gnd cap_cmim w=4u l=4u
 
 .ends lepstep_output

@@ -1,6 +1,6 @@
 # lepstep
 
-lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2. Two cascode npn13G2 stages give about 18 dB of gain in the high range. A third coil lies under the output transformer, and an sg13_lv switch shorts it in the low range, which lowers the effective coupling and detunes the primary, so the 28 GHz gain steps down by about 6.5 dB. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure.
+lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2. Two cascode npn13G2 stages give about 16.5 dB of gain in the high range. A third coil lies under the output transformer, and an sg13_lv switch shorts it in the low range, which lowers the effective coupling and detunes the primary, so the 28 GHz gain steps down by about 6.5 dB. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure.
 
 ```
                           vcc                              vcc
@@ -16,90 +16,120 @@ lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5
                                    iref
 ```
 
-The coils are lumped coupled inductors with a Q of 15 at 28 GHz, each with its series loss. They lie outside the core, which holds both stages, the switch, the bias and their resistors and capacitors. The core is not drawn yet, so every figure below is from the schematic netlists with estimated wire loads.
+The coils are lumped coupled inductors with a Q of 15 at 28 GHz. Each has the DC resistance of its top-metal spiral, and a skin-loss ladder makes up the rest of its loss at 28 GHz without a DC drop. They lie outside the core, which holds both stages, the switch, the bias and their resistors and capacitors. The core is drawn in Magic from the kit's PCells, and every figure below is simulated on its extraction joined to the coils, with the wire from each device to its coil as an uncoupled inductor in netlist/lepstep_coils.spice.
 
 ## Results
 
-All figures are from `signoff run signoff/lepstep.toml` on this tree (the schematic netlists, typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner.
+All figures are from `signoff run signoff/lepstep.toml` on this tree, which simulates the extracted core (typical corner: tt, 1.5 V, 27 C), unless the row names another run. The worst case over the four corners is given where the limit binds every corner.
 
 | figure | typ | worst over corners | limit |
 | --- | --- | --- | --- |
-| S21 at 28 GHz, high range | 17.9 dB | 16.0 dB (hot) | at least 12 dB |
-| gain step at 28 GHz | 6.5 dB | 5.4 to 7.3 dB | 4 to 8 dB |
-| gain step, 30 mismatch samples at typ | 6.0 to 7.1 dB | | 4 to 8 dB |
-| noise figure at 28 GHz, high range | 2.73 dB | 3.96 dB (hot) | at most 4.5 dB |
-| noise figure change between ranges | 0.08 dB | | at most 0.5 dB (stretch) |
-| highest S11, 26.5 to 29.5 GHz, both ranges | -16.3 dB | -11.9 dB (fast) | at most -8 dB |
-| lowest Rollett K, 1 to 60 GHz | 84 | 59 (fast) | above 1 |
-| highest abs(delta), 1 to 60 GHz | 0.874 | 0.874 (typ) | below 1 |
-| gain drop at -20 dBm, low range | 0.19 dB | 0.27 dB (slow) | at most 1 dB |
-| peak collector-emitter voltage, -20 dBm | | 1.25 V (fast) | below 1.5 V at fast |
-| lowest collector-emitter voltage, -20 dBm | | 0.43 V (slow) | at least 0.4 V at slow |
+| S21 at 28 GHz, high range | 16.6 dB | 15.4 dB (hot) | at least 12 dB |
+| gain step at 28 GHz | 6.7 dB | 6.0 to 7.0 dB | 4 to 8 dB |
+| gain step, 30 mismatch samples at typ | 6.3 to 6.9 dB (sigma 0.19 dB) | | 4 to 8 dB |
+| noise figure at 28 GHz, high range | 2.87 dB | 4.15 dB (hot) | at most 4.5 dB |
+| noise figure change between ranges | 0.10 dB | | at most 0.5 dB (stretch) |
+| highest S11, 26.5 to 29.5 GHz, both ranges | -15.9 dB | -11.6 dB (fast) | at most -8 dB |
+| lowest Rollett K, 1 to 60 GHz | 55 | 41 (fast) | above 1 |
+| highest abs(delta), 1 to 60 GHz | 0.946 | 0.946 (typ) | below 1 |
+| gain drop at -20 dBm, low range | 0.12 dB | 0.17 dB (hot) | at most 1 dB |
+| peak collector-emitter voltage, -20 dBm | | 1.23 V (fast) | below 1.5 V at fast |
+| lowest collector-emitter voltage, -20 dBm | | 0.42 V (slow) | at least 0.4 V at slow |
 | DC power | 16.8 mW | | at most 20 mW at typ |
-| whole-circuit tone gain, high range (transient) | 17.9 dB | | at least 12 dB at typ |
-| whole-circuit tone step after the range pin toggles | 6.5 dB | 5.4 to 7.2 dB | 4 to 8 dB |
+| whole-circuit tone gain, high range (transient) | 16.7 dB | | at least 12 dB at typ |
+| whole-circuit tone step after the range pin toggles | 6.6 dB | 5.9 to 7.0 dB | 4 to 8 dB |
+| S21 at 28 GHz, high range, `signoff run signoff/lepstep_core.toml` | 16.6 dB | 15.4 dB (hot) | at least 12 dB |
 | model S21 against the transistors | not built | | within 1 dB |
 | IIP3, low range (model) | not built | | at least -10 dBm (stretch) |
 
+The gain step over the 30 mismatch seeds was also run once at fast and at hot, outside CI (`signoff sim signoff/lepstep.toml sp --corner C --samples 30`). The mean less and plus 3 sigma is 6.09 to 7.21 dB at typ, 6.81 to 7.23 dB at fast and 5.01 to 6.88 dB at hot.
+
+At slow the lowest collector-emitter voltage at -20 dBm is Q3's, 0.42 V. Q4's, in the high range, is 0.46 V at typ (`signoff sim signoff/lepstep.toml headroom --corner typ`) and 0.48 V at fast.
+
 ![S11 and S21 of both ranges at the typical corner](doc/sp_typ.png)
 
-The plot is made by `make plots` (scripts/plot_sp.py) from the sp bench at the typical corner.
+The plot is generated by `make plots` (scripts/plot_sp.py) from the sp bench on the extracted core at the typical corner.
 
 ### Coupling reached
 
-The specification asks for an effective coupling of about 0.7 with the switch open and 0.3 with it shorted. The coupling bench (`signoff sim signoff/lepstep.toml coupling --corner typ`) reads 0.72 open and 0.56 shorted, and the sign-off run gives 0.72 and 0.56 to 0.57 over the corners. In the lumped three-coil network a shorted coupling of 0.3 needs k(p,3) and k(s,3) of about 0.78 each. That removes over half of the primary inductance and moves the c2 tank from 28 to about 44 GHz, so the step would be about 15 dB and break the binding 4 to 8 dB row. L3 (200 pH) and its couplings (0.58 each) are therefore sized by the 28 GHz step at fixed high-range tuning. The shorted coupling is kept as a stretch row (coupling_shorted) that is printed as missed and gates nothing.
+The specification asks for an effective coupling of about 0.7 with the switch open and 0.3 with it shorted. The coupling bench (`signoff sim signoff/lepstep.toml coupling --corner typ`, on the schematic of the switch) reads 0.67 open and 0.52 shorted at every corner, with the wires in series. In the lumped three-coil network a shorted coupling of 0.3 needs k(p,3) and k(s,3) of about 0.78 each. That removes over half of the primary inductance and moves the c2 tank from 28 to about 44 GHz, so the step would be about 15 dB and break the binding 4 to 8 dB row. L3 (200 pH) and its couplings (0.64 each) are therefore sized by the 28 GHz step. The shorted coupling is kept as a stretch row (coupling_shorted) that is printed as missed and gates nothing.
+
+## Layout
+
+![The drawn core](doc/lepstep_core.png)
+
+The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane.
+
+`signoff run signoff/lepstep_core.toml` finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 931 fF of wiring capacitance. About 17 fF of it lies at c2, which the 4 um tuning capacitor allows for. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+
+| pin | drawn run to the devices | wire in the coil netlist |
+| --- | --- | --- |
+| lg | 18 um, 8 um wide | 28 um at 8 um, 13.0 pH |
+| e1 | 47 um at 5 um, and a 19 um strap at 9.6 um | 76 um at 6 um, 39.5 pH |
+| c1 | 54.5 um, 5 um wide | 64.5 um at 5 um, 35.9 pH |
+| e2 | 50 um, 5 um wide | 60 um at 5 um, 33.4 pH |
+| c2 | 24.5 um at 3 um, and a 62 um bar feeding the Q4 row at four points | 55 um at 3 um, 36.1 pH |
+| out | a 3 um pad at the edge | 10 um at 5 um, 5.6 pH |
+| tert | 7 um, 3 um wide | 17 um at 3 um, 11.2 pH |
+
+Each coil's return to vcc or gnd is a 15 um wire at 5 um (8.3 pH), and each coil is shortened by its wires so that each path keeps its inductance.
 
 ## Ports
 
-| port | direction | description |
-| --- | --- | --- |
-| rf_in | input | 50 ohm RF input, DC blocked inside the core |
-| rf_out | output | 50 ohm RF output, DC grounded through the secondary |
-| vcc | supply | 1.425 to 1.575 V |
-| gnd | supply | ground and substrate |
-| range | input | CMOS level. High selects the high range, low the low range |
-| iref | input | bias reference. An external sink draws 100 uA out of the pin to gnd, and the pin sits about one PMOS Vgs (0.55 to 0.64 V) below vcc |
+| port | direction | layer and edge | description |
+| --- | --- | --- | --- |
+| rf_in | input | | 50 ohm RF input, through Lg to the lg pin. DC blocked inside the core |
+| rf_out | output | | 50 ohm RF output, DC grounded through the secondary. The core's out pin is its hot end |
+| vcc | supply | TopMetal2, north | 1.425 to 1.575 V |
+| gnd | supply | TopMetal2, south | ground and substrate |
+| range | input | TopMetal2, east | CMOS level. High selects the high range, low the low range |
+| iref | input | TopMetal2, west | bias reference. An external sink draws 100 uA out of the pin to gnd, and the pin sits about one PMOS Vgs (0.55 to 0.64 V) below vcc |
+
+The core adds one TopMetal2 pin for each coil terminal: lg and e1 on the west edge, c1 on the north edge, e2 on the south edge, and c2, out and tert on the east edge. out connects to no device inside the core.
 
 Note that iref must sink current. A source that pushes current into the pin holds it at vcc, the PMOS multiplier turns off and both stages lose their bias. The project row iref_pin holds the pin between 0.3 and 1.0 V below vcc at every corner.
 
 ## Design
 
-**Input stage.** Q1 is two npn13G2 devices of Nx=10 in parallel at 2.5 mA each, which halves the base resistance of a single device, the largest noise source of the first cut. A 60 fF cap_cmim across its base and emitter lowers the effective fT, so that Q1's ac current at -20 dBm stays near 0.35 of its bias. Le (120 pH) sets the input resistance and Lg (250 pH) with the 480 fF DC block resonates the input. Q2 is one Nx=10 cascode with its base within 10 mV of vcc. A 420 ohm rppd across L1 (200 pH) holds the gain near 18 dB.
+**Input stage.** Q1 is two npn13G2 devices of Nx=10 in parallel at 2.5 mA each, which halves the base resistance of a single device, the largest noise source of the first cut. A 60 fF cap_cmim across its base and emitter lowers the effective fT, so that Q1's ac current at -20 dBm stays near 0.35 of its bias. Le (120 pH) sets the input resistance and Lg (250 pH) with the 480 fF DC block resonates the input. Q2 is one Nx=10 cascode with its base within 10 mV of vcc. A 420 ohm rppd across L1 (200 pH) loads the first stage.
 
-**Output stage.** Q3 is two Nx=10 devices with 150 pH of emitter degeneration (Le2), and Q4 is three Nx=10 devices. Q4 runs at a low current density so that its lower Vbe leaves Q3 its collector-emitter headroom at -40 C. The primary (250 pH) is tuned near 28 GHz by a 45 fF cap_cmim at c2 and the transistor capacitance, and the 200 pH secondary drives rf_out with k(p,s) = 0.7.
+**Output stage.** Q3 is two Nx=10 devices with 200 pH of emitter degeneration (Le2), which holds the c2 swing at -20 dBm, and Q4 is three Nx=10 devices. Q4 runs at a low current density so that its lower Vbe leaves Q3 its collector-emitter headroom at -40 C. The primary path (250 pH, coil and wires) is tuned by a 4 um cap_cmim (about 25 fF) at c2, the drawn wiring and the transistor capacitance, with its high-range peak near 30 GHz at typ (15.5 to 17.2 dB across 26.5 to 29.5 GHz). Tuning above the band halves the step's spread between the fast and hot corners. The 200 pH secondary drives rf_out with k(p,s) = 0.79 between the coils, 0.67 from c2 to rf_out once the wires are in series.
 
 **Coupling switch.** A 64 um sg13_lv_nmos shorts L3 to gnd in the low range. Its gate is fed through a 4.7 kohm rppd from a minimum CMOS inverter on vcc, whose input is the range pin. The switch measures 7.7 ohm on and 31 fF off at typ.
 
-**Bias.** iref feeds a diode-connected sg13_lv_pmos that copies it 5.1 times into one reference leg for each stage. Each leg feeds a diode-connected npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the series loss of the stage's degeneration coil. The block draws 1.12 mA, and the input stage carries 5.02 mA at typ.
+**Bias.** iref feeds a diode-connected sg13_lv_pmos that copies it 5.1 times into one reference leg for each stage. Each leg feeds a diode-connected npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the DC resistance of its stage's emitter path, coil and wires (3.0 and 4.5 ohm). The block draws 1.13 mA, and the input stage carries 5.04 mA at typ (power bench, on the e1 line).
 
 ## Use
 
-The tools this project needs are ngspice 45 with OSDI, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt (numpy, scipy, scikit-rf, pytest), and `signoff`, the sign-off command that runs the benches at every corner and holds each figure to the specification. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. While rows stand in signoff/pending, the run ends in SIGNOFF OPEN.
+The tools this project needs are ngspice 45 with OSDI, Magic, netgen and KLayout, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest), and `signoff`, the sign-off command that runs the benches at every corner and holds each figure to the specification. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. While rows stand in signoff/pending, the run ends in SIGNOFF OPEN.
 
 ```
 make sim MODE=high CORNER=typ     # S-parameters from 1 to 60 GHz and the 28 GHz noise figure
-make test                         # pytest, then signoff run signoff/lepstep.toml
+make layout                       # draw, DRC, LVS, extraction, every bench on it, the layout plot
+make test                         # draw, pytest, then signoff run on both configurations
 ```
 
-`make sim` takes MODE=high or low, CORNER=typ, slow, fast or hot, and TEMP in degrees C to override the corner's temperature. It leaves the Touchstone file in build/sim/. `make compress MODE=low` prints the gain drop at -20 dBm. The targets compress-sweep, layout, model, twotone and datasheet are not built yet and stop with a message that names what is missing.
+`make sim` takes MODE=high or low, CORNER=typ, slow, fast or hot, and TEMP in degrees C to override the corner's temperature. It leaves the Touchstone file in build/sim/. `make compress MODE=low` prints the gain drop at -20 dBm. Every simulation target draws the core first, since the benches simulate its extraction. The targets compress-sweep, model, twotone and datasheet are not built yet and stop with a message that names what is missing.
 
 ## Benches
 
-Every bench is a plain ngspice deck in bench/. Each feeds vcc from the corner's supply through a 0.5 nH, 0.5 ohm bond wire, draws 100 uA out of iref, and drives range through 1 kohm. The figures are computed from the written files by lepstep/post.py, which refuses a truncated or garbled file, a missing node, a NaN, and a log with a failed operating point or 'timestep too small'.
+Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantiate lepstep_core and lepstep_coils themselves, so that signoff substitutes the extracted core and renames its labelled inner nets, and they read each stage's current on a zero-volt source in its emitter line. The bias and coupling block benches include their blocks' netlists and judge the schematic. Each deck feeds vcc from the corner's supply through a 0.5 nH, 0.5 ohm bond wire, draws 100 uA out of iref, and drives range through 1 kohm. The figures are computed from the written files by lepstep/post.py, which refuses a truncated or garbled file, a missing node, a NaN, and a log with a failed operating point or 'timestep too small'.
 
 | bench | analysis | figures |
 | --- | --- | --- |
 | sp | .sp from 1 to 60 GHz in 0.5 GHz steps, both ranges, written as Touchstone | S21 in both ranges, the step, the highest S11, lowest K, highest abs(delta) |
 | noise | .noise at 28 GHz, both ranges | noise figure in both ranges and its change |
-| compress | transient, low range, tones at -40 and -20 dBm | gain drop, c1 and Q3 base swings, Q3 current at both levels, Q1 ac current ratio |
-| headroom | transient, both ranges, -20 dBm | highest and lowest Vce over every HBT, c2 swing, Q4 and Q1 ac current ratios |
+| compress | transient, low range, tones at -40 and -20 dBm | gain drop, c1 and Q3 base swings, output stage current at both levels, input stage ac current ratio |
+| headroom | transient, both ranges, -20 dBm | highest and lowest Vce over every HBT, c2 swing, output and input stage ac current ratios |
 | power | transient from the operating point, both ranges | DC power, each stage's current, the iref pin voltage |
 | function | transient, -40 dBm tone, range toggled at 5 ns | tone gain in both ranges and the step |
-| bias | operating point of the bias block with replicas of both stages | replica currents, bias current, PMOS saturation margin |
-| coupling | ac analysis of the coils and the switch with a current into c2 | transimpedance in both ranges, the step, the effective coupling in both states, the c2 resonance |
+| bias | operating point of the bias block with both stages and the coils as its load | stage currents, bias current, PMOS saturation margin |
+| coupling | ac analysis of the coils and the switch with a current into c2 | transimpedance in both ranges, the step, the effective coupling in both states, each coil's Q at 28 GHz, the c2 resonance |
+
+On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and the whole `signoff run signoff/lepstep.toml` took 4 min 26 s on 8 cores.
 
 The noise figure follows the IEEE definition. The source is a plain 50 ohm resistor at the circuit temperature and the load is noiseless, so F = 1 + (vn² - 4kTR)/(4kT0R), with vn the input-referred noise density, T the circuit temperature and T0 = 290 K.
 
 ## Open items
 
-signoff/pending lists what is not met or not built. At this stage these are the Python model and its agreement row, the drawn and extracted core with its configuration of kind analog, the second and third planted faults, the long records, and the crossed-corner cases that miss a row. The design history is in doc/failures.rst and the review of the plan in doc/design_review.rst.
+signoff/pending lists what is not met or not built. At this stage these are the Python model with its agreement row and the stretch IIP3 row, the second planted circuit fault, the bias stability row and its fault, the band figures of the sp bench and the long records. The crossed corners of the specification's ranges were run once on the extraction outside CI, and every row held there (doc/failures.rst). The design history is in doc/failures.rst and the review in doc/design_review.rst.
