@@ -47,8 +47,9 @@ draw:
 	mkdir -p build/layout
 	rm -f build/layout/lepstep_pcells.gds build/layout/lepstep_core.gds
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pcells.py
-	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lepstep_core.tcl </dev/null
-	@test -s build/layout/lepstep_core.gds || { echo "make draw: Magic wrote no build/layout/lepstep_core.gds"; exit 1; }
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lepstep_core.tcl \
+		</dev/null >build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
+	@test -s build/layout/lepstep_core.gds || { tail -n 40 build/layout/magic.log; echo "make draw: Magic wrote no build/layout/lepstep_core.gds"; exit 1; }
 
 # doc/lepstep_core.png is generated here from the drawn core and committed
 layout-plot: draw
