@@ -9,7 +9,7 @@
 .param l_ls=200p
 .param l_l3=200p
 
-* transformer couplings, between the coils alone. 0.79 gives 0.70 from c2 to rf_out
+* transformer couplings, between the coils alone. 0.79 gives 0.67 from c2 to rf_out
 * with the wires in series
 .param k_ps=0.79
 * k(p,3) = k(s,3) sets the step at fixed high-range tuning. an effective coupling of 0.3

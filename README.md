@@ -60,7 +60,7 @@ The specification asks for an effective coupling of about 0.7 with the switch op
 
 The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane.
 
-`signoff run signoff/lepstep_core.toml` finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 931 fF of wiring capacitance. About 17 fF of it lies at c2, which the 4 um tuning capacitor allows for. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+`signoff run signoff/lepstep_core.toml` finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 932 fF of wiring capacitance (lepstep_core.wiring_fF in its report). About 17 fF of it lies at c2, which the 4 um tuning capacitor allows for. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, with its 861 wiring capacitors, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
 | pin | drawn run to the devices | wire in the coil netlist |
 | --- | --- | --- |
