@@ -56,6 +56,18 @@ Q4 lost its headroom on the extraction
 
 On the extraction, with the step centred, the high range gave 18.5 dB at typ and c2 swung 0.48 V at -20 dBm, so Q4 kept only 0.38 V at typ and at fast, and 0.33 to 0.35 V at the crossings of fast process with 85 C and of wcs passives with bcs HBTs (headroom bench). The row binds 0.4 V at slow only, where Q4 kept 0.42 V. A smaller load across L1 was tried first on the schematic: 225 ohm in place of 420 ohm cut the gain by 0.6 dB but added 0.15 dB of noise figure at hot and gave back only 18 mV. Raising Le2 from 150 to 200 pH, inside the plan's 0.2 to 0.4 nH, lowers the output stage's transconductance without touching the noise of the input stage. S21 falls to 16.6 dB at typ, the noise figure at hot rises from 4.09 to 4.15 dB, Q4 keeps 0.46 V at typ, 0.48 V at fast and 0.42 V at those two crossings, and the lowest Vce at slow is 0.42 V, now on Q3 (sp, noise and headroom benches on the extraction, one run at each corner). The reference emitter resistor of the output stage follows the new coil (4.5 ohm).
 
+Drawing the core
+----------------
+
+These failures were met while the core was drawn, each found by the kit's DRC deck or by LVS through `signoff run signoff/lepstep_core.toml`.
+
+- The kit's KLayout rsil PCell has no bends parameter, so the 15 kohm and 1.5 kohm resistors (b=39 and b=3 in the schematic) are drawn as 40 and 4 straight 27 um segments in series, which LVS merges. Its segment spacing is a pitch, and 0.9 or 1.0 um left a notch in EXTBlock that the extra rules refuse (EXT.b), so the pitch is 0.8 um. In ngspice at typ the segmented resistors read 2.1% and 1.6% above the bent ones, with their 10:1 ratio kept.
+- The KLayout MOS PCells come without gate contacts, body ties or strap metal, so the script draws the poly bar, its contact, the source and drain buses and a tie row for each device.
+- Magic leaves 5 nm of metal around a via cut, which the via enclosure and end rules refuse (V1.c among them), so the script places each lower cut 60 nm inside its metal.
+- Magic's cap_cmim generator stops at 30 um, so every capacitor comes from the KLayout PCells.
+- Magic reports 25 problems on every draw, where its own substrate ties meet the pSD of the PCells' HBT rings. The written GDS passes the kit's deck, and the script says so beside the ties.
+- `signoff extract` writes no netlist when LVS fails, so the layout fault's labels were checked in the netlist of `signoff run --only pex` instead.
+
 Operating point stalled on the extraction
 -----------------------------------------
 

@@ -1,6 +1,6 @@
 # lepstep
 
-lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2. Two cascode npn13G2 stages give about 16.5 dB of gain in the high range. A third coil lies under the output transformer, and an sg13_lv switch shorts it in the low range, which lowers the effective coupling and detunes the primary, so the 28 GHz gain steps down by about 6.5 dB. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure.
+lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2. Two cascode npn13G2 stages give about 16.5 dB of gain in the high range. A third coil lies under the output transformer, and an sg13_lv switch shorts it in the low range, which lowers the effective coupling and detunes the primary, so the 28 GHz gain steps down by about 6.7 dB. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure.
 
 ```
                           vcc                              vcc
