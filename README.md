@@ -126,7 +126,7 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | bias | operating point of the bias block with both stages and the coils as its load | stage currents, bias current, PMOS saturation margin |
 | coupling | ac analysis of the coils and the switch with a current into c2 | transimpedance in both ranges, the step, the effective coupling in both states, each coil's Q at 28 GHz, the c2 resonance |
 
-On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and `bash .ci/run` on a fresh clone, with both sign-off runs and their planted faults, took 4 min 37 s on 8 cores.
+On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and `bash .ci/run` on a fresh clone, with both sign-off runs and their planted faults, took 4 min 50 s on 8 cores.
 
 The noise figure follows the IEEE definition. The source is a plain 50 ohm resistor at the circuit temperature and the load is noiseless, so F = 1 + (vn² - 4kTR)/(4kT0R), with vn the input-referred noise density, T the circuit temperature and T0 = 290 K.
 
