@@ -29,6 +29,7 @@ HBTS = {
 INPUT_CURRENT = "i(vemitter1)"
 OUTPUT_CURRENT = "i(vemitter2)"
 
+
 def report(name, value):
     if not np.isfinite(value):
         raise MeasurementError(f"{name} is not a number")
