@@ -18,6 +18,8 @@ endif
 AT := $(if $(TEMP),--at temp=$(TEMP))
 RUN := $(CORNER)$(if $(TEMP),_temp_$(shell $(PYTHON) -c 'print(float("$(TEMP)"))'))
 SIM := build/signoff/lepstep.sim
+KIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2
+PLOT_LAYOUT := klayout -zz -r layout/plot.py
 
 .PHONY: sim compress compress-sweep layout draw layout-plot model twotone datasheet test plots
 
@@ -40,20 +42,20 @@ compress-sweep:
 layout: draw
 	signoff run signoff/lepstep_core.toml
 	signoff run $(CONFIG)
-	$(MAKE) layout-plot
+	$(PLOT_LAYOUT)
 
 # the drawn core: the kit's pcells from KLayout, then the Magic script, with no simulation
 draw:
 	mkdir -p build/layout
 	rm -f build/layout/lepstep_pcells.gds build/layout/lepstep_core.gds
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pcells.py
-	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lepstep_core.tcl \
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/pcells.py
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/lepstep_core.tcl \
 		</dev/null >build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 	@test -s build/layout/lepstep_core.gds || { tail -n 40 build/layout/magic.log; echo "make draw: Magic wrote no build/layout/lepstep_core.gds"; exit 1; }
 
 # doc/lepstep_core.png is generated here from the drawn core and committed
 layout-plot: draw
-	klayout -zz -r layout/plot.py
+	$(PLOT_LAYOUT)
 
 model:
 	@echo "make model: not built yet, the Python model and its command bench are missing (signoff/pending, model_agreement)"; exit 2

@@ -16,6 +16,10 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
 def headroom_columns(low_vce):
     time = np.linspace(0, 7e-9, 7001)
     tone = np.sin(2 * np.pi * TONE * time)
@@ -40,7 +44,7 @@ def test_headroom_takes_the_worst_device_and_range(tmp_path, capsys):
     write_table(tmp_path / "headroom_high.txt", headroom_columns(0.45))
     write_table(tmp_path / "headroom_low.txt", headroom_columns(0.41))
     post.headroom(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = printed_figures(capsys)
     assert float(printed["vce_min_v"]) == pytest.approx(0.41, abs=2e-3)
     assert float(printed["vce_peak_v"]) == pytest.approx(1.2, abs=2e-3)
     assert float(printed["c2_swing_high_v"]) == pytest.approx(0.2, abs=2e-3)
@@ -64,7 +68,7 @@ def test_function_reads_each_range_in_its_own_window(tmp_path, capsys):
     output = np.where(time <= 5e-9, 4.0, 2.0) * source
     write_table(tmp_path / "function.txt", {"time": time, "v(rf_out)": output, "v(source)": source, "v(xcore.xswitch.gate)": 0 * time})
     post.function(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = printed_figures(capsys)
     assert float(printed["tone_gain_high_db"]) == pytest.approx(20 * np.log10(8), abs=0.02)
     assert float(printed["tone_gain_low_db"]) == pytest.approx(20 * np.log10(4), abs=0.02)
     assert float(printed["tone_step_db"]) == pytest.approx(20 * np.log10(2), abs=0.02)
@@ -79,7 +83,7 @@ def test_power_takes_the_higher_range(tmp_path, capsys, monkeypatch):
             post.INPUT_CURRENT: 5e-3 + 0 * time, post.OUTPUT_CURRENT: 4.8e-3 + 0 * time,
         })
     post.power(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = printed_figures(capsys)
     assert float(printed["dc_power_mw"]) == pytest.approx(18.0, rel=1e-6)
     assert float(printed["iref_pin_v"]) == pytest.approx(0.6, rel=1e-6)
     assert float(printed["input_stage_high_ma"]) == pytest.approx(5.0, rel=1e-6)
