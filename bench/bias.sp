@@ -18,6 +18,10 @@ vemitter2 e2_stage e2 dc 0
 xcoils 0 lg e1 c1 e2 c2 out tert vcc 0 lepstep_coils
 rload out 0 50
 
+* ac test currents into the reference nodes, 1 A so that the node voltage reads in ohms
+iref1test 0 xbias.ref1 dc 0 ac 1
+iref2test 0 xbias.ref2 dc 0 ac 0
+
 .control
 op
 
@@ -45,6 +49,33 @@ echo "bias_current_ma = $&bias_current_ma"
 echo "iref_pin_v = $&iref_pin_v"
 echo "pmos_margin_v = $&pmos_margin_v"
 echo "vce_q1_v = $&vce_q1_v"
+
+* reference loop peaking, one node driven at a time
+* the dc value is the impedance at 1 khz, where it is flat, far below the bypass zero
+* near 20 mhz and the loop near 0.4 ghz
+ac dec 100 1k 5g
+meas ac ref1_dc_ohm find vm(xbias.ref1) at=1k
+meas ac ref1_peak_ohm max vm(xbias.ref1) from=10meg to=5g
+let ref1_peak_ratio = ref1_peak_ohm / ref1_dc_ohm
+set ref1_plot = $curplot
+
+alter iref1test acmag=0
+alter iref2test acmag=1
+ac dec 100 1k 5g
+meas ac ref2_dc_ohm find vm(xbias.ref2) at=1k
+meas ac ref2_peak_ohm max vm(xbias.ref2) from=10meg to=5g
+let ref2_peak_ratio = ref2_peak_ohm / ref2_dc_ohm
+
+* each analysis keeps its vectors in its own plot, so ref1's ratio is read from the first
+let ref1_peak_ratio = {$ref1_plot}.ref1_peak_ratio
+let ref_peak_ratio = ref1_peak_ratio
+if ref2_peak_ratio > ref_peak_ratio
+  let ref_peak_ratio = ref2_peak_ratio
+end
+
+echo "ref1_peak_ratio = $&ref1_peak_ratio"
+echo "ref2_peak_ratio = $&ref2_peak_ratio"
+echo "ref_peak_ratio = $&ref_peak_ratio"
 .endc
 
 .end

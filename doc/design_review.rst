@@ -80,8 +80,8 @@ The plan was reviewed before any design work by three independent passes that re
    * - 14
      - No row shows that the bias references are stable. Without the bypass capacitor a reference loop peaks 1.7 to 2.8 times between 0.25 and 0.53 GHz and every row still passes.
      - stability
-     - The bias bench is to print each reference node's impedance peak over its DC value from 10 MHz to 5 GHz, held by a row at every corner, with a planted fault that removes a bypass capacitor. Not built yet.
-     - signoff/pending, bias_stability.
+     - The bias bench drives each reference node with its own ac test current and prints its highest impedance from 10 MHz to 5 GHz over its value at 1 kHz. The bias_stability row holds it under 1.15, the peak of a two-pole loop at 60 degrees of phase margin. With the bypass capacitors the ratio stays under 1 at every corner (0.90 at hot to 0.996 at fast), since the impedance falls from 10 MHz on.
+     - bias_stability at every corner, and the planted fault bias_bypass_missing (xcbypass1 out of the schematic and the drawing), which read 1.75 (hot) to 3.12 (fast) when run by hand before it was listed.
    * - 15
      - The output stage runs past its current budget at fast, and Q4 keeps 0.37 to 0.38 V at the crossings of fast process with 85 C or wcs passives with bcs HBTs.
      - headroom, not bound

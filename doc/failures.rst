@@ -192,3 +192,8 @@ The crossed-corner runs (sp, noise, compress and headroom decks through the prod
      - 1.16 V
 
 Every row held at every crossing, and every HBT kept at least 0.42 V.
+
+Bias bench lost its first ratio
+-------------------------------
+
+The first bias bench with the reference-node impedances stopped with "vector ref1_peak_ohm is not available" and printed no ratio, because each ngspice analysis keeps its vectors in its own plot and the second ac analysis had replaced the first as the current plot. The bench now computes each ratio right after its own analysis, keeps the first plot's name from $curplot and reads ref1's ratio back from that plot.
