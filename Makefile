@@ -57,8 +57,10 @@ draw:
 layout-plot: draw
 	$(PLOT_LAYOUT)
 
-model:
-	@echo "make model: not built yet, the Python model and its command bench are missing (signoff/pending, model_agreement)"; exit 2
+# the model fitted at one corner, beside the transistors
+model: draw
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 $(AT)
+	$(PYTHON) -m lepstep.model_bench --summary $(SIM).model/spec/model/$(RUN)/model.json
 
 twotone datasheet:
 	@echo "make $@: not built yet, the model's two-tone and dynamic-range records are missing (signoff/pending, records)"; exit 2

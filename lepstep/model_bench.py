@@ -1,0 +1,520 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+from scipy.constants import zero_Celsius
+
+from lepstep import MeasurementError
+from lepstep import model
+from lepstep.noise import noise_figure_db as bench_noise_figure_db
+from lepstep.readers import check_log, read_table, read_touchstone
+from lepstep.rf import s21_db
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = "lepstep_core"
+TONE = 28e9
+SPACING = 200e6
+BANDWIDTH = 100e6
+FREQUENCIES = np.linspace(1e9, 60e9, 119)
+
+# the model's nodes are the core's nets, and rf_in outside it
+BLOCKS = [
+    ("input stage", "rf_in", "c1", {"rf_in", "lg", "vb1", "e1", "xinput_q1c", "xinput_cb", "c1"}),
+    ("output stage", "c1", "c2", {"c1", "vb2", "e2", "xoutput_q3c", "xoutput_cb2", "c2"}),
+    ("transformer", "c2", "out", {"c2", "out", "tert"}),
+]
+# the reference nodes carry 2 pF each, under 3 ohm at 28 GHz
+AC_GROUND = {"gnd", "vcc", "xbias_ref1", "xbias_ref2"}
+
+# hbt groups by base net, since the extraction renumbers devices that share their nets
+GROUPS = {"vb1": "q1", "xinput_cb": "q2", "vb2": "q3", "xoutput_cb2": "q4"}
+GAIN_GROUPS = {"q1": "input stage", "q3": "output stage"}
+ISOLATION = {"vb1": "xbias_ref1", "vb2": "xbias_ref2"}
+
+OPERATING = ["ic", "ib", "gm", "go", "gpi", "gx", "cbe", "cbc", "cbcx", "cbep", "cbcp"]
+MODEL_CARD = ["rbx", "re", "rcx", "rci", "cbeo", "cbco", "xrb", "xre", "xrc", "tnom"]
+
+
+class Simulator:
+    """Writes a deck into the run folder, runs ngspice there and refuses a failed run."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        osdi = sorted(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+        if not osdi:
+            raise MeasurementError("the kit's OSDI models are missing")
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + [f"osdi {path}" for path in osdi]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def run(self, name, body, with_core=True):
+        includes = [f".include {self.header}"] + ([f".include {self.netlist}"] if with_core else [])
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"lepstep model, {name}\n" + "\n".join(includes) + "\n" + body + "\n.end\n")
+        log = self.folder / f"{name}.log"
+        with log.open("w") as output:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
+        text = check_log(log)
+        if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b|interrupted due to error|no simulations run", text, re.I | re.M):
+            raise MeasurementError(f"{log}: ngspice failed (exit {result.returncode})")
+        return text
+
+
+def bench_body(path):
+    """A bench deck without its title, control block and .end, with its includes made absolute."""
+    lines, inside = [], False
+    for line in Path(path).read_text().splitlines()[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif not inside and word != ".end":
+            lines.append(re.sub(r"^\.include\s+(\S+)", lambda match: f".include {ROOT / match[1]}", line))
+    return "\n".join(lines)
+
+
+def bench_control(path):
+    text = Path(path).read_text()
+    match = re.search(r"^\.control\n(.*?)^\.endc", text, re.S | re.M | re.I)
+    if not match:
+        raise MeasurementError(f"{path}: no control block")
+    return ".control\n" + match[1] + ".endc"
+
+
+# the extracted core
+
+def read_core(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: netlist is missing")
+    text = path.read_text()
+    match = re.search(rf"^\.subckt\s+{CORE}\s+(.*?)$(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise MeasurementError(f"{path}: no subcircuit {CORE}")
+    core = {"ports": match[1].split(), "hbts": [], "capacitors": [], "resistors": [], "wiring": []}
+    for line in match[2].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower().startswith("x") and len(words) > 5 and words[5].lower() == "npn13g2":
+            core["hbts"].append({"name": words[0].lower(), "nets": words[1:4], "line": line})
+        elif words[0].lower().startswith("x") and len(words) > 3 and words[3].lower() == "cap_cmim":
+            core["capacitors"].append({"name": words[0].lower(), "nets": words[1:3], "line": line})
+        elif words[0].lower().startswith("x") and len(words) > 4 and words[4].lower() in ("rsil", "rppd"):
+            core["resistors"].append({"name": words[0].lower(), "nets": words[1:3], "line": line})
+        elif words[0].lower().startswith("c") and len(words) == 4:
+            core["wiring"].append({"nets": words[1:3], "value": float(words[3])})
+    if not core["hbts"]:
+        raise MeasurementError(f"{path}: {CORE} holds no npn13g2 at its top level; the model needs the extracted core")
+    return core
+
+
+def groups(core):
+    found = {}
+    for hbt in core["hbts"]:
+        group = GROUPS.get(hbt["nets"][1])
+        if group:
+            found.setdefault(group, []).append(hbt)
+    missing = sorted(set(GROUPS.values()) - set(found))
+    if missing:
+        raise MeasurementError(f"no hbt with the base net of {', '.join(missing)}")
+    return found
+
+
+def top_nodes(core, bench):
+    """The name of each core net in a bench that instantiates the core as xcore."""
+    line = next((line for line in Path(bench).read_text().splitlines() if line.lower().startswith("xcore ")), None)
+    if line is None:
+        raise MeasurementError(f"{bench}: no xcore line")
+    pins = dict(zip(core["ports"], line.split()[1:-1]))
+    return lambda net: "0" if pins.get(net) == "0" else pins.get(net, f"xcore.{net}")
+
+
+# block simulations
+
+def parse_prints(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\S+)\s+=\s+(\S+)\s*$", line)
+        if match:
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"unreadable value in '{line.strip()}'") from None
+    return values
+
+
+def operating_point(simulator, core, node, temperature):
+    hbts = [hbt for members in groups(core).values() for hbt in members]
+    prints = []
+    for hbt in hbts:
+        device = f"q.xcore.{hbt['name']}.qnpn13g2"
+        card = f"xcore.{hbt['name']}:npn13g2_nx_vbic"
+        prints += [f"print @{device}[{name}]" for name in OPERATING]
+        prints += [f"print @{card}[{name}]" for name in MODEL_CARD]
+        prints += [f"print @r.xcore.{hbt['name']}.rsub[resistance]", f"print @c.xcore.{hbt['name']}.csub[capacitance]",
+                   f"print v(xcore.{hbt['name']}.t)"]
+        prints += [f"print v({node(net)})" for net in hbt["nets"] if node(net) != "0"]
+    prints += [f"print v({node(net)})" for pair in ISOLATION.items() for net in pair]
+    text = simulator.run("operating_point", bench_body(ROOT / "bench/sp.sp") + "\n.control\nop\n" + "\n".join(prints) + "\n.endc")
+    return read_operating_point(text, core, node, temperature)
+
+
+def read_operating_point(text, core, node, temperature):
+    """Each gain and cascode hbt's small-signal point, and the isolation resistors, from the printed operating point."""
+    hbts = [hbt for members in groups(core).values() for hbt in members]
+    values = parse_prints(text)
+
+    def value(name):
+        if name.lower() not in values:
+            raise MeasurementError(f"operating point: {name} was not printed")
+        return values[name.lower()]
+
+    def voltage(net):
+        return 0.0 if node(net) == "0" else value(f"v({node(net)})")
+
+    points = {}
+    for hbt in hbts:
+        device = f"@q.xcore.{hbt['name']}.qnpn13g2"
+        card = {name: value(f"@xcore.{hbt['name']}:npn13g2_nx_vbic[{name}]") for name in MODEL_CARD}
+        heat = temperature + value(f"v(xcore.{hbt['name']}.t)")
+        nominal = card["tnom"] + zero_Celsius
+        points[hbt["name"]] = {
+            "point": model.HbtPoint(
+                **{name: value(f"{device}[{name}]") for name in OPERATING},
+                cbeo=card["cbeo"], cbco=card["cbco"],
+                rbx=model.heated(card["rbx"], card["xrb"], heat, nominal),
+                re=model.heated(card["re"], card["xre"], heat, nominal),
+                rcx=model.heated(card["rcx"], card["xrc"], heat, nominal),
+                rci=model.heated(card["rci"], card["xrc"], heat, nominal),
+                rsub=value(f"@r.xcore.{hbt['name']}.rsub[resistance]"),
+                csub=value(f"@c.xcore.{hbt['name']}.csub[capacitance]"),
+                temperature=heat),
+            "vce": voltage(hbt["nets"][0]) - voltage(hbt["nets"][2]),
+            "vbe": voltage(hbt["nets"][1]) - voltage(hbt["nets"][2]),
+            "rise": heat - temperature,
+        }
+
+    # each isolation resistor from its drop and the base current of its stage
+    isolation = {}
+    for base, reference in ISOLATION.items():
+        current = sum(entry["point"].ib for name, entry in points.items()
+                      if next(h for h in hbts if h["name"] == name)["nets"][1] == base)
+        isolation[base] = (voltage(reference) - voltage(base)) / current
+        if not 100 < isolation[base] < 1e5:
+            raise MeasurementError(f"isolation resistor at {base} reads {isolation[base]:g} ohm")
+    return points, isolation
+
+
+def is_model_net(net):
+    return net in AC_GROUND or any(net in nodes for _, _, _, nodes in BLOCKS)
+
+
+def parts(simulator, core):
+    """Each kit capacitor and resistor between model nets, alone at 28 GHz: C and its series R, or R and its shunt C."""
+    chosen = [part for part in core["capacitors"] + core["resistors"]
+              if all(is_model_net(net) for net in part["nets"]) and not all(net in AC_GROUND for net in part["nets"])]
+    lines = []
+    for part in chosen:
+        words = part["line"].split()
+        terminals = 2 if part in core["capacitors"] else 3
+        lines.append(f"{words[0]} p{part['name']} " + " ".join(["0"] * (terminals - 1)) + " " + " ".join(words[1 + terminals:]))
+        lines.append(f"v{part['name']} p{part['name']} 0 dc 0 ac 1")
+    text = simulator.run("parts", "\n".join(lines) + f"\n.control\nac lin 1 {TONE:g} {TONE:g}\n" + "\n".join(
+        f"print real(i(v{part['name']})) imag(i(v{part['name']}))" for part in chosen) + "\n.endc", with_core=False)
+    values = _complex_prints(text)
+    omega = 2 * math.pi * TONE
+    result = []
+    for part in chosen:
+        admittance = -values[f"v{part['name']}"]
+        if part in core["capacitors"]:
+            impedance = 1 / admittance
+            if impedance.imag >= 0:
+                raise MeasurementError(f"capacitor {part['name']} reads {impedance:g} ohm at 28 GHz")
+            result.append({"nets": part["nets"], "kind": "capacitor",
+                           "capacitance": -1 / (omega * impedance.imag), "resistance": impedance.real})
+        else:
+            if admittance.real <= 0:
+                raise MeasurementError(f"resistor {part['name']} reads {admittance:g} S at 28 GHz")
+            result.append({"nets": part["nets"], "kind": "resistor",
+                           "resistance": 1 / admittance.real, "capacitance": admittance.imag / omega})
+    return result
+
+
+def _complex_prints(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^real\(i\((\w+)\)\)\s+=\s+(\S+)", line.strip(), re.I)
+        if match:
+            values.setdefault(match[1].lower(), [None, None])[0] = float(match[2])
+        match = re.match(r"^imag\(i\((\w+)\)\)\s+=\s+(\S+)", line.strip(), re.I)
+        if match:
+            values.setdefault(match[1].lower(), [None, None])[1] = float(match[2])
+    result = {}
+    for name, (real, imaginary) in values.items():
+        if real is None or imaginary is None:
+            raise MeasurementError(f"current of {name} printed in part only")
+        result[name] = complex(real, imaginary)
+    return result
+
+
+def switch(simulator, core):
+    """The impedance at tert of the core alone, with its wiring: off (range high) and on (range low)."""
+    body = f"""
+vsupply vcc 0 {{vdd}}
+isink iref 0 100u
+vrange rdrive 0 {{vdd}}
+rrange rdrive range 1k
+xcore 0 0 vcc 0 vcc 0 tert vcc 0 range iref {CORE}
+vtert tert 0 dc 0 ac 1
+.control
+ac lin 1 {TONE:g} {TONE:g}
+print real(i(vtert)) imag(i(vtert))
+alter vrange dc=0
+ac lin 1 {TONE:g} {TONE:g}
+print real(i(vtert)) imag(i(vtert))
+.endc"""
+    text = simulator.run("switch", body)
+    reals = [float(value) for value in re.findall(r"^real\(i\(vtert\)\)\s+=\s+(\S+)", text, re.M | re.I)]
+    imaginaries = [float(value) for value in re.findall(r"^imag\(i\(vtert\)\)\s+=\s+(\S+)", text, re.M | re.I)]
+    if len(reals) != 2 or len(imaginaries) != 2:
+        raise MeasurementError("switch: the tert current of both ranges was not printed")
+    off, on = (1 / -complex(real, imaginary) for real, imaginary in zip(reals, imaginaries))
+    omega = 2 * math.pi * TONE
+    if off.imag >= 0 or on.real <= 0:
+        raise MeasurementError(f"switch: off {off:g} ohm, on {on:g} ohm at 28 GHz")
+    return {"off_capacitance": -1 / (omega * off.imag), "off_resistance": off.real, "on_resistance": on.real}
+
+
+def transfer_curves(simulator, points, gain_devices):
+    """
+    ic, ib and cbe against the inner vbe of one device of each gain group, at its own vce and
+    temperature without self-heating, which is too slow to follow the tones. Their second- and
+    third-order terms, with the charge's from cbe = dq/dv, are the stage's nonlinearity.
+    """
+    quantities = ("ic", "ib", "cbe")
+    lines, control = [], ["set wr_vecnames", "set wr_singlescale"]
+    for group, name in gain_devices.items():
+        entry = points[name]
+        lines += [f"vcollector_{group} collector_{group} 0 {entry['vce']:.6f}",
+                  f"vbase_{group} base_{group} 0 {entry['vbe']:.6f}",
+                  f"xcurve_{group} collector_{group} base_{group} 0 0 npn13G2 Nx={entry['nx']} selft=0 dtemp={entry['rise']:.4f}"]
+        device = f"@q.xcurve_{group}.qnpn13g2"
+        control += [f"save {device}[vbe] " + " ".join(f"{device}[{quantity}]" for quantity in quantities),
+                    f"dc vbase_{group} {entry['vbe'] - 0.02:.6f} {entry['vbe'] + 0.02:.6f} 0.001",
+                    f"let vbe_{group} = {device}[vbe]"]
+        control += [f"let {quantity}_{group} = {device}[{quantity}]" for quantity in quantities]
+        control += [f"wrdata curve_{group}.txt vbe_{group} " + " ".join(f"{quantity}_{group}" for quantity in quantities), "reset"]
+    simulator.run("curves", "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc", with_core=False)
+
+    curves = {}
+    for group, name in gain_devices.items():
+        names = [f"vbe_{group}"] + [f"{quantity}_{group}" for quantity in quantities]
+        table = read_table(simulator.folder / f"curve_{group}.txt", names, min_rows=41)
+        vbe = table[f"vbe_{group}"]
+        centre = np.interp(points[name]["vbe"], table["v-sweep"], vbe)
+        keep = np.abs(vbe - centre) <= 0.012
+        x = vbe[keep] - centre
+
+        k3, k2, g1, _ = np.polyfit(x, table[f"ic_{group}"][keep], 3)
+        gm = points[name]["point"].gm
+        if not 0.8 < g1 / gm < 1.2:
+            raise MeasurementError(f"transfer curve of {group}: slope {g1:g} S against gm {gm:g} S at the operating point")
+        b3, b2, _, _ = np.polyfit(x, table[f"ib_{group}"][keep], 3)
+        c2, c1, c0 = np.polyfit(x, table[f"cbe_{group}"][keep], 2)
+        if not 0.8 < c0 / points[name]["point"].cbe < 1.2:
+            raise MeasurementError(f"transfer curve of {group}: cbe {c0:g} F against {points[name]['point'].cbe:g} F at the operating point")
+        curves[group] = {"ic": (k2, k3), "ib": (b2, b3), "qbe": (c1 / 2, c2 / 3)}
+    return curves
+
+
+# the model
+
+def build(core, coils, points, isolation, passive, switch_values, temperature, nonlinear=None, on=False):
+    """The three blocks as circuits. nonlinear maps a gain group to its curves."""
+    nonlinear = nonlinear or {}
+    by_name = {hbt["name"]: hbt for hbt in core["hbts"]}
+    group_of = {hbt["name"]: group for group, members in groups(core).items() for hbt in members}
+    circuits = [model.Circuit(grounds=AC_GROUND) for _ in BLOCKS]
+
+    def home(nets):
+        for index, (_, _, _, nodes) in enumerate(BLOCKS):
+            if all(net in nodes or net in AC_GROUND for net in nets):
+                return index
+        raise MeasurementError(f"no block holds {' and '.join(nets)}")
+
+    def place(part):
+        circuits[home(part.terminals)].add(part)
+
+    for name in ("lg", "le", "l1", "le2"):
+        place(model.coil_path(coils, name, temperature))
+    place(model.transformer(coils, temperature))
+
+    for name, entry in points.items():
+        c, b, e = by_name[name]["nets"]
+        model.hybrid_pi(circuits[home((c, b, e))], name, c, b, e, entry["point"], nonlinear.get(group_of[name]))
+
+    for base, resistance in isolation.items():
+        place(model.resistor(base, model.GROUND, resistance, temperature))
+
+    for part in passive:
+        a, b = part["nets"]
+        if part["kind"] == "capacitor":
+            place(model.capacitor(a, b, part["capacitance"], part["resistance"], temperature))
+        else:
+            resistance, capacitance = part["resistance"], part["capacitance"]
+            place(model.Admittance(a, b, lambda omega, r=resistance, c=capacitance: 1 / r + 1j * omega * c, temperature))
+
+    # the switch's measurement holds the wiring at tert, so tert's wiring is left out below
+    if on:
+        place(model.resistor("tert", model.GROUND, switch_values["on_resistance"], temperature))
+    else:
+        place(model.capacitor("tert", model.GROUND, switch_values["off_capacitance"], switch_values["off_resistance"], temperature))
+
+    for wire in core["wiring"]:
+        a, b = wire["nets"]
+        if "tert" in (a, b) or not (is_model_net(a) or is_model_net(b)):
+            continue
+        inside = [net for net in (a, b) if is_model_net(net) and net not in AC_GROUND]
+        if not inside:
+            continue
+        try:
+            place(model.capacitor(a if is_model_net(a) else model.GROUND, b if is_model_net(b) else model.GROUND, wire["value"]))
+        except MeasurementError:
+            # a capacitor between two blocks loads each end to ground
+            for net in inside:
+                place(model.capacitor(net, model.GROUND, wire["value"]))
+    return circuits
+
+
+def evaluate(core, coils, points, isolation, passive, switch_values, coefficients, temperature):
+    results = {}
+    for mode, on in (("high", False), ("low", True)):
+        circuits = build(core, coils, points, isolation, passive, switch_values, temperature, on=on)
+        blocks = [model.network(circuit, port1, port2, FREQUENCIES) for circuit, (_, port1, port2, _) in zip(circuits, BLOCKS)]
+        whole = model.cascade(blocks)
+
+        intercepts = {}
+        for group, block in GAIN_GROUPS.items():
+            nonlinear_circuits = build(core, coils, points, isolation, passive, switch_values, temperature,
+                                       nonlinear={group: coefficients[group]}, on=on)
+            circuit = nonlinear_circuits[0].merged(*nonlinear_circuits[1:])
+            intercepts[group] = model.third_order_intercept_dbm(circuit, "rf_in", "out", TONE, TONE + SPACING)
+        iip3 = model.cascaded_intercept_dbm(intercepts.values())
+        nf = model.noise_figure_db(whole, TONE)
+        results[mode] = {"network": whole, "s21_db": s21_db(whole), "nf_db": nf, "iip3_dbm": iip3,
+                         "iip3_stage_dbm": intercepts,
+                         "sfdr_db": model.spurious_free_range_db(iip3, nf, BANDWIDTH)}
+    return results
+
+
+def transistors(simulator):
+    """The sp and noise benches themselves, on the same extracted core and corner."""
+    simulator.run("sp", bench_body(ROOT / "bench/sp.sp") + "\n" + bench_control(ROOT / "bench/sp.sp"))
+    simulator.run("noise", bench_body(ROOT / "bench/noise.sp") + "\n" + bench_control(ROOT / "bench/noise.sp"))
+    return {mode: read_touchstone(simulator.folder / f"sp_{mode}.s2p", 1e9, 60e9) for mode in ("high", "low")}
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise MeasurementError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value in (None, ""):
+        raise MeasurementError(f"{name} is not set; run the model through signoff")
+    return value
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    temperature = float(environment("SIGNOFF_TEMP")) + zero_Celsius
+    simulator = Simulator(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+
+    core = read_core(simulator.netlist)
+    coils = model.read_coils(ROOT / "netlist/lepstep_coils.spice")
+    node = top_nodes(core, ROOT / "bench/sp.sp")
+
+    points, isolation = operating_point(simulator, core, node, temperature)
+    for hbt in core["hbts"]:
+        if hbt["name"] in points:
+            points[hbt["name"]]["nx"] = int(re.search(r"nx=(\d+)", hbt["line"], re.I)[1])
+    members = groups(core)
+    gain_devices = {group: members[group][0]["name"] for group in GAIN_GROUPS}
+    coefficients = transfer_curves(simulator, points, gain_devices)
+    passive = parts(simulator, core)
+    switch_values = switch(simulator, core)
+
+    results = evaluate(core, coils, points, isolation, passive, switch_values, coefficients, temperature)
+    measured = transistors(simulator)
+    measured_nf = {mode: bench_noise_figure_db(folder / f"noise_{mode}.txt", temperature - zero_Celsius) for mode in ("high", "low")}
+
+    errors = []
+    for mode in ("high", "low"):
+        result = results[mode]
+        result["network"].write_touchstone(str(folder / f"model_{mode}"))
+        transistor = s21_db(measured[mode])
+        errors.append(abs(result["s21_db"] - transistor))
+        report(f"s21_{mode}_model_db", result["s21_db"])
+        report(f"s21_{mode}_transistor_db", transistor)
+        report(f"nf_{mode}_model_db", result["nf_db"])
+        report(f"nf_{mode}_transistor_db", measured_nf[mode])
+        report(f"iip3_{mode}_input_stage_dbm", result["iip3_stage_dbm"]["q1"])
+        report(f"iip3_{mode}_output_stage_dbm", result["iip3_stage_dbm"]["q3"])
+        report(f"sfdr_{mode}_db", result["sfdr_db"])
+    report("iip3_high_dbm", results["high"]["iip3_dbm"])
+    report("iip3_low_dbm", results["low"]["iip3_dbm"])
+    report("s21_error_db", max(errors))
+
+    summary = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "tone_hz": TONE, "spacing_hz": SPACING, "bandwidth_hz": BANDWIDTH,
+        "switch": switch_values,
+        "isolation_ohm": isolation,
+        "curves": coefficients,
+        "devices": {name: {"group": next(group for group, hbts in members.items() if any(h["name"] == name for h in hbts)),
+                           "vce": entry["vce"], "vbe": entry["vbe"], **vars(entry["point"])} for name, entry in points.items()},
+        "ranges": {mode: {key: value for key, value in result.items() if key != "network"} for mode, result in results.items()},
+        "transistors": {mode: {"s21_db": s21_db(measured[mode]), "nf_db": measured_nf[mode]} for mode in ("high", "low")},
+    }
+    (folder / "model.json").write_text(json.dumps(summary, indent=1))
+    return 0
+
+
+def summary(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: the model bench wrote no summary")
+    result = json.loads(path.read_text())
+    print(f"model at {result['corner']}, from {path.parent}")
+    print(f"{'range':6} {'S21 model':>10} {'S21 trans.':>10} {'error':>7} {'NF model':>9} {'NF trans.':>9} "
+          f"{'IIP3 in':>8} {'IIP3 out':>8} {'IIP3':>7} {'SFDR':>6}")
+    for mode in ("high", "low"):
+        model_range, transistor = result["ranges"][mode], result["transistors"][mode]
+        stages = model_range["iip3_stage_dbm"]
+        print(f"{mode:6} {model_range['s21_db']:10.2f} {transistor['s21_db']:10.2f} "
+              f"{model_range['s21_db'] - transistor['s21_db']:7.2f} {model_range['nf_db']:9.2f} {transistor['nf_db']:9.2f} "
+              f"{stages['q1']:8.1f} {stages['q3']:8.1f} {model_range['iip3_dbm']:7.1f} {model_range['sfdr_db']:6.1f}")
+    print(f"dB and dBm at {result['tone_hz'] / 1e9:g} GHz; IIP3 with tones {result['spacing_hz'] / 1e6:g} MHz apart, "
+          f"per stage referred to the input; SFDR in {result['bandwidth_hz'] / 1e6:g} MHz")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) == 3 and sys.argv[1] == "--summary":
+            summary(sys.argv[2])
+            sys.exit(0)
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)
