@@ -390,7 +390,8 @@ def heated(resistance, exponent, temperature, nominal):
 def hybrid_pi(circuit, name, collector, base, emitter, point, curves=None):
     """
     Adds one HBT: r_b, r_e and r_c to its inner nodes, r_pi and C_pi, C_mu, g_m, and its noise.
-    curves holds the second- and third-order terms of ic, ib and the base-emitter charge in the inner vbe.
+    curves holds the second- and third-order terms of ic, ib and the base-emitter charge in the inner
+    vbe, and of the base-collector charge in the inner vbc.
     """
     b, e, c = f"{name}.b", f"{name}.e", f"{name}.c"
     t = point.temperature
@@ -422,6 +423,7 @@ def hybrid_pi(circuit, name, collector, base, emitter, point, curves=None):
         circuit.add(Nonlinearity((b, e), (c, e), *curves["ic"]))
         circuit.add(Nonlinearity((b, e), (b, e), *curves["ib"]))
         circuit.add(Nonlinearity((b, e), (b, e), *curves["qbe"], charge=True))
+        circuit.add(Nonlinearity((b, c), (b, c), *curves["qbc"], charge=True))
 
 
 # two-ports

@@ -34,7 +34,7 @@ AC_GROUND = {"gnd", "vcc", "xbias_ref1", "xbias_ref2"}
 
 # hbt groups by base net, since the extraction renumbers devices that share their nets
 GROUPS = {"vb1": "q1", "xinput_cb": "q2", "vb2": "q3", "xoutput_cb2": "q4"}
-GAIN_GROUPS = {"q1": "input stage", "q3": "output stage"}
+STAGES = {"input stage": ("q1", "q2"), "output stage": ("q3", "q4")}
 ISOLATION = {"vb1": "xbias_ref1", "vb2": "xbias_ref2"}
 
 OPERATING = ["ic", "ib", "gm", "go", "gpi", "gx", "cbe", "cbc", "cbcx", "cbep", "cbcp"]
@@ -294,45 +294,55 @@ print real(i(vtert)) imag(i(vtert))
     return {"off_capacitance": -1 / (omega * off.imag), "off_resistance": off.real, "on_resistance": on.real}
 
 
-def transfer_curves(simulator, points, gain_devices):
+def transfer_curves(simulator, points, devices):
     """
-    ic, ib and cbe against the inner vbe of one device of each gain group, at its own vce and
-    temperature without self-heating, which is too slow to follow the tones. Their second- and
-    third-order terms, with the charge's from cbe = dq/dv, are the stage's nonlinearity.
+    One device of each group at its own vce and temperature, without self-heating, which is too
+    slow to follow the tones. ic, ib and cbe against the inner vbe, with the collector held, and
+    cbc + cbep against the inner vbc, with the base held. Their second- and third-order terms, the
+    charges' from c = dq/dv, are the device's nonlinearity at its operating point.
     """
-    quantities = ("ic", "ib", "cbe")
     lines, control = [], ["set wr_vecnames", "set wr_singlescale"]
-    for group, name in gain_devices.items():
+    for group, name in devices.items():
         entry = points[name]
         lines += [f"vcollector_{group} collector_{group} 0 {entry['vce']:.6f}",
                   f"vbase_{group} base_{group} 0 {entry['vbe']:.6f}",
                   f"xcurve_{group} collector_{group} base_{group} 0 0 npn13G2 Nx={entry['nx']} selft=0 dtemp={entry['rise']:.4f}"]
         device = f"@q.xcurve_{group}.qnpn13g2"
-        control += [f"save {device}[vbe] " + " ".join(f"{device}[{quantity}]" for quantity in quantities),
+        control += [f"save {device}[vbe] {device}[ic] {device}[ib] {device}[cbe]",
                     f"dc vbase_{group} {entry['vbe'] - 0.02:.6f} {entry['vbe'] + 0.02:.6f} 0.001",
-                    f"let vbe_{group} = {device}[vbe]"]
-        control += [f"let {quantity}_{group} = {device}[{quantity}]" for quantity in quantities]
-        control += [f"wrdata curve_{group}.txt vbe_{group} " + " ".join(f"{quantity}_{group}" for quantity in quantities), "reset"]
+                    f"let vbe_{group} = {device}[vbe]", f"let ic_{group} = {device}[ic]",
+                    f"let ib_{group} = {device}[ib]", f"let cbe_{group} = {device}[cbe]",
+                    f"wrdata base_curve_{group}.txt vbe_{group} ic_{group} ib_{group} cbe_{group}", "reset",
+                    f"save {device}[vbc] {device}[cbc] {device}[cbep]",
+                    f"dc vcollector_{group} {entry['vce'] - 0.2:.6f} {entry['vce'] + 0.2:.6f} 0.01",
+                    f"let vbc_{group} = {device}[vbc]", f"let cbc_{group} = {device}[cbc] + {device}[cbep]",
+                    f"wrdata collector_curve_{group}.txt vbc_{group} cbc_{group}", "reset"]
     simulator.run("curves", "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc", with_core=False)
 
     curves = {}
-    for group, name in gain_devices.items():
-        names = [f"vbe_{group}"] + [f"{quantity}_{group}" for quantity in quantities]
-        table = read_table(simulator.folder / f"curve_{group}.txt", names, min_rows=41)
+    for group, name in devices.items():
+        point = points[name]["point"]
+        table = read_table(simulator.folder / f"base_curve_{group}.txt",
+                           [f"vbe_{group}", f"ic_{group}", f"ib_{group}", f"cbe_{group}"], min_rows=41)
         vbe = table[f"vbe_{group}"]
         centre = np.interp(points[name]["vbe"], table["v-sweep"], vbe)
         keep = np.abs(vbe - centre) <= 0.012
         x = vbe[keep] - centre
-
         k3, k2, g1, _ = np.polyfit(x, table[f"ic_{group}"][keep], 3)
-        gm = points[name]["point"].gm
-        if not 0.8 < g1 / gm < 1.2:
-            raise MeasurementError(f"transfer curve of {group}: slope {g1:g} S against gm {gm:g} S at the operating point")
         b3, b2, _, _ = np.polyfit(x, table[f"ib_{group}"][keep], 3)
         c2, c1, c0 = np.polyfit(x, table[f"cbe_{group}"][keep], 2)
-        if not 0.8 < c0 / points[name]["point"].cbe < 1.2:
-            raise MeasurementError(f"transfer curve of {group}: cbe {c0:g} F against {points[name]['point'].cbe:g} F at the operating point")
-        curves[group] = {"ic": (k2, k3), "ib": (b2, b3), "qbe": (c1 / 2, c2 / 3)}
+        if not 0.8 < g1 / point.gm < 1.2 or not 0.8 < c0 / point.cbe < 1.2:
+            raise MeasurementError(f"transfer curve of {group}: gm {g1:g} S and cbe {c0:g} F against {point.gm:g} S and "
+                                   f"{point.cbe:g} F at the operating point")
+
+        table = read_table(simulator.folder / f"collector_curve_{group}.txt", [f"vbc_{group}", f"cbc_{group}"], min_rows=41)
+        vbc = table[f"vbc_{group}"]
+        centre = np.interp(points[name]["vce"], table["v-sweep"], vbc)
+        keep = np.abs(vbc - centre) <= 0.1
+        d2, d1, d0 = np.polyfit(vbc[keep] - centre, table[f"cbc_{group}"][keep], 2)
+        if not 0.8 < d0 / (point.cbc + point.cbep) < 1.2:
+            raise MeasurementError(f"transfer curve of {group}: cbc {d0:g} F against {point.cbc + point.cbep:g} F at the operating point")
+        curves[group] = {"ic": (k2, k3), "ib": (b2, b3), "qbe": (c1 / 2, c2 / 3), "qbc": (d1 / 2, d2 / 3)}
     return curves
 
 
@@ -395,23 +405,24 @@ def build(core, coils, points, isolation, passive, switch_values, temperature, n
     return circuits
 
 
-def evaluate(core, coils, points, isolation, passive, switch_values, coefficients, temperature):
+def evaluate(core, coils, points, isolation, passive, switch_values, curves, temperature):
     results = {}
     for mode, on in (("high", False), ("low", True)):
         circuits = build(core, coils, points, isolation, passive, switch_values, temperature, on=on)
         blocks = [model.network(circuit, port1, port2, FREQUENCIES) for circuit, (_, port1, port2, _) in zip(circuits, BLOCKS)]
         whole = model.cascade(blocks)
 
-        intercepts = {}
-        for group, block in GAIN_GROUPS.items():
-            nonlinear_circuits = build(core, coils, points, isolation, passive, switch_values, temperature,
-                                       nonlinear={group: coefficients[group]}, on=on)
-            circuit = nonlinear_circuits[0].merged(*nonlinear_circuits[1:])
-            intercepts[group] = model.third_order_intercept_dbm(circuit, "rf_in", "out", TONE, TONE + SPACING)
+        def intercept(nonlinear_groups):
+            parts = build(core, coils, points, isolation, passive, switch_values, temperature,
+                          nonlinear={group: curves[group] for group in nonlinear_groups}, on=on)
+            return model.third_order_intercept_dbm(parts[0].merged(*parts[1:]), "rf_in", "out", TONE, TONE + SPACING)
+
+        intercepts = {stage: intercept(members) for stage, members in STAGES.items()}
         iip3 = model.cascaded_intercept_dbm(intercepts.values())
+        together = intercept([group for members in STAGES.values() for group in members])
         nf = model.noise_figure_db(whole, TONE)
         results[mode] = {"network": whole, "s21_db": s21_db(whole), "nf_db": nf, "iip3_dbm": iip3,
-                         "iip3_stage_dbm": intercepts,
+                         "iip3_stage_dbm": intercepts, "iip3_together_dbm": together,
                          "sfdr_db": model.spurious_free_range_db(iip3, nf, BANDWIDTH)}
     return results
 
@@ -450,8 +461,7 @@ def main():
         if hbt["name"] in points:
             points[hbt["name"]]["nx"] = int(re.search(r"nx=(\d+)", hbt["line"], re.I)[1])
     members = groups(core)
-    gain_devices = {group: members[group][0]["name"] for group in GAIN_GROUPS}
-    coefficients = transfer_curves(simulator, points, gain_devices)
+    coefficients = transfer_curves(simulator, points, {group: hbts[0]["name"] for group, hbts in members.items()})
     passive = parts(simulator, core)
     switch_values = switch(simulator, core)
 
@@ -469,8 +479,8 @@ def main():
         report(f"s21_{mode}_transistor_db", transistor)
         report(f"nf_{mode}_model_db", result["nf_db"])
         report(f"nf_{mode}_transistor_db", measured_nf[mode])
-        report(f"iip3_{mode}_input_stage_dbm", result["iip3_stage_dbm"]["q1"])
-        report(f"iip3_{mode}_output_stage_dbm", result["iip3_stage_dbm"]["q3"])
+        report(f"iip3_{mode}_input_stage_dbm", result["iip3_stage_dbm"]["input stage"])
+        report(f"iip3_{mode}_output_stage_dbm", result["iip3_stage_dbm"]["output stage"])
         report(f"sfdr_{mode}_db", result["sfdr_db"])
     report("iip3_high_dbm", results["high"]["iip3_dbm"])
     report("iip3_low_dbm", results["low"]["iip3_dbm"])
@@ -504,7 +514,7 @@ def summary(path):
         stages = model_range["iip3_stage_dbm"]
         print(f"{mode:6} {model_range['s21_db']:10.2f} {transistor['s21_db']:10.2f} "
               f"{model_range['s21_db'] - transistor['s21_db']:7.2f} {model_range['nf_db']:9.2f} {transistor['nf_db']:9.2f} "
-              f"{stages['q1']:8.1f} {stages['q3']:8.1f} {model_range['iip3_dbm']:7.1f} {model_range['sfdr_db']:6.1f}")
+              f"{stages['input stage']:8.1f} {stages['output stage']:8.1f} {model_range['iip3_dbm']:7.1f} {model_range['sfdr_db']:6.1f}")
     print(f"dB and dBm at {result['tone_hz'] / 1e9:g} GHz; IIP3 with tones {result['spacing_hz'] / 1e6:g} MHz apart, "
           f"per stage referred to the input; SFDR in {result['bandwidth_hz'] / 1e6:g} MHz")
 

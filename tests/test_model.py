@@ -77,6 +77,35 @@ def test_cubic_transconductance_intercept():
     assert model.third_order_intercept_dbm(circuit, "in", "out", 28e9, 28.1e9) == pytest.approx(expected, abs=0.01)
 
 
+def test_cubic_charge_intercept():
+    # a charge k3 v^3 gives its product as a current 2 pi f3 times the cubic term, f3 = 2 f1 - f2
+    g1, k3 = 0.02, 1e-12
+    f1, f2 = 28e9, 28.2e9
+    circuit = model.Circuit()
+    circuit.add(model.resistor("in", model.GROUND, 50, None))
+    circuit.add(model.Transconductance(("in", model.GROUND), ("out", model.GROUND), g1))
+    circuit.add(model.Nonlinearity(("in", model.GROUND), ("out", model.GROUND), 0.0, k3, charge=True))
+    emf = 2 * math.sqrt(4 / 3 * g1 / (2 * math.pi * (2 * f1 - f2) * k3))
+    expected = 10 * math.log10(emf**2 / (8 * 50) / 1e-3)
+    assert model.third_order_intercept_dbm(circuit, "in", "out", f1, f2) == pytest.approx(expected, abs=0.01)
+
+
+def test_degenerated_exponential_intercept():
+    # resistive degeneration: a1 = g1 / L, a3 = (g3 L - 2 g2^2 Re) / L^5 with L = 1 + g1 Re
+    thermal, g1, emitter = 0.026, 0.1, 20.0
+    g2, g3 = g1 / (2 * thermal), g1 / (6 * thermal**2)
+    circuit = model.Circuit()
+    circuit.add(model.resistor("in", model.GROUND, 50, None))
+    circuit.add(model.resistor("e", model.GROUND, emitter, None))
+    circuit.add(model.Transconductance(("in", "e"), ("out", "e"), g1))
+    circuit.add(model.Nonlinearity(("in", "e"), ("out", "e"), g2, g3))
+    loop = 1 + g1 * emitter
+    a1, a3 = g1 / loop, (g3 * loop - 2 * g2**2 * emitter) / loop**5
+    emf = 2 * math.sqrt(4 / 3 * abs(a1 / a3))
+    expected = 10 * math.log10(emf**2 / (8 * 50) / 1e-3)
+    assert model.third_order_intercept_dbm(circuit, "in", "out", 28e9, 28.2e9) == pytest.approx(expected, abs=0.01)
+
+
 def test_square_law_alone_gives_no_product_without_feedback():
     circuit = model.Circuit()
     circuit.add(model.resistor("in", model.GROUND, 50, None))
