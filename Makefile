@@ -20,6 +20,9 @@ RUN := $(CORNER)$(if $(TEMP),_temp_$(shell $(PYTHON) -c 'print(float("$(TEMP)"))
 SIM := build/signoff/lepstep.sim
 KIT := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2
 PLOT_LAYOUT := klayout -zz -r layout/plot.py
+SWEEP := build/records/compress_sweep
+SWEEP_CORNERS := typ,fast
+SWEEP_LEVELS := -40,-30,-20,-19,-18,-17,-16,-15,-14,-13,-12,-11,-10,-9,-8,-7,-6,-5
 
 .PHONY: sim compress compress-sweep layout draw layout-plot model twotone datasheet test plots
 
@@ -35,8 +38,11 @@ compress: draw
 	@test "$(MODE)" = low || { echo "make compress: the compression bench runs the low range only (MODE=low)"; exit 2; }
 	signoff sim $(CONFIG) compress --corner $(CORNER) --samples 0 $(AT)
 
-compress-sweep:
-	@echo "make compress-sweep: not built yet, the compression-curve bench is missing (signoff/pending, records)"; exit 2
+# the compression record, outside CI, with each corner and input level in its own run folder.
+# signoff exits non-zero when any run fails, and the script then records that run's reason in the csv
+compress-sweep: draw
+	-signoff sim bench/records.toml compress_sweep --corner $(SWEEP_CORNERS) --samples 0 --at pin=$(SWEEP_LEVELS) -j 3 --out $(SWEEP)
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/compress_sweep.py $(SWEEP) --corners $(SWEEP_CORNERS) --levels=$(SWEEP_LEVELS)
 
 # the drawn core's own checks, then every bench on its extraction, then its plot
 layout: draw

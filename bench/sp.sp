@@ -24,14 +24,14 @@ vout rf_out 0 dc 0 ac 0 portnum 2 z0 50
 .control
 let Rbase = 50
 
-* high range
-sp lin 119 1e9 60e9
+* high range, in 0.1 ghz steps so that 26.5 to 29.5 ghz holds 31 points
+sp lin 591 1e9 60e9
 wrs2p sp_high.s2p
 
 * low range
 reset
 alter vrange dc=0
-sp lin 119 1e9 60e9
+sp lin 591 1e9 60e9
 let Rbase = 50
 wrs2p sp_low.s2p
 .endc

@@ -60,13 +60,13 @@ The plan was reviewed before any design work by three independent passes that re
    * - 10
      - The low range is a detuned amplifier. Across 26.5 to 29.5 GHz the step runs from 7.3 to 5.3 dB at typ, and the range change turns S21's phase by 32 to 43 degrees at 28 GHz, which a phased-array user calibrates per range.
      - accuracy
-     - The sp bench is to print the least and greatest step over the band, the phase change at 28 GHz and the highest S22 in each range, and the datasheet is to show them. Not built yet.
-     - signoff/pending, band_figures.
+     - The sp bench runs in 0.1 GHz steps and prints the least and greatest step over 26.5 to 29.5 GHz, the change of S21's phase between the ranges at 28 GHz and the highest S22 in each range. These are figures, not rows. At typ the step runs from 5.70 to 7.07 dB across the band and the phase turns by -32 degrees (`signoff sim signoff/lepstep.toml sp --corner typ`).
+     - the sp bench at every corner in CI, and tests/test_rf.py for the band functions.
    * - 11
      - The highest safe RF input is not stated. At -13 dBm in the high range Q4's collector-emitter voltage passes BVceo.
      - rating
-     - The compression sweep is to record every HBT's peak Vce at each level, and the datasheet to state the highest input under 1.5 V at fast. Not built yet.
-     - signoff/pending, records.
+     - `make compress-sweep` records the gain and every HBT's peak Vce from -40 to -5 dBm in both ranges at typ and fast. At fast every HBT stays under 1.5 V up to -16 dBm in the high range and -11 dBm in the low range, with Q4 the first to cross.
+     - doc/records/compress_sweep.csv, outside CI.
    * - 12
      - The step has little mismatch margin at fast, where 3 sigma of the seeds at typ would reach 8.2 dB.
      - binding row

@@ -202,3 +202,8 @@ Model IIP3 without the cascodes
 -------------------------------
 
 The model's first cut took the third-order terms from Q1's and Q3's collector current, base current and base-emitter charge alone, and gave an IIP3 of +6.0 dBm in the low range at typ (model bench on the extraction). The transistor two-tone check at typ read -2.5 dBm at -30 dBm per tone and -3.0 dBm at -25 dBm. The model showed the cause: Q4 runs at a third of Q3's current density per device, so at 28 GHz a large share of its emitter current flows through its base-emitter capacitance, and its 19 mV of inner base-emitter swing at -20 dBm makes that share nonlinear. Q4 alone gives -2.5 dBm in the model. Every HBT group now takes its curves at its own operating point, with the base-collector charge against the inner vbc, and each stage's two groups are nonlinear together. The model then reads -1.9 dBm in the low range at typ, 0.6 to 1.1 dB above the transistors.
+
+Compression sweep stopped by its own failures
+---------------------------------------------
+
+`signoff sim` exits non-zero when the post script of any run fails, which ended the make recipe of the compression sweep before the record was written. The sweep's `signoff sim` line in the Makefile carries a leading dash, and scripts/compress_sweep.py writes each failed run's reason into the record's status column and exits non-zero itself. A throwaway probe deck also met "Error: missing }." from an `echo` of a brace expression in a control block, where ngspice does not evaluate braces. The source level was read from the v(source) column instead.

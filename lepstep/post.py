@@ -7,7 +7,7 @@ import numpy as np
 from lepstep import MeasurementError
 from lepstep.noise import noise_figure_db
 from lepstep.readers import check_log, read_table, read_touchstone
-from lepstep.rf import s11_max_db, s21_db, stability_worst
+from lepstep.rf import phase_change_deg, s11_max_db, s21_db, s22_max_db, stability_worst, step_range_db
 from lepstep.tone import gain_drop_db, tone_amplitude, tone_step_db, transducer_gain_db
 from lepstep.worst import highest, lowest
 
@@ -71,6 +71,12 @@ def sp(run):
     report("s11_max_db", s11_max_db([high, low]))
     report("k_min", k_min)
     report("delta_max", delta_max)
+    step_min, step_max = step_range_db(high, low)
+    report("step_min_db", step_min)
+    report("step_max_db", step_max)
+    report("phase_change_deg", phase_change_deg(high, low))
+    report("s22_high_max_db", s22_max_db([high]))
+    report("s22_low_max_db", s22_max_db([low]))
 
 
 def noise(run):

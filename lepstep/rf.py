@@ -30,10 +30,41 @@ def rollett(network):
 
 
 def s11_max_db(networks, f_low=26.5e9, f_high=29.5e9):
+    return _reflection_max_db(networks, 0, f_low, f_high)
+
+
+def s22_max_db(networks, f_low=26.5e9, f_high=29.5e9):
+    return _reflection_max_db(networks, 1, f_low, f_high)
+
+
+def step_range_db(high, low, f_low=26.5e9, f_high=29.5e9):
+    band = _band(high, f_low, f_high)
+    _band(low, f_low, f_high)
+    f = high.f[band]
+
+    # the low range is read at the high range's points, so the grids need not match
+    step = db20(high.s[band, 1, 0]) - np.interp(f, low.f, db20(low.s[:, 1, 0]))
+    return lowest(step), highest(step)
+
+
+def phase_change_deg(high, low, frequency=28e9):
+    change = _s21_phase_deg(high, frequency) - _s21_phase_deg(low, frequency)
+    return float((change + 180) % 360 - 180)
+
+
+def _s21_phase_deg(network, frequency):
+    f = network.f
+    if not f[0] <= frequency <= f[-1]:
+        raise MeasurementError(f"{frequency:g} Hz lies outside {f[0]:g} to {f[-1]:g} Hz")
+    phase = np.unwrap(np.angle(network.s[:, 1, 0]))
+    return float(np.degrees(np.interp(frequency, f, phase)))
+
+
+def _reflection_max_db(networks, port, f_low, f_high):
     values = []
     for network in networks:
         band = _band(network, f_low, f_high)
-        values.extend(db20(network.s[band, 0, 0]))
+        values.extend(db20(network.s[band, port, port]))
     return highest(values)
 
 

@@ -6,7 +6,7 @@ import skrf
 
 from lepstep import MeasurementError
 from lepstep.readers import read_touchstone
-from lepstep.rf import rollett, s11_max_db, s21_db, stability_worst
+from lepstep.rf import phase_change_deg, rollett, s11_max_db, s21_db, s22_max_db, stability_worst, step_range_db
 
 CASES = Path(__file__).parent / "cases"
 
@@ -75,3 +75,71 @@ def test_stability_band_edges_over_networks():
     assert stability_worst([first]) == pytest.approx((24.5025, 0.01))
     assert stability_worst([first, second]) == pytest.approx((20.76, 0.02))
     assert stability_worst([second, first]) == pytest.approx((20.76, 0.02))
+
+
+# band figures
+
+BAND_GHZ = [26, 26.5, 27, 28, 29, 29.5, 30]
+
+
+def test_step_range_over_band():
+    # outside the band the step is 20 dB and 0 dB, which must not count
+    high = two_port(BAND_GHZ, 0.1, [10.0, 4.0, 4.0, 4.0, 4.0, 4.0, 1.0], 0.01, 0.1)
+    low = two_port(BAND_GHZ, 0.1, [1.0, 2.0, 1.0, 2.0, 2.0, 2.0, 1.0], 0.01, 0.1)
+    step_min, step_max = step_range_db(high, low)
+    assert step_min == pytest.approx(20 * np.log10(2))
+    assert step_max == pytest.approx(20 * np.log10(4))
+
+
+def test_step_range_reads_low_range_on_its_own_grid():
+    high = two_port([26.5, 28, 29.5], 0.1, [4.0, 4.0, 4.0], 0.01, 0.1)
+    low = two_port([26, 27, 29, 30], 0.1, [2.0, 2.0, 2.0, 2.0], 0.01, 0.1)
+    assert step_range_db(high, low) == pytest.approx((20 * np.log10(2), 20 * np.log10(2)))
+
+
+def test_step_range_band_not_covered():
+    high = two_port([26.5, 28, 29], 0.1, 4.0, 0.01, 0.1)
+    low = two_port(BAND_GHZ, 0.1, 2.0, 0.01, 0.1)
+    with pytest.raises(MeasurementError, match="short of"):
+        step_range_db(high, low)
+    with pytest.raises(MeasurementError, match="short of"):
+        step_range_db(low, high)
+
+
+@pytest.mark.parametrize(
+    "high_deg, low_deg, change_deg",
+    [(30, 10, 20), (10, 30, -20), (170, -170, -20), (-170, 170, 20), (100, -20, 120)],
+)
+def test_phase_change_wrapped(high_deg, low_deg, change_deg):
+    high = two_port(BAND_GHZ, 0.1, 4.0 * np.exp(1j * np.radians(high_deg)), 0.01, 0.1)
+    low = two_port(BAND_GHZ, 0.1, 2.0 * np.exp(1j * np.radians(low_deg)), 0.01, 0.1)
+    assert phase_change_deg(high, low) == pytest.approx(change_deg)
+
+
+def test_phase_change_across_the_wrap_between_points():
+    # S21 turns by -60 degrees a GHz, from -150 at 27 GHz through -180 to 120 at 28.5 GHz,
+    # so it reads 150 at 28 GHz where a plain interpolation of the angle would give 30
+    f_ghz = [27, 28.5]
+    high = two_port(f_ghz, 0.1, np.exp(1j * np.radians([-150, 120])), 0.01, 0.1)
+    low = two_port(f_ghz, 0.1, 1.0, 0.01, 0.1)
+    assert phase_change_deg(high, low) == pytest.approx(150)
+    assert phase_change_deg(low, high) == pytest.approx(-150)
+
+
+def test_phase_change_outside_sweep():
+    network = two_port([1, 20], 0.1, 2.0, 0.01, 0.1)
+    with pytest.raises(MeasurementError, match="outside"):
+        phase_change_deg(network, network)
+
+
+def test_s22_band_edges():
+    # s11 is larger everywhere and must not be read
+    s22 = [0.9, 0.1, 0.2, 0.25, 0.2, 0.1, 0.9]
+    network = two_port(BAND_GHZ, 0.95, 2.0, 0.01, s22)
+    assert s22_max_db([network]) == pytest.approx(20 * np.log10(0.25))
+
+
+def test_s22_band_not_covered():
+    network = two_port([27, 28, 29.5], 0.1, 2.0, 0.01, 0.1)
+    with pytest.raises(MeasurementError, match="short of"):
+        s22_max_db([network])
