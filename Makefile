@@ -68,8 +68,17 @@ model: draw
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 $(AT)
 	$(PYTHON) -m lepstep.model_bench --summary $(SIM).model/spec/model/$(RUN)/model.json
 
-twotone datasheet:
-	@echo "make $@: not built yet, the model's two-tone and dynamic-range records are missing (signoff/pending, records)"; exit 2
+# the model at every corner and the transistor two-tone check at typ, outside CI.
+# a failed run is written into the records, so the recipe goes on past it
+twotone: draw
+	-signoff sim $(CONFIG) model --corner typ,slow,fast,hot --samples 0 -j 2 --out build/records/model
+	-signoff sim bench/records.toml twotone --corner typ --samples 0 --out build/records/twotone
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/twotone_record.py build/records/model build/records/twotone
+
+# doc/datasheet.md and its plots, generated from the latest signoff run of $(CONFIG) and the records
+datasheet: draw
+	signoff sim bench/records.toml noise_sweep --corner typ,slow,fast,hot --samples 0 -j 2 --out build/records/noise_sweep
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/datasheet.py
 
 test: draw
 	$(PYTHON) -m pytest -q tests

@@ -207,3 +207,8 @@ Compression sweep stopped by its own failures
 ---------------------------------------------
 
 `signoff sim` exits non-zero when the post script of any run fails, which ended the make recipe of the compression sweep before the record was written. The sweep's `signoff sim` line in the Makefile carries a leading dash, and scripts/compress_sweep.py writes each failed run's reason into the record's status column and exits non-zero itself. A throwaway probe deck also met "Error: missing }." from an `echo` of a brace expression in a control block, where ngspice does not evaluate braces. The source level was read from the v(source) column instead.
+
+Two-tone products followed the time step
+----------------------------------------
+
+At the project's reltol of 1e-4 the third-order products of the transistor two-tone check at -30 dBm per tone read -74.67 dBm at a 0.5 ps step, -75.03 dBm at 0.25 ps and -75.76 dBm at 0.125 ps (mean of both products, typ). The move grew as the step shrank, which points to the Newton tolerance rather than the integration. The two-tone deck sets reltol=1e-6 for itself. Halving the 0.25 ps step then moves the products by 0.29 dB and the IIP3 from -2.42 to -2.57 dBm. The sign-off options are unchanged.

@@ -26,3 +26,14 @@ def noise_figure_db(path, temp_c, r_source=50.0, frequency=28e9):
         raise MeasurementError(f"{path}: noise density {vn:g} V/sqrt(Hz) is below that of the source resistor")
 
     return float(10 * np.log10(noise_factor(vn, temperature, r_source)))
+
+
+def noise_figure_curve_db(path, temp_c, r_source=50.0, start=24e9, stop=32e9):
+    table = read_table(path, ["inoise_spectrum"], end=stop, min_rows=2)
+    f, vn = table["frequency"], table["inoise_spectrum"]
+    if f[0] > start * (1 + 1e-6):
+        raise MeasurementError(f"{path}: noise densities start at {f[0]:g} Hz, after {start:g} Hz")
+    temperature = temp_c + zero_Celsius
+    if np.any(vn**2 < 4 * k * temperature * r_source * (1 - 1e-6)):
+        raise MeasurementError(f"{path}: a noise density is below that of the source resistor")
+    return f, 10 * np.log10(noise_factor(vn, temperature, r_source))

@@ -5,14 +5,30 @@ from pathlib import Path
 import numpy as np
 
 from lepstep import MeasurementError
-from lepstep.noise import noise_figure_db
+from lepstep.noise import noise_figure_curve_db, noise_figure_db
 from lepstep.readers import check_log, read_table, read_touchstone
 from lepstep.rf import phase_change_deg, s11_max_db, s21_db, s22_max_db, stability_worst, step_range_db
-from lepstep.tone import gain_drop_db, tone_amplitude, tone_step_db, transducer_gain_db
+from lepstep.tone import (
+    available_power_dbm,
+    gain_drop_db,
+    input_ip3_dbm,
+    product_slope,
+    tone_amplitude,
+    tone_amplitudes,
+    tone_power_dbm,
+    tone_step_db,
+    transducer_gain_db,
+)
 from lepstep.worst import highest, lowest
 
 TONE = 28e9
 PERIODS = 56
+
+# two-tone bench, with every tone and product whole in the last 5 ns of 12 ns
+TWO_TONES = (28.0e9, 28.2e9)
+TWO_TONE_WINDOW = 5e-9
+TWO_TONE_STOP = 12e-9
+TWO_TONE_LEVELS = ("m30", "m25")
 
 # collector and emitter nets of every hbt, as the testbench names them
 HBTS = {
@@ -88,6 +104,14 @@ def noise(run):
     report("nf_change_db", abs(high - low))
 
 
+def noise_sweep(run):
+    temp_c = float(environment("SIGNOFF_TEMP"))
+    for mode in ("high", "low"):
+        _, nf = noise_figure_curve_db(run / f"noise_sweep_{mode}.txt", temp_c)
+        report(f"nf_{mode}_min_db", lowest(nf))
+        report(f"nf_{mode}_max_db", highest(nf))
+
+
 def compress(run):
     names = ["v(rf_out)", "v(source)", "v(c1)", "v(xcore.vb2)", OUTPUT_CURRENT, INPUT_CURRENT]
     small = read_table(run / "compress_m40.txt", names, end=7e-9)
@@ -145,7 +169,38 @@ def function(run):
     report("tone_step_db", tone_step_db(high, low))
 
 
-BENCHES = {"sp": sp, "noise": noise, "compress": compress, "headroom": headroom, "power": power, "function": function}
+def twotone(run):
+    low, high = TWO_TONES
+    frequencies = [low, high, 2 * low - high, 2 * high - low]
+    pins, products = [], []
+    for level in TWO_TONE_LEVELS:
+        table = read_table(run / f"twotone_{level}.txt", ["v(rf_out)", "v(source)"], end=TWO_TONE_STOP)
+        emf = tone_amplitudes(table["time"], table["v(source)"], TWO_TONES, TWO_TONE_WINDOW)
+        out = tone_amplitudes(table["time"], table["v(rf_out)"], frequencies, TWO_TONE_WINDOW)
+        pin = float(np.mean([available_power_dbm(value) for value in emf]))
+        fundamental = [tone_power_dbm(value) for value in out[:2]]
+        third = [tone_power_dbm(value) for value in out[2:]]
+        report(f"pin_{level}_dbm", pin)
+        report(f"tone_low_{level}_dbm", fundamental[0])
+        report(f"tone_high_{level}_dbm", fundamental[1])
+        report(f"product_low_{level}_dbm", third[0])
+        report(f"product_high_{level}_dbm", third[1])
+        report(f"iip3_{level}_dbm", input_ip3_dbm(pin, fundamental, third))
+        pins.append(pin)
+        products.append(np.mean(third))
+    report("product_slope", product_slope(pins, products))
+
+
+BENCHES = {
+    "sp": sp,
+    "noise": noise,
+    "noise_sweep": noise_sweep,
+    "compress": compress,
+    "headroom": headroom,
+    "power": power,
+    "function": function,
+    "twotone": twotone,
+}
 
 
 def main(argv):

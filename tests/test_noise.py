@@ -7,7 +7,7 @@ import pytest
 from scipy.constants import k
 
 from lepstep import MeasurementError
-from lepstep.noise import T0, noise_figure_db
+from lepstep.noise import T0, noise_figure_curve_db, noise_figure_db
 from lepstep.readers import check_log
 
 CASES = Path(__file__).parent / "cases"
@@ -85,3 +85,31 @@ def test_no_row_at_28ghz(tmp_path):
 def test_missing_density_file(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         noise_figure_db(tmp_path / "noise_high.txt", 27.0, 50.0)
+
+
+def write_spectrum(path, frequencies, densities):
+    lines = [" frequency inoise_spectrum"] + [f" {f:.10e} {v:.10e}" for f, v in zip(frequencies, densities)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_figure_curve_of_a_flat_3_db_source(tmp_path):
+    # at 290 K a density of twice the source's own power is 3.01 dB at every point
+    frequencies = np.linspace(24e9, 32e9, 5)
+    write_spectrum(tmp_path / "sweep.txt", frequencies, np.full(5, np.sqrt(2 * 4 * k * T0 * 50)))
+    f, nf = noise_figure_curve_db(tmp_path / "sweep.txt", T0 - 273.15)
+    assert f == pytest.approx(frequencies)
+    assert nf == pytest.approx(np.full(5, 10 * np.log10(2)), abs=1e-6)
+
+
+def test_noise_figure_curve_refuses_a_density_below_the_source(tmp_path):
+    densities = np.full(5, np.sqrt(2 * 4 * k * T0 * 50))
+    densities[2] = np.sqrt(0.5 * 4 * k * T0 * 50)
+    write_spectrum(tmp_path / "sweep.txt", np.linspace(24e9, 32e9, 5), densities)
+    with pytest.raises(MeasurementError):
+        noise_figure_curve_db(tmp_path / "sweep.txt", T0 - 273.15)
+
+
+def test_noise_figure_curve_refuses_a_short_sweep(tmp_path):
+    write_spectrum(tmp_path / "sweep.txt", np.linspace(26e9, 32e9, 5), np.full(5, np.sqrt(2 * 4 * k * T0 * 50)))
+    with pytest.raises(MeasurementError):
+        noise_figure_curve_db(tmp_path / "sweep.txt", T0 - 273.15)

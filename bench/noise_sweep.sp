@@ -1,0 +1,43 @@
+lepstep noise figure from 24 to 32 GHz, both ranges
+.include netlist/lepstep_coils.spice
+
+* supply through the bond wire
+vsupply vbond 0 {vdd}
+lbond vbond vwire 0.5n
+rbond vwire vcc 0.5
+
+* 100 ua drawn out of iref
+isink iref 0 100u
+
+* range pin through 1 kohm
+vrange rdrive 0 {vdd}
+rrange rdrive range 1k
+
+* the source resistor is plain, at the circuit temperature, and the load is noiseless
+* core and coils, with the stage currents read on the emitter lines
+xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+vemitter1 e1_core e1 dc 0
+vemitter2 e2_core e2 dc 0
+xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 lepstep_coils
+vin source 0 dc 0 ac 1
+rsource source rf_in 50
+rload rf_out 0 50 noisy=0
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* high range
+noise v(rf_out) vin lin 33 24e9 32e9
+* a swept noise analysis leaves its integrated noise as the current plot
+setplot previous
+wrdata noise_sweep_high.txt inoise_spectrum
+
+* low range
+reset
+alter vrange dc=0
+noise v(rf_out) vin lin 33 24e9 32e9
+setplot previous
+wrdata noise_sweep_low.txt inoise_spectrum
+.endc
+.end

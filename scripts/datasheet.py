@@ -1,0 +1,476 @@
+#!/usr/bin/env python3
+import csv
+import hashlib
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from lepstep import MeasurementError
+from lepstep.noise import noise_figure_curve_db
+from lepstep.readers import read_table, read_touchstone
+from lepstep.rf import db20
+from lepstep.tone import input_p1db
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build/signoff/lepstep"
+RECORDS = ROOT / "doc/records"
+SWEEPS = ROOT / "build/records"
+CORNERS = ["typ", "slow", "fast", "hot"]
+CORNER_TEXT = {"typ": "tt, 1.5 V, 27 C", "slow": "ss, 1.425 V, -40 C", "fast": "ff, 1.575 V, -40 C", "hot": "tt, 1.425 V, 85 C"}
+BAND = (26.5e9, 29.5e9)
+
+# benches whose figures come from the extracted core, the block schematics or the model
+SOURCE = {"sp": "extracted", "noise": "extracted", "compress": "extracted", "headroom": "extracted", "power": "extracted",
+          "function": "extracted", "bias": "schematic", "coupling": "schematic", "model": "model"}
+
+# electrical characteristics: label, figure (row name or bench.figure), unit, format
+ELECTRICAL = [
+    ("S21 at 28 GHz, high range", "s21_high", "dB", "{:.1f}"),
+    ("S21 at 28 GHz, low range", "sp.s21_low_db", "dB", "{:.1f}"),
+    ("gain step at 28 GHz", "gain_step", "dB", "{:.2f}"),
+    ("least step, 26.5 to 29.5 GHz", "sp.step_min_db", "dB", "{:.2f}"),
+    ("greatest step, 26.5 to 29.5 GHz", "sp.step_max_db", "dB", "{:.2f}"),
+    ("S21 phase change between ranges at 28 GHz", "sp.phase_change_deg", "deg", "{:.0f}"),
+    ("noise figure at 28 GHz, high range", "nf_high", "dB", "{:.2f}"),
+    ("noise figure at 28 GHz, low range", "noise.nf_low_db", "dB", "{:.2f}"),
+    ("noise figure change between ranges", "nf_change", "dB", "{:.2f}"),
+    ("highest S11, 26.5 to 29.5 GHz, both ranges", "s11", "dB", "{:.1f}"),
+    ("highest S22, 26.5 to 29.5 GHz, high range", "sp.s22_high_max_db", "dB", "{:.1f}"),
+    ("highest S22, 26.5 to 29.5 GHz, low range", "sp.s22_low_max_db", "dB", "{:.1f}"),
+    ("lowest Rollett K, 1 to 60 GHz", "rollett_k", "", "{:.0f}"),
+    ("highest abs(delta), 1 to 60 GHz", "rollett_delta", "", "{:.3f}"),
+    ("gain drop at -20 dBm, low range", "gain_drop", "dB", "{:.2f}"),
+    ("highest HBT collector-emitter voltage at -20 dBm", "vce_peak", "V", "{:.2f}"),
+    ("lowest HBT collector-emitter voltage at -20 dBm", "vce_headroom", "V", "{:.2f}"),
+    ("DC power", "dc_power", "mW", "{:.1f}"),
+    ("tone gain in a transient, high range", "function_tt", "dB", "{:.1f}"),
+    ("tone step after the range pin toggles", "function", "dB", "{:.2f}"),
+    ("IIP3 at 28 GHz, high range", "model.iip3_high_dbm", "dBm", "{:.1f}"),
+    ("IIP3 at 28 GHz, low range", "iip3_low", "dBm", "{:.1f}"),
+    ("model S21 against the transistors at 28 GHz", "model_agreement", "dB", "{:.2f}"),
+    ("iref pin below vcc at 100 uA", "iref_pin", "V", "{:.2f}"),
+    ("input stage current", "input_stage_current", "mA", "{:.2f}"),
+    ("bias PMOS saturation margin", "bias_saturation", "V", "{:.2f}"),
+    ("bias reference impedance peak over its DC value", "bias_stability", "", "{:.2f}"),
+    ("effective coupling, third coil open", "coupling_open", "", "{:.2f}"),
+    ("effective coupling, third coil shorted", "coupling_shorted", "", "{:.2f}"),
+]
+
+
+def fail(message):
+    raise MeasurementError(message)
+
+
+def git(*arguments):
+    return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def sign_off_run():
+    """The latest signoff run of signoff/lepstep.toml, refused when any source it read has changed since."""
+    report_path = RUN / "report.json"
+    if not report_path.is_file():
+        fail(f"{report_path} is missing: run `signoff run signoff/lepstep.toml` (or make test) first")
+    report = json.loads(report_path.read_text())
+    stale = [name for name, digest in report["inputs"].items()
+             if not name.startswith("build/") and (not (ROOT / name).is_file()
+                                                   or hashlib.sha256((ROOT / name).read_bytes()).hexdigest() != digest)]
+    if stale:
+        fail(f"the sign-off run in {RUN} is older than this tree ({', '.join(stale)} changed): run it again")
+    return report
+
+
+def rows():
+    path = RUN / "spec/values.csv"
+    if not path.is_file():
+        fail(f"{path} is missing")
+    values = {}
+    with path.open() as file:
+        for record in csv.DictReader(file):
+            values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    return values
+
+
+def printed(bench, corner):
+    folder = RUN / "spec" / bench / corner
+    log = next((folder / name for name in ("post.log", "command.log", "run.log") if (folder / name).is_file()), None)
+    if log is None:
+        fail(f"{folder}: no log with printed figures")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return figures
+
+
+def limits():
+    text = (ROOT / "signoff/lepstep.limits.toml").read_text() + (ROOT / "signoff/lepstep.toml").read_text()
+    table = {}
+    for block in re.split(r"\n\[\[", text):
+        name = re.search(r'^name = "(\w+)"', block, re.M)
+        figure = re.search(r'^figure = "([\w.]+)"', block, re.M)
+        if not (name and figure):
+            continue
+        bounds = []
+        low = re.search(r"^min = (\S+)", block, re.M)
+        high = re.search(r"^max = (\S+)", block, re.M)
+        if low:
+            bounds.append(f"at least {low[1]}")
+        if high:
+            bounds.append(f"at most {high[1]}")
+        stretch = re.search(r"^stretch = true", block, re.M)
+        corners = re.search(r"^corners = \[(.*)\]", block, re.M)
+        text_bound = " and ".join(bounds)
+        if corners:
+            text_bound += " at " + corners[1].replace('"', "")
+        if stretch:
+            text_bound += " (stretch)"
+        table[name[1]] = {"figure": figure[1], "limit": text_bound}
+    return table
+
+
+def electrical(values, bounds):
+    lines = ["| parameter | min | typ | max | limit | unit | source |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for label, key, unit, style in ELECTRICAL:
+        if key in bounds:
+            figure = bounds[key]["figure"]
+            by_corner = {corner: values.get(key, {}).get(corner) for corner in CORNERS}
+            limit = bounds[key]["limit"]
+        else:
+            figure = key
+            by_corner = {corner: printed(key.split(".")[0], corner).get(key.split(".")[1]) for corner in CORNERS}
+            limit = "figure"
+        measured = [value for value in by_corner.values() if value is not None]
+        if not measured:
+            fail(f"no value of {key} in the sign-off run")
+        typical = by_corner.get("typ")
+        cells = [style.format(min(measured)), style.format(typical) if typical is not None else "", style.format(max(measured))]
+        if len(measured) == 1:
+            cells = ["", cells[1], ""]
+        lines.append(f"| {label} | {' | '.join(cells)} | {limit} | {unit} | {SOURCE[figure.split('.')[0]]} |")
+    return "\n".join(lines)
+
+
+def mismatch(values):
+    samples = [value for where, value in values["gain_step_mismatch"].items() if "sample" in where]
+    if len(samples) < 2:
+        fail("no mismatch samples of the gain step in the sign-off run")
+    return len(samples), min(samples), max(samples), float(np.std(samples, ddof=1))
+
+
+def read_records(name, required):
+    path = RECORDS / name
+    if not path.is_file():
+        fail(f"{path} is missing: run make {required} first")
+    with path.open() as file:
+        lines = [line for line in file if not line.startswith("#")]
+    return list(csv.DictReader(lines)), path.read_text().splitlines()[0]
+
+
+# plots
+
+def sp_plot(path):
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), dpi=80, sharex=True)
+    for number, corner in enumerate(CORNERS):
+        for mode, style in (("high", "-"), ("low", "--")):
+            network = read_touchstone(RUN / f"spec/sp/{corner}/sp_{mode}.s2p", 1e9, 60e9)
+            frequency = network.f / 1e9
+            for axis, (i, j) in zip(axes, ((1, 0), (0, 0), (1, 1))):
+                axis.plot(frequency, db20(network.s[:, i, j]), f"C{number}{style}", linewidth=1,
+                          label=f"{corner}, {mode}" if axis is axes[0] else None)
+    for axis, title in zip(axes, ("S21", "S11", "S22")):
+        axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_xlim(10, 50)
+        axis.grid(True, color="0.85")
+    axes[0].set_ylabel("dB")
+    axes[0].set_ylim(-10, 22)
+    axes[1].set_ylim(-30, 0)
+    axes[2].set_ylim(-30, 0)
+    axes[0].legend(fontsize=6, ncol=2, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def band_plot(path):
+    figure, (step_axis, phase_axis) = plt.subplots(1, 2, figsize=(8, 3), dpi=80)
+    for number, corner in enumerate(CORNERS):
+        high = read_touchstone(RUN / f"spec/sp/{corner}/sp_high.s2p", 1e9, 60e9)
+        low = read_touchstone(RUN / f"spec/sp/{corner}/sp_low.s2p", 1e9, 60e9)
+        keep = (high.f >= 24e9) & (high.f <= 32e9)
+        frequency = high.f[keep] / 1e9
+        step_axis.plot(frequency, db20(high.s[keep, 1, 0]) - db20(low.s[keep, 1, 0]), f"C{number}", label=corner)
+        phase = np.angle(high.s[keep, 1, 0] / low.s[keep, 1, 0], deg=True)
+        phase_axis.plot(frequency, phase, f"C{number}", label=corner)
+    for axis, label in ((step_axis, "step (dB)"), (phase_axis, "S21 phase, high less low (deg)")):
+        axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_ylabel(label)
+        axis.grid(True, color="0.85")
+    step_axis.axhspan(4, 8, color="C2", alpha=0.08)
+    step_axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def noise_sweep(corner, mode):
+    path = SWEEPS / f"noise_sweep/spec/noise_sweep/{corner}/noise_sweep_{mode}.txt"
+    temperature = float(re.search(r"^\.temp (\S+)", (path.parent / "run.sp").read_text(), re.M)[1])
+    return noise_figure_curve_db(path, temperature)
+
+
+def noise_plot(path):
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=80)
+    lowest = None
+    for number, corner in enumerate(CORNERS):
+        for mode, style in (("high", "-"), ("low", "--")):
+            frequency, nf = noise_sweep(corner, mode)
+            axes.plot(frequency / 1e9, nf, f"C{number}{style}", label=f"{corner}, {mode}")
+            if corner == "typ" and mode == "high":
+                lowest = float(nf.min())
+    axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.9")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("noise figure (dB)")
+    axes.grid(True, color="0.85")
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return lowest
+
+
+def peak_and_bandwidth():
+    network = read_touchstone(RUN / "spec/sp/typ/sp_high.s2p", 1e9, 60e9)
+    gain = db20(network.s[:, 1, 0])
+    peak = int(np.argmax(gain))
+    frequency = np.linspace(network.f[0], network.f[-1], 5901)
+    fine = np.interp(frequency, network.f, gain)
+    inside = fine >= gain[peak] - 3
+    edges = np.flatnonzero(np.diff(inside.astype(int)))
+    if len(edges) < 2:
+        fail("the high range has no 3 dB band within 1 to 60 GHz")
+    centre = np.argmin(np.abs(frequency - network.f[peak]))
+    lower = frequency[max(edge for edge in edges if edge < centre) + 1]
+    upper = frequency[min(edge for edge in edges if edge >= centre)]
+    return float(gain[peak]), float(network.f[peak]), float(lower), float(upper)
+
+
+def main():
+    report = sign_off_run()
+    values = rows()
+    bounds = limits()
+    commit = git("rev-parse", "--short", "HEAD") + ("-dirty" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+    sp_plot(ROOT / "doc/datasheet_sp.png")
+    band_plot(ROOT / "doc/datasheet_band.png")
+    lowest_nf = noise_plot(ROOT / "doc/datasheet_nf.png")
+
+    compress, compress_title = read_records("compress_sweep.csv", "compress-sweep")
+    twotone, twotone_title = read_records("twotone.csv", "twotone")
+    ranges, ranges_title = read_records("dynamic_range.csv", "twotone")
+
+    count, least, greatest, sigma = mismatch(values)
+    peak_db, peak_hz, lower_hz, upper_hz = peak_and_bandwidth()
+    p1db, safe = compression(compress)
+    dc_power = values["dc_power"]["typ"]
+    noise_factor_min = 10 ** (lowest_nf / 10)
+    fom = 10 ** (peak_db / 10) * (upper_hz - lower_hz) / 1e6 / (noise_factor_min - 1) * 10 ** (p1db[("typ", "high")] / 10) / dc_power
+
+    pending = [line.split(None, 1) for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
+    text = TEMPLATE.format(
+        commit=commit, verdict=report["verdict"],
+        electrical=electrical(values, bounds),
+        mismatch_count=count, mismatch_least=least, mismatch_greatest=greatest, mismatch_sigma=sigma,
+        compress_title=f"run at {', '.join(sorted({row['commit'] for row in compress}))} at {' and '.join(sorted({row['corner'] for row in compress}, reverse=True))}", twotone_title=twotone_title.lstrip("# "), ranges_title=ranges_title.lstrip("# "),
+        p1db_high=p1db[("typ", "high")], p1db_low=p1db[("typ", "low")],
+        safe_high=safe[("fast", "high")], safe_low=safe[("fast", "low")],
+        dynamic=dynamic_table(ranges), twotone_check=twotone_table(twotone),
+        peak_db=peak_db, peak_ghz=peak_hz / 1e9, lower_ghz=lower_hz / 1e9, upper_ghz=upper_hz / 1e9,
+        lowest_nf=lowest_nf, dc_power=dc_power, fom=fom,
+        step_least=min(printed("sp", corner)["step_min_db"] for corner in CORNERS),
+        step_greatest=max(printed("sp", corner)["step_max_db"] for corner in CORNERS),
+        phase_typ=printed("sp", "typ")["phase_change_deg"],
+        coupling_shorted=values["coupling_shorted"]["typ"], coupling_open=values["coupling_open"]["typ"],
+        corners="\n".join(f"| {corner} | {CORNER_TEXT[corner]} |" for corner in CORNERS),
+        pending="\n".join(f"| {key} | {reason.strip()} |" for key, reason in pending) or "| none | |",
+    )
+    (ROOT / "doc/datasheet.md").write_text(text)
+    print(f"wrote doc/datasheet.md from the sign-off run in {RUN.relative_to(ROOT)} (verdict {report['verdict']}) at {commit}")
+    return 0
+
+
+def compression(records):
+    """The input 1 dB point of each corner and range, and the highest input with every HBT under 1.5 V."""
+    failed = [row for row in records if row["status"] != "ok"]
+    if failed:
+        fail(f"the compression record holds failed runs ({failed[0]['corner']} {failed[0]['range']} {failed[0]['level_dbm']} dBm)")
+    p1db, safe = {}, {}
+    for key in sorted({(row["corner"], row["range"]) for row in records}):
+        chosen = sorted((row for row in records if (row["corner"], row["range"]) == key), key=lambda row: float(row["level_dbm"]))
+        p1db[key] = input_p1db([float(row["level_dbm"]) for row in chosen], [float(row["gain_db"]) for row in chosen])
+        under = None
+        for row in chosen:
+            if max(float(value) for name, value in row.items() if name.startswith("vce_peak_")) >= 1.5:
+                break
+            under = float(row["level_dbm"])
+        safe[key] = under
+    return p1db, safe
+
+
+def dynamic_table(records):
+    lines = ["| corner | range | NF (dB) | IIP3 (dBm) | SFDR (dB) |", "| --- | --- | --- | --- | --- |"]
+    for row in records:
+        lines.append(f"| {row['corner']} | {row['range']} | {float(row['nf_db']):.2f} | {float(row['iip3_dbm']):.1f} | {float(row['sfdr_db']):.1f} |")
+    return "\n".join(lines)
+
+
+def twotone_table(records):
+    lines = ["| source | range | input per tone (dBm) | IIP3 (dBm) |", "| --- | --- | --- | --- |"]
+    for row in records:
+        if row["source"] == "transistors":
+            lines.append(f"| transistors (typ) | {row['range']} | {float(row['level_dbm']):.0f} | {float(row['iip3_dbm']):.1f} |")
+    return "\n".join(lines)
+
+
+TEMPLATE = """# lepstep datasheet
+
+Generated by `make datasheet` (scripts/datasheet.py) from the sign-off run of signoff/lepstep.toml at {commit}, whose verdict was SIGNOFF {verdict}, and from the records in doc/records. Do not edit by hand.
+
+## Description
+
+lepstep is a two-range low-noise amplifier IP for the 28 GHz receive channel of a 5G phased-array element, on IHP SG13G2. Two cascode npn13G2 stages give about 16.5 dB of gain in the high range. A third coil under the output transformer, shorted by an sg13_lv switch, steps the gain down by about 6.7 dB in the low range while the noise figure holds within about 0.1 dB. The core holds both stages, the range switch, the bias and the supply decoupling (185 by 140 um). The coils are the integrator's, on top metal beside the core, with the values of netlist/lepstep_coils.spice.
+
+```
+                          vcc                              vcc
+                           |                                |
+                           L1 || rc1                        Lp ::: Ls ---- rf_out
+                           |                                |   :::
+ rf_in -- Lg --| input stage   |--- c1 ---| output stage    |   L3 --- tert --| switch |--- range
+               |  Q1 + Q2      |          |  Q3 + Q4        |
+                     |   ^                    |   ^
+                     Le  | vb1                Le2 | vb2
+                     |   +----| bias |-----------+
+                    gnd          |
+                               iref
+```
+
+## Pins
+
+| pin | layer and edge | direction | function |
+| --- | --- | --- | --- |
+| vcc | TopMetal2, north | supply | 1.425 to 1.575 V |
+| gnd | TopMetal2, south | supply | ground and substrate |
+| iref | TopMetal2, west | input | bias reference, 100 uA drawn out of the pin to gnd |
+| range | TopMetal2, east | input | CMOS level, high selects the high range |
+| lg | TopMetal2, west | RF | cold end of Lg, the RF input through the core's DC block |
+| e1 | TopMetal2, west | RF | Q1 emitters, to Le |
+| c1 | TopMetal2, north | RF | first stage output, to L1 |
+| e2 | TopMetal2, south | RF | Q3 emitters, to Le2 |
+| c2 | TopMetal2, east | RF | second stage output, to Lp |
+| out | TopMetal2, east | RF | hot end of Ls, which is rf_out |
+| tert | TopMetal2, east | RF | hot end of L3, to the switch |
+
+rf_in and rf_out are the ends of Lg and Ls outside the core, in a 50 ohm system. rf_in is DC blocked inside the core, and rf_out is DC grounded through Ls.
+
+## Application notes
+
+- iref must sink 100 uA to gnd. The pin sits one PMOS gate voltage below vcc (0.3 to 1.0 V, the iref_pin row). A source that pushes current into the pin holds it at vcc and leaves both stages unbiased.
+- range is a CMOS input on the vcc domain. At vcc the switch is open and the high range is selected, at 0 V the switch shorts L3 and the low range is selected. It drives a minimum inverter, whose output charges the switch gate through 4.7 kohm, and the benches drive it through 1 kohm with 100 ps edges.
+- The core carries 9.6 pF of supply decoupling (four 2.4 pF MIM capacitors). The integrator adds the bond wire or bump to the supply and its off-chip decoupling. Every figure here was simulated with 0.5 nH and 0.5 ohm of bond wire to an ideal supply.
+- The coils are lumped in netlist/lepstep_coils.spice with a Q of 15 at 28 GHz and top-metal DC resistance. Each path's inductance includes the wire from the core pin, and the transformer's coupling is 0.79 between the coils (0.67 from c2 to rf_out with the wires). A drawn coil set must be extracted and checked against these values.
+
+## Electrical characteristics
+
+Corners are those of the specification. Min and max are over the four corners, typ is the typical corner. Every row comes from `signoff run signoff/lepstep.toml` at {commit}. The source column says whether the figure was simulated on the extracted core, on a block's schematic, or computed by the Python model from the extracted core's operating point. A limit marked figure is printed by the bench and holds no row.
+
+| corner | process, supply, temperature |
+| --- | --- |
+{corners}
+
+{electrical}
+
+The gain step over {mismatch_count} fixed-seed mismatch samples at typ runs from {mismatch_least:.2f} to {mismatch_greatest:.2f} dB (sigma {mismatch_sigma:.2f} dB), on the extracted core.
+
+## Compression and safe input
+
+From `make compress-sweep` ({compress_title}), on the extracted core at 28 GHz. The input 1 dB compression point at typ is {p1db_high:.1f} dBm in the high range and {p1db_low:.1f} dBm in the low range. At fast, every HBT's collector-emitter voltage stays under 1.5 V up to {safe_high:.0f} dBm in the high range and {safe_low:.0f} dBm in the low range.
+
+![Compression sweep](records/compress_sweep.png)
+
+## Linearity and dynamic range
+
+The IIP3 is computed by the Python model (lepstep/model.py) from each gain stage's transfer curve on the extracted core's operating point, with tones 200 MHz apart. The transistor two-tone check ({twotone_title}) runs the extracted core in the low range at typ.
+
+{twotone_check}
+
+![Two-tone record](records/twotone.png)
+
+Spurious-free dynamic range from the model's noise figure and IIP3 in a 100 MHz channel ({ranges_title}):
+
+{dynamic}
+
+## Figure of merit
+
+Equation 1 of the continually-stepped variable-gain LNA paper (A Continually-Stepped Variable-Gain LNA in 65-nm CMOS Enabled by a Tunable-Transformer for mm-Wave 5G Communications) is FoM = G_peak BW / (F_min - 1) x IP1dB / P_dc, in MHz. In the high range at typ, G_peak is the highest S21, {peak_db:.1f} dB at {peak_ghz:.1f} GHz. BW is its 3 dB band, {lower_ghz:.1f} to {upper_ghz:.1f} GHz. F_min is the lowest noise figure from 24 to 32 GHz, {lowest_nf:.2f} dB. IP1dB is the input 1 dB point of the compression sweep, {p1db_high:.1f} dBm, and P_dc is the DC power, {dc_power:.1f} mW. The FoM is {fom:.0f} MHz.
+
+## Plots
+
+S-parameters of both ranges at the four corners, from the sp bench of the sign-off run (solid high range, dashed low range, the band shaded):
+
+![S-parameters](datasheet_sp.png)
+
+Gain step and S21 phase change across the band, from the same runs:
+
+![Step and phase change](datasheet_band.png)
+
+Noise figure from 24 to 32 GHz in both ranges at the four corners, from `make datasheet`'s noise sweep on the extracted core:
+
+![Noise figure](datasheet_nf.png)
+
+The drawn core:
+
+![Layout](lepstep_core.png)
+
+## Absolute maximum ratings
+
+| parameter | rating | basis |
+| --- | --- | --- |
+| supply vcc | 1.575 V | the highest supply simulated; no stress or ageing simulation was run beyond it |
+| range pin | 0 V to vcc | the gate of a 1.5 V sg13_lv inverter; levels outside the supply were not simulated |
+| RF input at 28 GHz | {safe_low:.0f} dBm available | the lower of both ranges' highest inputs at which every HBT stays under 1.5 V at fast |
+
+## Known limits
+
+- The effective coupling from c2 to rf_out is {coupling_open:.2f} with the third coil open and {coupling_shorted:.2f} with it shorted, against the specification's about 0.3. In the lumped three-coil network a shorted coupling of 0.3 needs k(p,3) and k(s,3) of about 0.78, which moves the c2 tank to about 44 GHz and would make the step about 15 dB. The third coil is sized by the binding 4 to 8 dB step instead, and the stretch row coupling_shorted stands missed.
+- The step is not flat across the band. Over 26.5 to 29.5 GHz and the four corners it runs from {step_least:.2f} to {step_greatest:.2f} dB, since the low range is a detuned amplifier. S21's phase turns by {phase_typ:.0f} degrees between the ranges at 28 GHz (typ), which a phased-array user calibrates per range.
+- At the crossed corners (fast at 85 C, wcs passives with bcs HBTs, slow at 1.575 V, iref at 90 and 110 uA), run once outside CI on the extraction, every HBT kept at least 0.42 V of collector-emitter voltage at -20 dBm, against 0.4 V at slow in the specification (doc/failures.rst, Q4 headroom at the crossed corners).
+- The model's IIP3 comes from the gain stages' quasi-static base-emitter nonlinearity alone. The transistor two-tone check above shows how far it stands from the transistors.
+- Open items in signoff/pending at this commit:
+
+| item | reason |
+| --- | --- |
+{pending}
+"""
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"datasheet failed: {error}", file=sys.stderr)
+        sys.exit(1)
