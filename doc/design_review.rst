@@ -15,7 +15,7 @@ The plan was reviewed before any design work by three independent passes that re
    * - 1
      - An effective coupling of 0.3 with the switch shorted needs k(p,3)·k(s,3) of 0.57 or more, moves the c2 tank to about 45 GHz and gives a 14 to 21 dB step against the binding 4 to 8 dB.
      - binding row
-     - L3 (200 pH) and k(p,3) = k(s,3) = 0.58 are sized by the 28 GHz step at fixed high-range tuning. The shorted coupling reached (0.56) is reported in the README.
+     - L3 (200 pH) and k(p,3) = k(s,3) = 0.64 are sized by the 28 GHz step at fixed high-range tuning. The shorted coupling reached (0.52) is reported in the README and the datasheet, and three recorded attempts at higher k show 0.3 out of reach (doc/failures.rst, Shorted coupling out of reach).
      - coupling bench rows coupling_step, coupling_open and the stretch row coupling_shorted, then gain_step, gain_step_mismatch and function at every corner.
    * - 2
      - Q3 is overdriven at -20 dBm in the low range, with about 100 mV at its base and no degeneration.

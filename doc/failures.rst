@@ -212,3 +212,34 @@ Two-tone products followed the time step
 ----------------------------------------
 
 At the project's reltol of 1e-4 the third-order products of the transistor two-tone check at -30 dBm per tone read -74.67 dBm at a 0.5 ps step, -75.03 dBm at 0.25 ps and -75.76 dBm at 0.125 ps (mean of both products, typ). The move grew as the step shrank, which points to the Newton tolerance rather than the integration. The two-tone deck sets reltol=1e-6 for itself. Halving the 0.25 ps step then moves the products by 0.29 dB and the IIP3 from -2.42 to -2.57 dBm. The sign-off options are unchanged.
+
+Shorted coupling out of reach
+-----------------------------
+
+The specification asks for an effective coupling of about 0.3 with the third coil shorted, and the design reaches 0.52 (coupling bench, every corner), kept as the stretch row coupling_shorted. Three attempts raised k(p,3) and k(s,3) together from the design's 0.64, on copies of the tree at typ, with the coupling bench on the switch's schematic and the sp bench on the extracted core. Their records are in doc/records/coupling_shorted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - k(p,3) = k(s,3)
+     - shorted coupling
+     - step, coupling bench
+     - step at 28 GHz, whole circuit
+   * - 0.64 (design)
+     - 0.52
+     - 6.1 dB
+     - 6.67 dB
+   * - 0.70
+     - 0.49
+     - 7.9 dB
+     - 8.38 dB
+   * - 0.74
+     - 0.46
+     - 9.3 dB
+     - 9.67 dB
+   * - 0.78
+     - 0.42
+     - 10.8 dB
+     - 11.08 dB
+
+The wires in series with each coil dilute the coupling, so the shorted coupling falls by about 0.025 for each 0.02 of k while the step grows by about 0.7 dB. The step already leaves the binding 4 to 8 dB at 0.70, and 0.35 would need k near 0.85 with a step near 14 dB. The row stays unmet at 0.52, its best figure, and the third coil stays sized by the step.

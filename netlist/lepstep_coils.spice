@@ -12,8 +12,8 @@
 * transformer couplings, between the coils alone. 0.79 gives 0.67 from c2 to rf_out
 * with the wires in series
 .param k_ps=0.79
-* k(p,3) = k(s,3) sets the step at fixed high-range tuning. an effective coupling of 0.3
-* when shorted would need about 0.78 each and detune c2 to 44 ghz.
+* k(p,3) = k(s,3) sets the step at fixed high-range tuning. 0.78 each gives only 0.42
+* shorted with the wires in series, and an 11 db step.
 .param k_p3=0.64
 .param k_s3=0.64
 

@@ -83,6 +83,9 @@ def sign_off_run():
     stale = [name for name, digest in report["inputs"].items()
              if not name.startswith("build/") and (not (ROOT / name).is_file()
                                                    or hashlib.sha256((ROOT / name).read_bytes()).hexdigest() != digest)]
+    # the measurement code and the configuration are not among signoff's inputs, so their times are checked
+    tracked = git("ls-files", "lepstep", "bench", "netlist", "layout", "signoff").splitlines()
+    stale += [name for name in tracked if (ROOT / name).stat().st_mtime > report_path.stat().st_mtime]
     if stale:
         fail(f"the sign-off run in {RUN} is older than this tree ({', '.join(stale)} changed): run it again")
     return report
@@ -158,7 +161,11 @@ def electrical(values, bounds):
         typical = by_corner.get("typ")
         cells = [style.format(min(measured)), style.format(typical) if typical is not None else "", style.format(max(measured))]
         if len(measured) == 1:
-            cells = ["", cells[1], ""]
+            # a row bound at one corner gives its value there, in the column of its bound
+            corner, value = next((corner, value) for corner, value in by_corner.items() if value is not None)
+            text = style.format(value) + ("" if corner == "typ" else f" ({corner})")
+            column = 1 if corner == "typ" else (0 if "at least" in limit else 2)
+            cells = [text if index == column else "" for index in range(3)]
         lines.append(f"| {label} | {' | '.join(cells)} | {limit} | {unit} | {SOURCE[figure.split('.')[0]]} |")
     return "\n".join(lines)
 
@@ -296,7 +303,12 @@ def main():
         commit=commit, verdict=report["verdict"],
         electrical=electrical(values, bounds),
         mismatch_count=count, mismatch_least=least, mismatch_greatest=greatest, mismatch_sigma=sigma,
-        compress_title=f"run at {', '.join(sorted({row['commit'] for row in compress}))} at {' and '.join(sorted({row['corner'] for row in compress}, reverse=True))}", twotone_title=twotone_title.lstrip("# "), ranges_title=ranges_title.lstrip("# "),
+        compress_title=f"run at {', '.join(sorted({row['commit'] for row in compress}))} at {' and '.join(sorted({row['corner'] for row in compress}, reverse=True))}", 
+        twotone_title=record_commit(twotone_title), ranges_title=record_commit(ranges_title),
+        model_iip3_low=model_low_iip3(ranges), check_iip3=check_iip3(twotone),
+        s22_worst=max(max(printed("sp", corner)["s22_high_max_db"], printed("sp", corner)["s22_low_max_db"]) for corner in CORNERS),
+        s22_best=min(min(printed("sp", corner)["s22_high_max_db"], printed("sp", corner)["s22_low_max_db"]) for corner in CORNERS),
+        hot_band_nf=band_noise_figure("hot", "high"),
         p1db_high=p1db[("typ", "high")], p1db_low=p1db[("typ", "low")],
         safe_high=safe[("fast", "high")], safe_low=safe[("fast", "low")],
         dynamic=dynamic_table(ranges), twotone_check=twotone_table(twotone),
@@ -330,6 +342,33 @@ def compression(records):
             under = float(row["level_dbm"])
         safe[key] = under
     return p1db, safe
+
+
+def record_commit(title):
+    match = re.search(r" at (\S+?):", title)
+    if not match:
+        fail(f"a record names no commit in its first line: {title}")
+    return f"`make twotone` at {match[1]}"
+
+
+def model_low_iip3(records):
+    row = next((row for row in records if row["corner"] == "typ" and row["range"] == "low" and row["status"] == "ok"), None)
+    if row is None:
+        fail("the dynamic-range record holds no low-range model figure at typ")
+    return float(row["iip3_dbm"])
+
+
+def check_iip3(records):
+    values = [float(row["iip3_dbm"]) for row in records if row["source"] == "transistors" and row["status"] == "ok"]
+    if not values:
+        fail("the two-tone record holds no transistor check")
+    return values
+
+
+def band_noise_figure(corner, mode):
+    frequency, nf = noise_sweep(corner, mode)
+    keep = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
+    return float(nf[keep].max())
 
 
 def dynamic_table(records):
@@ -414,13 +453,13 @@ From `make compress-sweep` ({compress_title}), on the extracted core at 28 GHz. 
 
 ## Linearity and dynamic range
 
-The IIP3 is computed by the Python model (lepstep/model.py) from each gain stage's transfer curve on the extracted core's operating point, with tones 200 MHz apart. The transistor two-tone check ({twotone_title}) runs the extracted core in the low range at typ.
+The IIP3 is computed by the Python model (lepstep/model.py) from the transfer curves of every HBT group at the extracted core's operating point, with tones 200 MHz apart, and each stage's figure combines into the input-referred IIP3. The transistor two-tone check ({twotone_title}) runs the extracted core in the low range at typ.
 
 {twotone_check}
 
 ![Two-tone record](records/twotone.png)
 
-Spurious-free dynamic range from the model's noise figure and IIP3 in a 100 MHz channel ({ranges_title}):
+Spurious-free dynamic range from the model's noise figure and IIP3 in a 100 MHz channel ({ranges_title}), as (2/3)(IIP3 + 174 dBm - NF - 80 dB):
 
 {dynamic}
 
@@ -456,10 +495,12 @@ The drawn core:
 
 ## Known limits
 
-- The effective coupling from c2 to rf_out is {coupling_open:.2f} with the third coil open and {coupling_shorted:.2f} with it shorted, against the specification's about 0.3. In the lumped three-coil network a shorted coupling of 0.3 needs k(p,3) and k(s,3) of about 0.78, which moves the c2 tank to about 44 GHz and would make the step about 15 dB. The third coil is sized by the binding 4 to 8 dB step instead, and the stretch row coupling_shorted stands missed.
+- The effective coupling from c2 to rf_out is {coupling_open:.2f} with the third coil open and {coupling_shorted:.2f} with it shorted, against the specification's about 0.3. Three recorded attempts raised k(p,3) and k(s,3) from 0.64 to 0.70, 0.74 and 0.78. The shorted coupling fell only to 0.49, 0.46 and 0.42, since the wires in series dilute it, while the step grew to 8.4, 9.7 and 11.1 dB, past the binding 4 to 8 dB. The third coil is sized by the step, and the stretch row coupling_shorted stands unmet and out of reach (doc/failures.rst, Shorted coupling out of reach).
 - The step is not flat across the band. Over 26.5 to 29.5 GHz and the four corners it runs from {step_least:.2f} to {step_greatest:.2f} dB, since the low range is a detuned amplifier. S21's phase turns by {phase_typ:.0f} degrees between the ranges at 28 GHz (typ), which a phased-array user calibrates per range.
 - At the crossed corners (fast at 85 C, wcs passives with bcs HBTs, slow at 1.575 V, iref at 90 and 110 uA), run once outside CI on the extraction, every HBT kept at least 0.42 V of collector-emitter voltage at -20 dBm, against 0.4 V at slow in the specification (doc/failures.rst, Q4 headroom at the crossed corners).
-- The model's IIP3 comes from the gain stages' quasi-static base-emitter nonlinearity alone. The transistor two-tone check above shows how far it stands from the transistors.
+- The output match is poor. The highest S22 over the band is {s22_best:.1f} to {s22_worst:.1f} dB over both ranges and the four corners, since the secondary is sized for the step and the gain, not for a match. The specification holds no S22 row, so an integrator who needs a 50 ohm output match adds it after rf_out.
+- The noise figure rises toward the top of the band. At hot it reaches {hot_band_nf:.2f} dB at 29.5 GHz in the high range, against the 4.5 dB that the specification binds at 28 GHz.
+- The model's IIP3 comes from each HBT's quasi-static nonlinearity at its operating point (collector and base current, base-emitter and base-collector charge). In the low range at typ it reads {model_iip3_low:.1f} dBm against the transistor check's {check_iip3[0]:.1f} and {check_iip3[1]:.1f} dBm. Q4, the output cascode, dominates it.
 - Open items in signoff/pending at this commit:
 
 | item | reason |

@@ -114,8 +114,8 @@ def main(argv):
             axes.plot(level, [float(row[5]) for row in lines], f"C{number}--", label=f"model third order, {mode}")
     checks = [row for row in rows if row[0] == "transistors" and row[7] == "ok"]
     if checks:
-        axes.plot([float(row[3]) for row in checks], [float(row[4]) for row in checks], "ko", label="transistors, low")
-        axes.plot([float(row[3]) for row in checks], [float(row[5]) for row in checks], "ks", label="transistors, low")
+        axes.plot([float(row[3]) for row in checks], [float(row[4]) for row in checks], "ko", label="transistor fundamental, low")
+        axes.plot([float(row[3]) for row in checks], [float(row[5]) for row in checks], "ks", label="transistor third order, low")
     axes.set_xlabel("input per tone (dBm)")
     axes.set_ylabel("output per tone (dBm)")
     axes.set_ylim(-140, 10)
