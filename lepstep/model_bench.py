@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-import skrf
 from scipy.constants import zero_Celsius
 
 from lepstep import MeasurementError
@@ -349,7 +348,7 @@ def transfer_curves(simulator, points, devices):
 # the model
 
 def build(core, coils, points, isolation, passive, switch_values, temperature, nonlinear=None, on=False):
-    """The three blocks as circuits. nonlinear maps a gain group to its curves."""
+    """The three blocks as circuits. nonlinear maps an HBT group to its curves."""
     nonlinear = nonlinear or {}
     by_name = {hbt["name"]: hbt for hbt in core["hbts"]}
     group_of = {hbt["name"]: group for group, members in groups(core).items() for hbt in members}
@@ -517,6 +516,17 @@ def summary(path):
               f"{stages['input stage']:8.1f} {stages['output stage']:8.1f} {model_range['iip3_dbm']:7.1f} {model_range['sfdr_db']:6.1f}")
     print(f"dB and dBm at {result['tone_hz'] / 1e9:g} GHz; IIP3 with tones {result['spacing_hz'] / 1e6:g} MHz apart, "
           f"per stage referred to the input; SFDR in {result['bandwidth_hz'] / 1e6:g} MHz")
+
+    # the transistors' IIP3 is a record, too long for this bench
+    record = ROOT / "doc/records/twotone.csv"
+    if record.is_file():
+        lines = record.read_text().splitlines()
+        checks = [line.split(",") for line in lines[2:] if line.startswith("transistors,") and line.endswith(",ok")]
+        levels = ", ".join(f"{float(check[6]):.1f} dBm at {float(check[3]):.0f} dBm per tone" for check in checks)
+        print(f"transistor two-tone check, {checks[0][1]}, {checks[0][2]} range: {levels} ({record.relative_to(ROOT)}, "
+              f"{lines[0].split(' at ')[1].split(':')[0]})" if checks else f"{record.relative_to(ROOT)} holds no transistor check")
+    else:
+        print("no transistor two-tone record: run make twotone")
 
 
 if __name__ == "__main__":

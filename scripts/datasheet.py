@@ -2,7 +2,6 @@
 import csv
 import hashlib
 import json
-import math
 import re
 import subprocess
 import sys
@@ -16,7 +15,7 @@ import numpy as np
 
 from lepstep import MeasurementError
 from lepstep.noise import noise_figure_curve_db
-from lepstep.readers import read_table, read_touchstone
+from lepstep.readers import read_touchstone
 from lepstep.rf import db20
 from lepstep.tone import input_p1db
 
