@@ -52,9 +52,11 @@ layout: draw
 
 # the drawn core: the kit's pcells from KLayout, then the Magic script, with no simulation
 draw:
-	mkdir -p build/layout
+	mkdir -p build/layout/tmp
 	rm -f build/layout/lepstep_pcells.gds build/layout/lepstep_core.gds
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/pcells.py
+	# the kit's pcell library writes a fixed file name into the temporary folder, so
+	# parallel draws (the planted faults) each get their own folder
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/pcells.py
 	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/lepstep_core.tcl \
 		</dev/null >build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 	@test -s build/layout/lepstep_core.gds || { tail -n 40 build/layout/magic.log; echo "make draw: Magic wrote no build/layout/lepstep_core.gds"; exit 1; }

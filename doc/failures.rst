@@ -243,3 +243,8 @@ The specification asks for an effective coupling of about 0.3 with the third coi
      - 11.08 dB
 
 The wires in series with each coil dilute the coupling, so the shorted coupling falls by about 0.025 for each 0.02 of k while the step grows by about 0.7 dB. The step already leaves the binding 4 to 8 dB at 0.70, and 0.35 would need k near 0.85 with a step near 14 dB. The row stays unmet at 0.52, its best figure, and the third coil stays sized by the step.
+
+Parallel fault builds raced on a kit temporary file
+---------------------------------------------------
+
+One whole run of signoff/lepstep.toml failed its faults check because the drawing of bias_bypass_missing stopped in KLayout with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the planted faults in parallel, each in its own copy, and the kit's PCell library preprocesses its via-stack code into a file of fixed name in the temporary folder and removes it after loading, so one draw removed the file while another was reading it. The previous whole run had passed by chance. make draw now points TMPDIR at the copy's own build/layout/tmp.
