@@ -12,6 +12,7 @@ from scipy.constants import zero_Celsius
 from lepstep import MeasurementError
 from lepstep import model
 from lepstep.noise import noise_figure_db as bench_noise_figure_db
+from lepstep.post import environment, report
 from lepstep.readers import check_log, read_table, read_touchstone
 from lepstep.rf import s21_db
 
@@ -431,19 +432,6 @@ def transistors(simulator):
     simulator.run("sp", bench_body(ROOT / "bench/sp.sp") + "\n" + bench_control(ROOT / "bench/sp.sp"))
     simulator.run("noise", bench_body(ROOT / "bench/noise.sp") + "\n" + bench_control(ROOT / "bench/noise.sp"))
     return {mode: read_touchstone(simulator.folder / f"sp_{mode}.s2p", 1e9, 60e9) for mode in ("high", "low")}
-
-
-def report(name, value):
-    if not np.isfinite(value):
-        raise MeasurementError(f"{name} is not a number")
-    print(f"{name} = {value:.6g}")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value in (None, ""):
-        raise MeasurementError(f"{name} is not set; run the model through signoff")
-    return value
 
 
 def main():
