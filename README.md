@@ -152,7 +152,7 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | coupling | ac analysis of the coils and the switch with a current into c2 | transimpedance in both ranges, the step, the effective coupling in both states, each coil's Q at 28 GHz, the c2 resonance |
 | model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21 and noise figure in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
 
-On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and `bash .ci/run` on a fresh clone, with both sign-off runs and their planted faults, took 4 min 50 s on 8 cores.
+On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and `bash .ci/run` on a fresh clone, with both sign-off runs, the model bench and the four planted faults, took 4 min 4 s on 8 cores.
 
 Four planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail.
 
@@ -167,4 +167,4 @@ The noise figure follows the IEEE definition. The source is a plain 50 ohm resis
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and CI prints it. The crossed corners of the specification's ranges were run once on the extraction outside CI, and every row held there (doc/failures.rst). The design history is in doc/failures.rst and the review in doc/design_review.rst.
+signoff/pending lists what is not met or not built, and CI prints it. It holds one row, the stretch row coupling_shorted, which three recorded attempts show out of reach. Both configurations end in SIGNOFF PASS, and `signoff run signoff/lepstep.toml --release` and `signoff run signoff/lepstep_core.toml --release` each passed once on a fresh clone of this tree. signoff runs no antenna rules on the drawn core. The crossed corners of the specification's ranges were run once on the extraction outside CI, and every row held there (doc/failures.rst). The design history is in doc/failures.rst and the review in doc/design_review.rst.
