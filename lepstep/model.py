@@ -167,17 +167,17 @@ class Nonlinearity:
 
 
 class CoupledBranches:
-    """Branches with self impedances Z_ii(w) and mutual inductances, as Y = A Z^-1 A^T."""
+    """Branches of impedance Z = jw M + diag(Z_k(w)), M the inductance matrix, as Y = A Z^-1 A^T."""
 
-    def __init__(self, branches, self_impedance, mutual, temperature):
+    def __init__(self, branches, series, inductance, temperature):
         self.branches = branches
         self.terminals = tuple(name for branch in branches for name in branch)
-        self.self_impedance = self_impedance
-        self.mutual = np.asarray(mutual, dtype=float)
+        self.series = series
+        self.inductance = np.asarray(inductance, dtype=float)
         self.temperature = temperature
 
     def impedance(self, omega):
-        return 1j * omega * self.mutual + np.diag([function(omega) for function in self.self_impedance])
+        return 1j * omega * self.inductance + np.diag([function(omega) for function in self.series])
 
     def _incidence(self, index, size):
         return np.column_stack([_incidence(index, a, b, size) for a, b in self.branches])
@@ -187,11 +187,11 @@ class CoupledBranches:
         y += incidence @ np.linalg.inv(self.impedance(omega)) @ incidence.T
 
     def noise(self, omega, index, size):
-        # each branch's loss is a series noise voltage of 4kT Re(Z_ii)
+        # each branch's loss is a series noise voltage of 4kT Re(Z_k)
         incidence = self._incidence(index, size)
         branch_admittance = np.linalg.inv(self.impedance(omega))
         sources = []
-        for k, function in enumerate(self.self_impedance):
+        for k, function in enumerate(self.series):
             density = 4 * BOLTZMANN * self.temperature * function(omega).real
             sources.append((incidence @ branch_admittance[:, k], density))
         return sources
@@ -317,29 +317,28 @@ def coil_path(values, name, temperature):
 
 
 def transformer(values, temperature):
-    """Lp, Ls and L3 coupled, each in series with its own wires, which couple to nothing."""
+    """Lp, Ls and L3 coupled, each in series with its loss and its own wires, which couple to nothing."""
     names = list(TRANSFORMER)
     omega0 = values["omega0"]
     quality = values.defaults["lepstep_coil"]["q0"]
     inductance = {name: values[f"lt_{name}"] for name in names}
-    coupled = {name: inductance[name] - coil_series_loss(inductance[name], values["coil_ohm_per_h"] * inductance[name], quality, omega0) / omega0
-               for name in names}
+    resistance = {name: values["coil_ohm_per_h"] * inductance[name] for name in names}
+    loss = {name: coil_series_loss(inductance[name], resistance[name], quality, omega0) for name in names}
 
-    mutual = np.zeros((3, 3))
+    # the coupled inductors are those of coil_impedance, each less its loss ladder's reactance at omega0
+    coupled = {name: inductance[name] - loss[name] / omega0 for name in names}
+    matrix = np.diag([coupled[name] for name in names])
     for (first, second), coupling in COUPLINGS.items():
         i, j = names.index(first), names.index(second)
-        mutual[i, j] = mutual[j, i] = values[coupling] * math.sqrt(coupled[first] * coupled[second])
+        matrix[i, j] = matrix[j, i] = values[coupling] * math.sqrt(coupled[first] * coupled[second])
 
-    def self_impedance(name):
+    def series(name):
         _, _, wires = TRANSFORMER[name]
-        return lambda omega: (coil_impedance(omega, inductance[name], values["coil_ohm_per_h"] * inductance[name], quality, omega0)
-                              - 1j * omega * coupled[name]
+        return lambda omega: (skin_loss(omega, loss[name], omega0) + resistance[name]
                               + sum(piece_impedance(values, kind, piece, omega) for kind, piece in wires))
 
-    # the coupled part of each coil sits in the mutual matrix's diagonal, the rest in its self impedance
-    np.fill_diagonal(mutual, [coupled[name] for name in names])
     branches = [TRANSFORMER[name][:2] for name in names]
-    return CoupledBranches(branches, [self_impedance(name) for name in names], mutual, temperature)
+    return CoupledBranches(branches, [series(name) for name in names], matrix, temperature)
 
 
 # transistors

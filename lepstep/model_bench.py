@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import os
@@ -99,17 +100,20 @@ def read_core(path):
     match = re.search(rf"^\.subckt\s+{CORE}\s+(.*?)$(.*?)^\.ends", text, re.S | re.M | re.I)
     if not match:
         raise MeasurementError(f"{path}: no subcircuit {CORE}")
-    core = {"ports": match[1].split(), "hbts": [], "capacitors": [], "resistors": [], "wiring": []}
+    core = {"ports": match[1].split(), "hbts": [], "parts": [], "wiring": []}
     for line in match[2].splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower().startswith("x") and len(words) > 5 and words[5].lower() == "npn13g2":
-            core["hbts"].append({"name": words[0].lower(), "nets": words[1:4], "line": line})
+            nx = re.search(r"\bnx=(\d+)", line, re.I)
+            if not nx:
+                raise MeasurementError(f"{path}: no nx on '{line.strip()}'")
+            core["hbts"].append({"name": words[0].lower(), "nets": words[1:4], "nx": int(nx[1])})
         elif words[0].lower().startswith("x") and len(words) > 3 and words[3].lower() == "cap_cmim":
-            core["capacitors"].append({"name": words[0].lower(), "nets": words[1:3], "line": line})
+            core["parts"].append({"name": words[0].lower(), "kind": "capacitor", "nets": words[1:3], "line": line})
         elif words[0].lower().startswith("x") and len(words) > 4 and words[4].lower() in ("rsil", "rppd"):
-            core["resistors"].append({"name": words[0].lower(), "nets": words[1:3], "line": line})
+            core["parts"].append({"name": words[0].lower(), "kind": "resistor", "nets": words[1:3], "line": line})
         elif words[0].lower().startswith("c") and len(words) == 4:
             core["wiring"].append({"nets": words[1:3], "value": float(words[3])})
     if not core["hbts"]:
@@ -135,7 +139,7 @@ def top_nodes(core, bench):
     if line is None:
         raise MeasurementError(f"{bench}: no xcore line")
     pins = dict(zip(core["ports"], line.split()[1:-1]))
-    return lambda net: "0" if pins.get(net) == "0" else pins.get(net, f"xcore.{net}")
+    return lambda net: pins.get(net, f"xcore.{net}")
 
 
 # block simulations
@@ -170,7 +174,8 @@ def operating_point(simulator, core, node, temperature):
 
 def read_operating_point(text, core, node, temperature):
     """Each gain and cascode hbt's small-signal point, and the isolation resistors, from the printed operating point."""
-    hbts = [hbt for members in groups(core).values() for hbt in members]
+    group_of = {hbt["name"]: group for group, hbts in groups(core).items() for hbt in hbts}
+    hbts = [hbt for hbt in core["hbts"] if hbt["name"] in group_of]
     values = parse_prints(text)
 
     def value(name):
@@ -198,6 +203,7 @@ def read_operating_point(text, core, node, temperature):
                 rsub=value(f"@r.xcore.{hbt['name']}.rsub[resistance]"),
                 csub=value(f"@c.xcore.{hbt['name']}.csub[capacitance]"),
                 temperature=heat),
+            "group": group_of[hbt["name"]], "nets": hbt["nets"], "nx": hbt["nx"],
             "vce": voltage(hbt["nets"][0]) - voltage(hbt["nets"][2]),
             "vbe": voltage(hbt["nets"][1]) - voltage(hbt["nets"][2]),
             "rise": heat - temperature,
@@ -206,8 +212,7 @@ def read_operating_point(text, core, node, temperature):
     # each isolation resistor from its drop and the base current of its stage
     isolation = {}
     for base, reference in ISOLATION.items():
-        current = sum(entry["point"].ib for name, entry in points.items()
-                      if next(h for h in hbts if h["name"] == name)["nets"][1] == base)
+        current = sum(entry["point"].ib for entry in points.values() if entry["nets"][1] == base)
         isolation[base] = (voltage(reference) - voltage(base)) / current
         if not 100 < isolation[base] < 1e5:
             raise MeasurementError(f"isolation resistor at {base} reads {isolation[base]:g} ohm")
@@ -220,12 +225,12 @@ def is_model_net(net):
 
 def parts(simulator, core):
     """Each kit capacitor and resistor between model nets, alone at 28 GHz: C and its series R, or R and its shunt C."""
-    chosen = [part for part in core["capacitors"] + core["resistors"]
+    chosen = [part for part in core["parts"]
               if all(is_model_net(net) for net in part["nets"]) and not all(net in AC_GROUND for net in part["nets"])]
     lines = []
     for part in chosen:
         words = part["line"].split()
-        terminals = 2 if part in core["capacitors"] else 3
+        terminals = 2 if part["kind"] == "capacitor" else 3
         lines.append(f"{words[0]} p{part['name']} " + " ".join(["0"] * (terminals - 1)) + " " + " ".join(words[1 + terminals:]))
         lines.append(f"v{part['name']} p{part['name']} 0 dc 0 ac 1")
     text = simulator.run("parts", "\n".join(lines) + f"\n.control\nac lin 1 {TONE:g} {TONE:g}\n" + "\n".join(
@@ -234,8 +239,8 @@ def parts(simulator, core):
     omega = 2 * math.pi * TONE
     result = []
     for part in chosen:
-        admittance = -values[f"v{part['name']}"]
-        if part in core["capacitors"]:
+        admittance = -single(values, f"v{part['name']}")
+        if part["kind"] == "capacitor":
             impedance = 1 / admittance
             if impedance.imag >= 0:
                 raise MeasurementError(f"capacitor {part['name']} reads {impedance:g} ohm at 28 GHz")
@@ -250,20 +255,21 @@ def parts(simulator, core):
 
 
 def _complex_prints(text):
-    values = {}
+    """Each source's printed currents, real and imaginary, in the order of the prints."""
+    reals, imaginaries = {}, {}
     for line in text.splitlines():
-        match = re.match(r"^real\(i\((\w+)\)\)\s+=\s+(\S+)", line.strip(), re.I)
+        match = re.match(r"^(real|imag)\(i\((\w+)\)\)\s+=\s+(\S+)", line.strip(), re.I)
         if match:
-            values.setdefault(match[1].lower(), [None, None])[0] = float(match[2])
-        match = re.match(r"^imag\(i\((\w+)\)\)\s+=\s+(\S+)", line.strip(), re.I)
-        if match:
-            values.setdefault(match[1].lower(), [None, None])[1] = float(match[2])
-    result = {}
-    for name, (real, imaginary) in values.items():
-        if real is None or imaginary is None:
-            raise MeasurementError(f"current of {name} printed in part only")
-        result[name] = complex(real, imaginary)
-    return result
+            (reals if match[1].lower() == "real" else imaginaries).setdefault(match[2].lower(), []).append(float(match[3]))
+    if reals.keys() != imaginaries.keys() or any(len(reals[name]) != len(imaginaries[name]) for name in reals):
+        raise MeasurementError("a current was printed in part only")
+    return {name: [complex(real, imaginary) for real, imaginary in zip(reals[name], imaginaries[name])] for name in reals}
+
+
+def single(values, name, count=1):
+    if len(values.get(name, [])) != count:
+        raise MeasurementError(f"{name}: {len(values.get(name, []))} currents printed, {count} expected")
+    return values[name][0] if count == 1 else values[name]
 
 
 def switch(simulator, core):
@@ -283,11 +289,7 @@ ac lin 1 {TONE:g} {TONE:g}
 print real(i(vtert)) imag(i(vtert))
 .endc"""
     text = simulator.run("switch", body)
-    reals = [float(value) for value in re.findall(r"^real\(i\(vtert\)\)\s+=\s+(\S+)", text, re.M | re.I)]
-    imaginaries = [float(value) for value in re.findall(r"^imag\(i\(vtert\)\)\s+=\s+(\S+)", text, re.M | re.I)]
-    if len(reals) != 2 or len(imaginaries) != 2:
-        raise MeasurementError("switch: the tert current of both ranges was not printed")
-    off, on = (1 / -complex(real, imaginary) for real, imaginary in zip(reals, imaginaries))
+    off, on = (-1 / current for current in single(_complex_prints(text), "vtert", count=2))
     omega = 2 * math.pi * TONE
     if off.imag >= 0 or on.real <= 0:
         raise MeasurementError(f"switch: off {off:g} ohm, on {on:g} ohm at 28 GHz")
@@ -351,8 +353,6 @@ def transfer_curves(simulator, points, devices):
 def build(core, coils, points, isolation, passive, switch_values, temperature, nonlinear=None, on=False):
     """The three blocks as circuits. nonlinear maps an HBT group to its curves."""
     nonlinear = nonlinear or {}
-    by_name = {hbt["name"]: hbt for hbt in core["hbts"]}
-    group_of = {hbt["name"]: group for group, members in groups(core).items() for hbt in members}
     circuits = [model.Circuit(grounds=AC_GROUND) for _ in BLOCKS]
 
     def home(nets):
@@ -369,8 +369,8 @@ def build(core, coils, points, isolation, passive, switch_values, temperature, n
     place(model.transformer(coils, temperature))
 
     for name, entry in points.items():
-        c, b, e = by_name[name]["nets"]
-        model.hybrid_pi(circuits[home((c, b, e))], name, c, b, e, entry["point"], nonlinear.get(group_of[name]))
+        c, b, e = entry["nets"]
+        model.hybrid_pi(circuits[home((c, b, e))], name, c, b, e, entry["point"], nonlinear.get(entry["group"]))
 
     for base, resistance in isolation.items():
         place(model.resistor(base, model.GROUND, resistance, temperature))
@@ -444,11 +444,7 @@ def main():
     node = top_nodes(core, ROOT / "bench/sp.sp")
 
     points, isolation = operating_point(simulator, core, node, temperature)
-    for hbt in core["hbts"]:
-        if hbt["name"] in points:
-            points[hbt["name"]]["nx"] = int(re.search(r"nx=(\d+)", hbt["line"], re.I)[1])
-    members = groups(core)
-    coefficients = transfer_curves(simulator, points, {group: hbts[0]["name"] for group, hbts in members.items()})
+    coefficients = transfer_curves(simulator, points, {group: hbts[0]["name"] for group, hbts in groups(core).items()})
     passive = parts(simulator, core)
     switch_values = switch(simulator, core)
 
@@ -479,8 +475,8 @@ def main():
         "switch": switch_values,
         "isolation_ohm": isolation,
         "curves": coefficients,
-        "devices": {name: {"group": next(group for group, hbts in members.items() if any(h["name"] == name for h in hbts)),
-                           "vce": entry["vce"], "vbe": entry["vbe"], **vars(entry["point"])} for name, entry in points.items()},
+        "devices": {name: {"group": entry["group"], "vce": entry["vce"], "vbe": entry["vbe"], **vars(entry["point"])}
+                    for name, entry in points.items()},
         "ranges": {mode: {key: value for key, value in result.items() if key != "network"} for mode, result in results.items()},
         "transistors": {mode: {"s21_db": s21_db(measured[mode]), "nf_db": measured_nf[mode]} for mode in ("high", "low")},
     }
@@ -508,11 +504,13 @@ def summary(path):
     # the transistors' IIP3 is a record, too long for this bench
     record = ROOT / "doc/records/twotone.csv"
     if record.is_file():
-        lines = record.read_text().splitlines()
-        checks = [line.split(",") for line in lines[2:] if line.startswith("transistors,") and line.endswith(",ok")]
-        levels = ", ".join(f"{float(check[6]):.1f} dBm at {float(check[3]):.0f} dBm per tone" for check in checks)
-        print(f"transistor two-tone check, {checks[0][1]}, {checks[0][2]} range: {levels} ({record.relative_to(ROOT)}, "
-              f"{lines[0].split(' at ')[1].split(':')[0]})" if checks else f"{record.relative_to(ROOT)} holds no transistor check")
+        title, *lines = record.read_text().splitlines()
+        checks = [row for row in csv.DictReader(lines) if row["source"] == "transistors" and row["status"] == "ok"]
+        levels = ", ".join(f"{float(row['iip3_dbm']):.1f} dBm at {float(row['level_dbm']):.0f} dBm per tone" for row in checks)
+        revision = re.search(r" at (\S+?):", title)
+        print(f"transistor two-tone check, {checks[0]['corner']}, {checks[0]['range']} range: {levels} "
+              f"({record.relative_to(ROOT)}, {revision[1] if revision else 'commit not named'})"
+              if checks else f"{record.relative_to(ROOT)} holds no transistor check")
     else:
         print("no transistor two-tone record: run make twotone")
 

@@ -17,23 +17,23 @@ def noise_figure_db(path, temp_c, r_source=50.0, frequency=28e9):
     row = np.flatnonzero(np.abs(f - frequency) <= 1e-6 * frequency)
     if row.size == 0:
         raise MeasurementError(f"{path}: no noise density at {frequency:g} Hz")
-    vn = table["inoise_spectrum"][row[0]]
-
-    # the input-referred density can never fall below the source's own
-    # thermal noise, so a lower one means the wrong source or temperature
-    temperature = temp_c + zero_Celsius
-    if vn**2 < 4 * k * temperature * r_source * (1 - 1e-6):
-        raise MeasurementError(f"{path}: noise density {vn:g} V/sqrt(Hz) is below that of the source resistor")
-
-    return float(10 * np.log10(noise_factor(vn, temperature, r_source)))
+    return float(_figure_db(path, table["inoise_spectrum"][row[0]], temp_c, r_source))
 
 
 def noise_figure_curve_db(path, temp_c, r_source=50.0, start=24e9, stop=32e9):
     table = read_table(path, ["inoise_spectrum"], end=stop, min_rows=2)
-    f, vn = table["frequency"], table["inoise_spectrum"]
+    f = table["frequency"]
     if f[0] > start * (1 + 1e-6):
         raise MeasurementError(f"{path}: noise densities start at {f[0]:g} Hz, after {start:g} Hz")
+    return f, _figure_db(path, table["inoise_spectrum"], temp_c, r_source)
+
+
+def _figure_db(path, vn, temp_c, r_source):
+    # the input-referred density can never fall below the source's own
+    # thermal noise, so a lower one means the wrong source or temperature
     temperature = temp_c + zero_Celsius
-    if np.any(vn**2 < 4 * k * temperature * r_source * (1 - 1e-6)):
-        raise MeasurementError(f"{path}: a noise density is below that of the source resistor")
-    return f, 10 * np.log10(noise_factor(vn, temperature, r_source))
+    densities = np.atleast_1d(vn)
+    low = densities[densities**2 < 4 * k * temperature * r_source * (1 - 1e-6)]
+    if low.size:
+        raise MeasurementError(f"{path}: noise density {low[0]:g} V/sqrt(Hz) is below that of the source resistor")
+    return 10 * np.log10(noise_factor(vn, temperature, r_source))

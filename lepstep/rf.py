@@ -10,10 +10,7 @@ def db20(value):
 
 
 def s21_db(network, frequency=28e9):
-    f = network.f
-    if not f[0] <= frequency <= f[-1]:
-        raise MeasurementError(f"{frequency:g} Hz lies outside {f[0]:g} to {f[-1]:g} Hz")
-    return float(np.interp(frequency, f, db20(network.s[:, 1, 0])))
+    return float(np.interp(frequency, _spanning(network, frequency), db20(network.s[:, 1, 0])))
 
 
 def rollett(network):
@@ -53,11 +50,15 @@ def phase_change_deg(high, low, frequency=28e9):
 
 
 def _s21_phase_deg(network, frequency):
+    phase = np.unwrap(np.angle(network.s[:, 1, 0]))
+    return float(np.degrees(np.interp(frequency, _spanning(network, frequency), phase)))
+
+
+def _spanning(network, frequency):
     f = network.f
     if not f[0] <= frequency <= f[-1]:
         raise MeasurementError(f"{frequency:g} Hz lies outside {f[0]:g} to {f[-1]:g} Hz")
-    phase = np.unwrap(np.angle(network.s[:, 1, 0]))
-    return float(np.degrees(np.interp(frequency, f, phase)))
+    return f
 
 
 def _reflection_max_db(networks, port, f_low, f_high):

@@ -5,6 +5,8 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
+from functools import cache
 from pathlib import Path
 
 import matplotlib
@@ -101,6 +103,7 @@ def rows():
     return values
 
 
+@cache
 def printed(bench, corner):
     folder = RUN / "spec" / bench / corner
     log = next((folder / name for name in ("post.log", "command.log", "run.log") if (folder / name).is_file()), None)
@@ -118,28 +121,20 @@ def printed(bench, corner):
 
 
 def limits():
-    text = (ROOT / "signoff/lepstep.limits.toml").read_text() + (ROOT / "signoff/lepstep.toml").read_text()
+    """Each row's figure and its bound in words, from the locked limits and the project's rows."""
+    rows = []
+    for name in ("signoff/lepstep.limits.toml", "signoff/lepstep.toml"):
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     table = {}
-    for block in re.split(r"\n\[\[", text):
-        name = re.search(r'^name = "(\w+)"', block, re.M)
-        figure = re.search(r'^figure = "([\w.]+)"', block, re.M)
-        if not (name and figure):
-            continue
-        bounds = []
-        low = re.search(r"^min = (\S+)", block, re.M)
-        high = re.search(r"^max = (\S+)", block, re.M)
-        if low:
-            bounds.append(f"at least {low[1]}")
-        if high:
-            bounds.append(f"at most {high[1]}")
-        stretch = re.search(r"^stretch = true", block, re.M)
-        corners = re.search(r"^corners = \[(.*)\]", block, re.M)
-        text_bound = " and ".join(bounds)
-        if corners:
-            text_bound += " at " + corners[1].replace('"', "")
-        if stretch:
-            text_bound += " (stretch)"
-        table[name[1]] = {"figure": figure[1], "limit": text_bound}
+    for row in rows:
+        bounds = [f"at least {row['min']}"] if "min" in row else []
+        bounds += [f"at most {row['max']}"] if "max" in row else []
+        text = " and ".join(bounds)
+        if "corners" in row:
+            text += " at " + ", ".join(row["corners"])
+        if row.get("stretch"):
+            text += " (stretch)"
+        table[row["name"]] = {"figure": row["figure"], "limit": text}
     return table
 
 
