@@ -66,7 +66,7 @@ The plan was reviewed before any design work by three independent passes that re
      - The highest safe RF input is not stated. At -13 dBm in the high range Q4's collector-emitter voltage passes BVceo.
      - rating
      - `make compress-sweep` records the gain and every HBT's peak Vce from -40 to -5 dBm in both ranges at typ and fast. At fast every HBT stays under 1.5 V up to -16 dBm in the high range and -11 dBm in the low range, with Q4 the first to cross.
-     - doc/records/compress_sweep.csv, outside CI.
+     - `make compress-sweep`, outside CI, run at 24064e1 with the sweep's own files uncommitted (doc/records/compress_sweep.csv).
    * - 12
      - The step has little mismatch margin at fast, where 3 sigma of the seeds at typ would reach 8.2 dB.
      - binding row
@@ -81,7 +81,7 @@ The plan was reviewed before any design work by three independent passes that re
      - No row shows that the bias references are stable. Without the bypass capacitor a reference loop peaks 1.7 to 2.8 times between 0.25 and 0.53 GHz and every row still passes.
      - stability
      - The bias bench drives each reference node with its own ac test current and prints its highest impedance from 10 MHz to 5 GHz over its value at 1 kHz. The bias_stability row holds it under 1.15, the peak of a two-pole loop at 60 degrees of phase margin. With the bypass capacitors the ratio stays under 1 at every corner (0.90 at hot to 0.996 at fast), since the impedance falls from 10 MHz on.
-     - bias_stability at every corner, and the planted fault bias_bypass_missing (xcbypass1 out of the schematic and the drawing), which read 1.75 (hot) to 3.12 (fast) when run by hand before it was listed.
+     - bias_stability at every corner, and the planted fault bias_bypass_missing (xcbypass1 out of the schematic and the drawing), which the faults check of signoff/lepstep.toml catches in CI at 1.75 (hot) to 3.12 (fast).
    * - 15
      - The output stage runs past its current budget at fast, and Q4 keeps 0.37 to 0.38 V at the crossings of fast process with 85 C or wcs passives with bcs HBTs.
      - headroom, not bound
@@ -101,7 +101,7 @@ The plan was reviewed before any design work by three independent passes that re
      - The first planted fault patched the schematic only, which the extraction would not see, and a patch to the Magic script is not redrawn without a build.
      - coverage
      - The switch fault patches the switch's schematic and its drawing alike, and each fault that touches the drawing rebuilds it with make draw. A third fault leaves one Q1 half's emitter off the strap.
-     - faults check of both configurations: switch_gate_from_range fails spec:gain_step and q1_emitter_off_strap fails lvs.
+     - faults check of both configurations in CI: switch_gate_from_range fails spec:gain_step, bias_bypass_missing spec:bias_stability, interstage_cap_small spec:s21_high, and q1_emitter_off_strap fails lvs.
    * - 19
      - A clean clone has no layout, since the GDS is built into build/, and the new locked file would fail the lock check until copied.
      - function

@@ -132,7 +132,7 @@ lepstep/model.py is a small-signal model written as its equations. Each HBT is a
 
 The third-order terms of each HBT group (collector current, base current, base-emitter and base-collector charge) come from its transfer curves, a DC sweep of one device at its own collector-emitter voltage and temperature without self-heating. Each stage's IIP3 follows from the method of nonlinear currents on the whole linear network with the stage's HBTs nonlinear, so its degeneration and the impedances at 2f1 and f1-f2 are in it. The two stages combine as 1/IIP3 = 1/IIP3_in + 1/IIP3_out, referred to the input. The dynamic range is (2/3)(IIP3 - floor) with the floor -174 dBm/Hz + NF + 10 log10(100 MHz).
 
-At typ the model reads 16.44 and 9.70 dB against the transistors' 16.64 and 9.97 dB, and a noise figure of 2.71 and 2.81 dB against 2.87 and 2.97 dB, in the high and low range (`make model CORNER=typ`). Its low-range IIP3 of -1.9 dBm stands 0.5 to 1.0 dB above the transistor two-tone check. The cascodes dominate it. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
+At typ the model reads 16.44 and 9.70 dB against the transistors' 16.64 and 9.97 dB, and a noise figure of 2.71 and 2.81 dB against 2.87 and 2.97 dB, in the high and low range (`make model CORNER=typ`). Its low-range IIP3 of -1.9 dBm stands 0.5 to 1.0 dB above the transistor two-tone check (`make twotone`, doc/records/twotone.csv). The cascodes dominate it. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
 
 lepstep has no logic beyond the range inverter, which is a transistor block in the core, so there is no logic bench and no OpenROAD flow.
 
