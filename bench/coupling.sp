@@ -14,7 +14,7 @@ vrange_low range_low 0 0
 ic2_high 0 c2_high dc 0 ac 1
 xtune_high c2_high 0 cap_cmim w={c_tune_w} l={c_tune_l}
 xcout_high c2_high 0 cparasitic c=30f
-xcoils_high in_high 0 0 vcc 0 c2_high out_high tert_high vcc 0 lepstep_coils
+xcoils_high in_high 0 0 vcc 0 c2_high out_high tert_high vcc 0 0 0 lepstep_coils
 rin_high in_high 0 50
 rload_high out_high 0 50
 xswitch_high tert_high range_pin_high vcc 0 lepstep_switch
@@ -24,7 +24,7 @@ rrange_high range_high range_pin_high 1k
 ic2_low 0 c2_low dc 0 ac 1
 xtune_low c2_low 0 cap_cmim w={c_tune_w} l={c_tune_l}
 xcout_low c2_low 0 cparasitic c=30f
-xcoils_low in_low 0 0 vcc 0 c2_low out_low tert_low vcc 0 lepstep_coils
+xcoils_low in_low 0 0 vcc 0 c2_low out_low tert_low vcc 0 0 0 lepstep_coils
 rin_low in_low 0 50
 rload_low out_low 0 50
 xswitch_low tert_low range_pin_low vcc 0 lepstep_switch
@@ -32,28 +32,28 @@ rrange_low range_low range_pin_low 1k
 
 * open-circuit z11 and z21, high range
 ic2_p1_high 0 c2_p1_high dc 0 ac 1
-xcoils_p1_high in_p1_high 0 0 vcc 0 c2_p1_high out_p1_high tert_p1_high vcc 0 lepstep_coils
+xcoils_p1_high in_p1_high 0 0 vcc 0 c2_p1_high out_p1_high tert_p1_high vcc 0 0 0 lepstep_coils
 rin_p1_high in_p1_high 0 50
 xswitch_p1_high tert_p1_high range_pin_p1_high vcc 0 lepstep_switch
 rrange_p1_high range_high range_pin_p1_high 1k
 
 * open-circuit z22 and z12, high range
 iout_p2_high 0 out_p2_high dc 0 ac 1
-xcoils_p2_high in_p2_high 0 0 vcc 0 c2_p2_high out_p2_high tert_p2_high vcc 0 lepstep_coils
+xcoils_p2_high in_p2_high 0 0 vcc 0 c2_p2_high out_p2_high tert_p2_high vcc 0 0 0 lepstep_coils
 rin_p2_high in_p2_high 0 50
 xswitch_p2_high tert_p2_high range_pin_p2_high vcc 0 lepstep_switch
 rrange_p2_high range_high range_pin_p2_high 1k
 
 * open-circuit z11 and z21, low range
 ic2_p1_low 0 c2_p1_low dc 0 ac 1
-xcoils_p1_low in_p1_low 0 0 vcc 0 c2_p1_low out_p1_low tert_p1_low vcc 0 lepstep_coils
+xcoils_p1_low in_p1_low 0 0 vcc 0 c2_p1_low out_p1_low tert_p1_low vcc 0 0 0 lepstep_coils
 rin_p1_low in_p1_low 0 50
 xswitch_p1_low tert_p1_low range_pin_p1_low vcc 0 lepstep_switch
 rrange_p1_low range_low range_pin_p1_low 1k
 
 * open-circuit z22 and z12, low range
 iout_p2_low 0 out_p2_low dc 0 ac 1
-xcoils_p2_low in_p2_low 0 0 vcc 0 c2_p2_low out_p2_low tert_p2_low vcc 0 lepstep_coils
+xcoils_p2_low in_p2_low 0 0 vcc 0 c2_p2_low out_p2_low tert_p2_low vcc 0 0 0 lepstep_coils
 rin_p2_low in_p2_low 0 50
 xswitch_p2_low tert_p2_low range_pin_p2_low vcc 0 lepstep_switch
 rrange_p2_low range_low range_pin_p2_low 1k
@@ -63,7 +63,7 @@ rrange_p2_low range_low range_pin_p2_low 1k
 ic2_swing 0 c2_swing dc 0 sin(0 5m 28e9)
 xtune_swing c2_swing 0 cap_cmim w={c_tune_w} l={c_tune_l}
 xcout_swing c2_swing 0 cparasitic c=30f
-xcoils_swing in_swing 0 0 vcc 0 c2_swing out_swing tert_swing vcc 0 lepstep_coils
+xcoils_swing in_swing 0 0 vcc 0 c2_swing out_swing tert_swing vcc 0 0 0 lepstep_coils
 rin_swing in_swing 0 50
 rload_swing out_swing 0 50
 xswitch_swing tert_swing range_pin_swing vcc 0 lepstep_switch
@@ -75,11 +75,11 @@ iq_e1 0 q_e1 dc 0 ac 1
 iq_c1 0 q_c1 dc 0 ac 1
 iq_e2 0 q_e2 dc 0 ac 1
 iq_c2 0 q_c2 dc 0 ac 1
-xcoils_q 0 q_lg q_e1 q_c1 q_e2 q_c2 q_out q_tert vcc 0 lepstep_coils
+xcoils_q 0 q_lg q_e1 q_c1 q_e2 q_c2 q_out q_tert vcc 0 0 0 lepstep_coils
 iq_out 0 qs_out dc 0 ac 1
-xcoils_qs 0 qs_lg qs_e1 qs_c1 qs_e2 qs_c2 qs_out qs_tert vcc 0 lepstep_coils
+xcoils_qs 0 qs_lg qs_e1 qs_c1 qs_e2 qs_c2 qs_out qs_tert vcc 0 0 0 lepstep_coils
 iq_tert 0 q3_tert dc 0 ac 1
-xcoils_q3 0 q3_lg q3_e1 q3_c1 q3_e2 q3_c2 q3_out q3_tert vcc 0 lepstep_coils
+xcoils_q3 0 q3_lg q3_e1 q3_c1 q3_e2 q3_c2 q3_out q3_tert vcc 0 0 0 lepstep_coils
 
 * tuning capacitor alone
 vcap cap 0 dc 0 ac 1
@@ -164,7 +164,7 @@ foreach node c2_high c2_low
   end
 end
 
-* off switch, tert is the source while it swings below gnd
+* off switch, tert is the source while it swings below vss
 op
 let vth = @n.xswitch_swing.xswitch.nsg13_lv_nmos[vth]
 echo "vth_off_v = $&vth"

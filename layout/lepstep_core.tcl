@@ -402,13 +402,13 @@ foreach y {100 105 110 115 120 125 130} {
     }
 }
 
-# north rails, vcc on TopMetal1 over gnd on Metal5
+# north rails, vcc on TopMetal1 over vss on Metal5
 rect metal6 0 136 185 140
 rect metal5 0 136 185 140
 stack 6 7 104 136.5 114 140
 pin vcc metal7 104 136.5 114 140
 
-# supply spine between the stages, vcc on TopMetal2 over gnd on Metal5
+# supply spine between the stages, vcc on TopMetal2 over vss on Metal5
 rect metal7 92 0 94.5 140
 rect metal5 92 0 94.5 140
 stack 6 7 92 0.2 94.5 3.8
@@ -515,9 +515,9 @@ rect metal1 127.02 5.8 127.48 8.93
 stack 3 5 164 5.8 166 7.8
 stack 3 4 149 45.2 149.8 45.8
 
-# gnd pin on the south edge
+# vss pin on the south edge
 stack 5 7 170 0 178 3.5
-pin gnd metal7 170 0 178 3.5
+pin vss metal7 170 0 178 3.5
 
 select top cell
 puts "core bbox [box values]"

@@ -12,7 +12,7 @@ from lepstep import MeasurementError
 
 T0 = 290.0
 Z0 = 50.0
-GROUND = "gnd"
+GROUND = "vss"
 
 
 class Circuit:

@@ -31,7 +31,7 @@ BLOCKS = [
     ("transformer", "c2", "out", {"c2", "out", "tert"}),
 ]
 # the reference nodes carry 2 pF each, under 3 ohm at 28 GHz
-AC_GROUND = {"gnd", "vcc", "xbias_ref1", "xbias_ref2"}
+AC_GROUND = {"vss", "vcc", "xbias_ref1", "xbias_ref2"}
 
 # hbt groups by base net, since the extraction renumbers devices that share their nets
 GROUPS = {"vb1": "q1", "xinput_cb": "q2", "vb2": "q3", "xoutput_cb2": "q4"}

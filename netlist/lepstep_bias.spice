@@ -1,4 +1,4 @@
-.subckt lepstep_bias iref vb1 vb2 vcc gnd
+.subckt lepstep_bias iref vb1 vb2 vcc vss
 
 * pmos multiplier, n-well on vcc
 xmdiode iref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 0.24 V overdrive at 100 uA, leaves 0.3 V of margin in the legs at slow
@@ -10,19 +10,19 @@ xmleg2 ref2 iref vcc vcc sg13_lv_pmos w=204u l=1u ng=51 as=39.36p ad=39.36p ps=2
 * the bypass capacitors stop the loop through the 15 kohm resistor from ringing near 0.4 ghz
 
 * input stage reference
-xqref1 ref1 base1 eref1 gnd npn13G2 Nx=2 ; a tenth of the two q1 halves, at their current density
-xreref1 eref1 gnd gnd rsil w=6u l=1.29u ; 3.0 ohm, ten times the dc resistance of le and its wires, so their drop does not move the copy
-xrref1 ref1 base1 gnd rsil w=0.5u l=27u b=39 ; 15 kohm, ten times xriso1
+xqref1 ref1 base1 eref1 vss npn13G2 Nx=2 ; a tenth of the two q1 halves, at their current density
+xreref1 eref1 vss vss rsil w=6u l=1.29u ; 3.0 ohm, ten times the dc resistance of le and its wires, so their drop does not move the copy
+xrref1 ref1 base1 vss rsil w=0.5u l=27u b=39 ; 15 kohm, ten times xriso1
 xcbypass1 ref1 base1 cap_cmim w=18u l=18u ; 0.49 pF
-xcref1 ref1 gnd cap_cmim w=36.5u l=36.5u ; 2.0 pF, under 3 ohm at 28 GHz
-xriso1 ref1 vb1 gnd rsil w=0.5u l=27u b=3 ; 1.50 kohm
+xcref1 ref1 vss cap_cmim w=36.5u l=36.5u ; 2.0 pF, under 3 ohm at 28 GHz
+xriso1 ref1 vb1 vss rsil w=0.5u l=27u b=3 ; 1.50 kohm
 
 * output stage reference
-xqref2 ref2 base2 eref2 gnd npn13G2 Nx=2 ; a tenth of the two q3 halves, at their current density
-xreref2 eref2 gnd gnd rsil w=6u l=2.58u ; 4.5 ohm, ten times the dc resistance of le2 and its wires
-xrref2 ref2 base2 gnd rsil w=0.5u l=27u b=39 ; 15 kohm, ten times xriso2
+xqref2 ref2 base2 eref2 vss npn13G2 Nx=2 ; a tenth of the two q3 halves, at their current density
+xreref2 eref2 vss vss rsil w=6u l=2.58u ; 4.5 ohm, ten times the dc resistance of le2 and its wires
+xrref2 ref2 base2 vss rsil w=0.5u l=27u b=39 ; 15 kohm, ten times xriso2
 xcbypass2 ref2 base2 cap_cmim w=18u l=18u ; 0.49 pF
-xcref2 ref2 gnd cap_cmim w=36.5u l=36.5u ; 2.0 pF, under 3 ohm at 28 GHz
-xriso2 ref2 vb2 gnd rsil w=0.5u l=27u b=3 ; 1.50 kohm
+xcref2 ref2 vss cap_cmim w=36.5u l=36.5u ; 2.0 pF, under 3 ohm at 28 GHz
+xriso2 ref2 vb2 vss rsil w=0.5u l=27u b=3 ; 1.50 kohm
 
 .ends lepstep_bias

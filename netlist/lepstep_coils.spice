@@ -1,4 +1,4 @@
-.subckt lepstep_coils rf_in lg e1 c1 e2 c2 out tert vcc gnd
+.subckt lepstep_coils rf_in lg e1 c1 e2 c2 out tert vcc vss vss_in vss_out
 
 * inductance of each path, coil and wires together
 .param l_lg=250p
@@ -19,8 +19,10 @@
 
 * wires between the devices and each coil, in um: the drawn run inside the core
 * plus 10 um from the core edge to the coil. topmetal2 about 10 um over the
-* ground plane, 11 mohm per square. each return is the coil's cold end to the
-* vcc or gnd plane.
+* ground plane, 11 mohm per square. each return is the coil's cold end to its
+* plane or pad: l1 and lp to vcc, le2 and l3 to vss, le to vss_in and ls to vss_out.
+* le and ls return on their own ground pins, because the output loop's current
+* through a ground shared with le feeds back into the input stage
 .param wire_height=10
 .param wire_sheet=0.011
 .param wire_lg=28 width_lg=8
@@ -54,13 +56,13 @@ xwlg rf_in lg_hot lepstep_wire l={wire_l(wire_lg, width_lg)} r={wire_r(wire_lg, 
 xlg lg_hot lg lepstep_coil l={lt_lg} r={coil_ohm_per_h*lt_lg}
 xwle e1 le_hot lepstep_wire l={wire_l(wire_e1, width_e1)} r={wire_r(wire_e1, width_e1)}
 xle le_hot le_cold lepstep_coil l={lt_le} r={coil_ohm_per_h*lt_le}
-xwleret le_cold gnd lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
+xwleret le_cold vss_in lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
 xwl1 c1 l1_hot lepstep_wire l={wire_l(wire_c1, width_c1)} r={wire_r(wire_c1, width_c1)}
 xl1 l1_hot l1_cold lepstep_coil l={lt_l1} r={coil_ohm_per_h*lt_l1}
 xwl1ret l1_cold vcc lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
 xwle2 e2 le2_hot lepstep_wire l={wire_l(wire_e2, width_e2)} r={wire_r(wire_e2, width_e2)}
 xle2 le2_hot le2_cold lepstep_coil l={lt_le2} r={coil_ohm_per_h*lt_le2}
-xwle2ret le2_cold gnd lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
+xwle2ret le2_cold vss lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
 
 * load transformer and tertiary coil, coupled here so the loss ladders stay outside
 * the c2 wire is in series with lp but not coupled to l3, so it lowers the step
@@ -76,13 +78,13 @@ xwls out ls_hot lepstep_wire l={wire_l(wire_out, width_out)} r={wire_r(wire_out,
 ls ls_hot ls_loss {lt_ls-rs_ls/omega0}
 xlsloss ls_loss ls_dc lepstep_loss r={rs_ls}
 rlsdc ls_dc ls_cold {coil_ohm_per_h*lt_ls}
-xwlsret ls_cold gnd lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
+xwlsret ls_cold vss_out lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
 * same size as the secondary, so the switch sees about 35 ohm of reactance
 xwl3 tert l3_hot lepstep_wire l={wire_l(wire_tert, width_tert)} r={wire_r(wire_tert, width_tert)}
 l3 l3_hot l3_loss {lt_l3-rs_l3/omega0}
 xl3loss l3_loss l3_dc lepstep_loss r={rs_l3}
 rl3dc l3_dc l3_cold {coil_ohm_per_h*lt_l3}
-xwl3ret l3_cold gnd lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
+xwl3ret l3_cold vss lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
 kps lp ls {k_ps}
 kp3 lp l3 {k_p3}
 ks3 ls l3 {k_s3}

@@ -1,23 +1,23 @@
 * lepstep input stage
-.subckt lepstep_input lg e1 c1 vb1 vcc gnd
+.subckt lepstep_input lg e1 c1 vb1 vcc vss
 
 * dc block, part of the input match
 xcin lg vb1 cap_cmim w=18u l=18u
 
 * gain device, two nx=10 halves at 2.5 ma each: half the base resistance of one, for noise
-xq1 q1c vb1 e1 gnd npn13G2 Nx=10
-xq1b q1c vb1 e1 gnd npn13G2 Nx=10
+xq1 q1c vb1 e1 vss npn13G2 Nx=10
+xq1b q1c vb1 e1 vss npn13G2 Nx=10
 
 * added base-emitter capacitance lowers the effective ft, so q1 stays linear at -20 dbm
 xcbe vb1 e1 cap_cmim w=6.3u l=6.3u
 
 * cascode, nx=10 so that its vbe at -40 c leaves q1 its headroom
-xq2 c1 cb q1c gnd npn13G2 Nx=10
-xrcb vcc cb gnd rsil w=1u l=28u
-xccb cb gnd cap_cmim w=26u l=26u
+xq2 c1 cb q1c vss npn13G2 Nx=10
+xrcb vcc cb vss rsil w=1u l=28u
+xccb cb vss cap_cmim w=26u l=26u
 
 * c1 load, about 420 ohm across l1
 * it holds the gain near 17 db, so that -20 dbm in the high range leaves q3 and q4 their headroom
-xrc1 c1 vcc gnd rppd w=2u l=3u
+xrc1 c1 vcc vss rppd w=2u l=3u
 
 .ends lepstep_input

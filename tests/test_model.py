@@ -184,7 +184,7 @@ def test_garbled_operating_point_value_fails():
 
 def test_core_without_hbts_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt lepstep_core lg e1 c1 e2 c2 out tert vcc gnd range iref\n"
-                       "xinput lg e1 c1 vb1 vcc gnd lepstep_input\n.ends lepstep_core\n")
+    netlist.write_text(".subckt lepstep_core lg e1 c1 e2 c2 out tert vcc vss range iref\n"
+                       "xinput lg e1 c1 vb1 vcc vss lepstep_input\n.ends lepstep_core\n")
     with pytest.raises(MeasurementError):
         read_core(netlist)

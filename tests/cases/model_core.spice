@@ -1,12 +1,12 @@
-.subckt lepstep_core lg e1 c1 e2 c2 out tert vcc gnd range iref
-X238 c2 xoutput_cb2 xoutput_q3c gnd npn13g2 nx=10
-X239 c2 xoutput_cb2 xoutput_q3c gnd npn13g2 nx=10
-X240 c2 xoutput_cb2 xoutput_q3c gnd npn13g2 nx=10
-X241 xinput_q1c vb1 e1 gnd npn13g2 nx=10
-X242 xinput_q1c vb1 e1 gnd npn13g2 nx=10
-X243 xoutput_q3c vb2 e2 gnd npn13g2 nx=10
-X244 xoutput_q3c vb2 e2 gnd npn13g2 nx=10
-Xbias_xqref2 xbias_ref2 xbias_base2 xbias_eref2 gnd npn13g2 nx=2
-Xbias_xqref1 xbias_ref1 xbias_base1 xbias_eref1 gnd npn13g2 nx=2
-Xinput_xq2 c1 xinput_cb xinput_q1c gnd npn13g2 nx=10
+.subckt lepstep_core lg e1 c1 e2 c2 out tert vcc vss range iref
+X238 c2 xoutput_cb2 xoutput_q3c vss npn13g2 nx=10
+X239 c2 xoutput_cb2 xoutput_q3c vss npn13g2 nx=10
+X240 c2 xoutput_cb2 xoutput_q3c vss npn13g2 nx=10
+X241 xinput_q1c vb1 e1 vss npn13g2 nx=10
+X242 xinput_q1c vb1 e1 vss npn13g2 nx=10
+X243 xoutput_q3c vb2 e2 vss npn13g2 nx=10
+X244 xoutput_q3c vb2 e2 vss npn13g2 nx=10
+Xbias_xqref2 xbias_ref2 xbias_base2 xbias_eref2 vss npn13g2 nx=2
+Xbias_xqref1 xbias_ref1 xbias_base1 xbias_eref1 vss npn13g2 nx=2
+Xinput_xq2 c1 xinput_cb xinput_q1c vss npn13g2 nx=10
 .ends lepstep_core
