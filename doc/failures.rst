@@ -248,3 +248,40 @@ Parallel fault builds raced on a kit temporary file
 ---------------------------------------------------
 
 One whole run of signoff/lepstep.toml failed its faults check because the drawing of bias_bypass_missing stopped in KLayout with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the planted faults in parallel, each in its own copy, and the kit's PCell library preprocesses its via-stack code into a file of fixed name in the temporary folder and removes it after loading, so one draw removed the file while another was reading it. The previous whole run had passed by chance. make draw now points TMPDIR at the copy's own build/layout/tmp.
+
+Bond wire rang against the supply decoupling
+--------------------------------------------
+
+Every bench feeds vcc through 0.5 nH and 0.5 ohm of bond wire, which with the core's 9.6 pF of decoupling (xdec1 to xdec4) rings near 2.3 GHz with a Q of 14 when the load is left out. The ripple bench (bench/ripple.sp, 1 V in series with the supply behind the bond wire, both ranges, extracted core) put the highest transfer from the supply to rf_out between 0.05 and 5 GHz at -12.0 to -12.7 dB over the corners, near 2.5 GHz, and 10 mV of ripple at 1 GHz moved the output stage current by 0.99 mA at typ.
+
+vcc itself peaked by only 2.5 dB at typ and 4.1 dB at hot, because the output stage loads vcc with about 10 ohm from 0.3 to 3 GHz. Ripple on vcc reaches c1 through L1, crosses the interstage capacitor to Q3's base, and Q3's current returns to vcc through Lp. The same path carries the ripple to rf_out through the transformer, with a transfer that keeps rising with frequency through the ring, so the peak of the whole transfer follows the frequency where vcc rings.
+
+The north pair (xdec1, xdec2) now reaches vcc through an rppd each (20 by 2 um, 29 ohm at typ), and the south pair stays undamped to hold vcc at 28 GHz. The pair's 15 ohm is above the 10 ohm line impedance of the undamped 4.8 pF, because the output stage already damps vcc. The north capacitors moved 4 um south so that their top plates clear the vcc rail, and 1.5 and 2.5 um west so that xdec2 keeps its TopMetal1 spacing to the inverter's vcc strap. The resistors lie in the free band south of them and take vcc from the spine on a TopMetal2 bar.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - highest transfer, undamped
+     - highest transfer, damped
+     - output stage current for 10 mV at 1 GHz, undamped / damped
+   * - typ
+     - -12.34 dB at 2.51 GHz
+     - -15.17 dB at 2.80 GHz
+     - 0.99 / 0.96 mA
+   * - slow
+     - -12.32 dB at 2.41 GHz
+     - -14.99 dB at 2.90 GHz
+     - 1.08 / 1.03 mA
+   * - fast
+     - -11.97 dB at 2.83 GHz
+     - -14.53 dB at 2.97 GHz
+     - 1.18 / 1.15 mA
+   * - hot
+     - -12.68 dB at 2.29 GHz
+     - -15.78 dB at 2.71 GHz
+     - 0.87 / 0.83 mA
+
+The project row supply_ripple bounds the highest transfer at -13 dB at every corner, which every undamped corner misses. vcc now peaks by 0.61 dB at typ and 1.24 dB at hot. On the sp bench S21 in the high range moved from 16.64 to 16.48 dB at typ, from 17.37 to 17.12 dB at slow, from 15.43 to 15.10 dB at hot and stayed at 17.10 dB at fast, the lowest K fell from 55 to 46 at typ and from 41 to 34 at fast, and the highest abs(delta) stayed at 0.946. The lowest collector-emitter voltage at slow moved from 0.416 to 0.415 V (headroom bench), and the DC power stays at 16.8 mW at typ (power bench).
+
+While sizing, ideal resistors on scratch copies of the benches were tried as well. With the north pair damped, 11 to 15 ohm for the pair gave the lowest peak (-14.4 to -14.5 dB at fast), and both less and more resistance raised it. Damping three units and keeping one gave -15.6 dB at fast but cost 0.3 dB of S21 at typ and needs the south pair redrawn over the bias multiplier. Adding 30 pF of capacitance with 4 ohm in series, beyond the core's area of MIM, reached -19.9 dB at typ and raised the 1 GHz current to 1.05 mA. The 1 GHz current itself is set by the output stage's path from vcc through c1 and is left as it is.

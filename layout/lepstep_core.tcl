@@ -392,8 +392,13 @@ stack 3 5 50 100.6 53 102.6
 rect metal5 10 134 30 140
 
 # north side: supply decoupling over a tied ground plane
-place cmim_40 xdec1 96.5 97.5
-place cmim_40 xdec2 139 97.5
+# the top plates stop 3 um short of the vcc rail, since each reaches vcc through
+# its damping resistor below it. xdec2 keeps 2 um of TopMetal1 space to the
+# inverter's vcc strap at x = 178
+place cmim_40 xdec1 95 93.5
+place cmim_40 xdec2 136.5 93.5
+rect metal5 135.5 92.9 136 134.1
+rect metal5 94.4 134 177.1 136.5
 foreach y {100 105 110 115 120 125 130} {
     rect metal1 97 $y 178 [expr {$y + 3}]
     ptap 97 [expr {$y + 1.25}] 178 [expr {$y + 1.75}]
@@ -401,6 +406,17 @@ foreach y {100 105 110 115 120 125 130} {
         stack 1 5 $x $y [expr {$x + 2}] [expr {$y + 3}]
     }
 }
+
+# damping resistors: top plate down to the far head, the near head to vcc on TopMetal2
+foreach {resistor x} {xrdec1 105 xrdec2 140} {
+    place rppd_20x2 $resistor $x 84
+    rect metal1 [expr {$x + 1}] 86.13 [expr {$x + 19}] 89
+    stack 1 6 [expr {$x + 1}] 87 [expr {$x + 19}] 89
+    rect metal6 [expr {$x + 1}] 87 [expr {$x + 19}] 94.5
+    rect metal1 [expr {$x + 1}] 80 [expr {$x + 19}] 83.87
+    stack 1 7 [expr {$x + 1}] 80 [expr {$x + 19}] 82
+}
+rect metal7 92 79.5 159 82.5
 
 # north rails, vcc on TopMetal1 over vss on Metal5
 rect metal6 0 136 185 140

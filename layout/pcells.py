@@ -24,6 +24,7 @@ cells = {
 
     "rppd_2x3": ("rppd", {"w": "2u", "l": "3u"}),
     "rppd_0p5x9": ("rppd", {"w": "0.5u", "l": "9u"}),
+    "rppd_20x2": ("rppd", {"w": "20u", "l": "2u"}),
     "rsil_1x28": ("rsil", {"w": "1u", "l": "28u"}),
     "rsil_reref1": ("rsil", {"w": sized["xreref1", "w"], "l": sized["xreref1", "l"]}),
     "rsil_reref2": ("rsil", {"w": sized["xreref2", "w"], "l": sized["xreref2", "l"]}),

@@ -45,6 +45,11 @@ HBTS = {
 INPUT_CURRENT = "i(vemitter1)"
 OUTPUT_CURRENT = "i(vemitter2)"
 
+# supply ripple bench, 1 V of ripple behind the bond wire
+RIPPLE_POINTS = {"0p1ghz": 0.1e9, "1ghz": 1e9, "2p5ghz": 2.5e9}
+RIPPLE_BAND = (0.05e9, 5e9)
+RIPPLE_CURRENT_AT = 1e9
+
 
 def report(name, value):
     if not np.isfinite(value):
@@ -160,6 +165,42 @@ def power(run):
     report("iref_pin_v", lowest(pins))
 
 
+def ripple_transfer(path):
+    table = read_table(path, ["vm(rf_out)", "output_current"], end=RIPPLE_BAND[1])
+    f = table["frequency"]
+    if f[0] <= 0 or f[0] > RIPPLE_BAND[0] * (1 + 1e-6):
+        raise MeasurementError(f"{path}: starts at {f[0]:g} Hz, not within 0 to {RIPPLE_BAND[0]:g} Hz")
+    if np.any(np.diff(f) <= 0):
+        raise MeasurementError(f"{path}: frequency repeats")
+    if np.any(table["vm(rf_out)"] <= 0):
+        raise MeasurementError(f"{path}: output ripple of zero, so the supply is not connected")
+    return f, 20 * np.log10(table["vm(rf_out)"]), table["output_current"]
+
+
+def at_frequency(f, values, frequency):
+    return float(np.interp(np.log(frequency), np.log(f), values))
+
+
+def ripple(run):
+    peaks = []
+    for mode in ("high", "low"):
+        f, transfer, current = ripple_transfer(run / f"ripple_{mode}.txt")
+        for label, frequency in RIPPLE_POINTS.items():
+            report(f"ripple_{mode}_{label}_db", at_frequency(f, transfer, frequency))
+
+        # 10 mV of ripple, in mA
+        report(f"output_ripple_{mode}_ma", 10 * at_frequency(f, current, RIPPLE_CURRENT_AT))
+
+        band = (f >= RIPPLE_BAND[0] * (1 - 1e-9)) & (f <= RIPPLE_BAND[1] * (1 + 1e-9))
+        peak = np.argmax(transfer[band])
+        peaks.append((transfer[band][peak], f[band][peak]))
+        report(f"ripple_{mode}_max_db", peaks[-1][0])
+
+    worst, frequency = max(peaks)
+    report("ripple_max_db", worst)
+    report("ripple_max_ghz", frequency / 1e9)
+
+
 def function(run):
     table = read_table(run / "function.txt", ["v(rf_out)", "v(source)", "v(xcore.xswitch.gate)"], end=10e-9)
     high = tone_gain(window(table, 5e-9))
@@ -199,6 +240,7 @@ BENCHES = {
     "headroom": headroom,
     "power": power,
     "function": function,
+    "ripple": ripple,
     "twotone": twotone,
 }
 
