@@ -248,3 +248,10 @@ Parallel fault builds raced on a kit temporary file
 ---------------------------------------------------
 
 One whole run of signoff/lepstep.toml failed its faults check because the drawing of bias_bypass_missing stopped in KLayout with "No such file or directory: '/tmp/via_stack_code_pre.py'". signoff builds the planted faults in parallel, each in its own copy, and the kit's PCell library preprocesses its via-stack code into a file of fixed name in the temporary folder and removes it after loading, so one draw removed the file while another was reading it. The previous whole run had passed by chance. make draw now points TMPDIR at the copy's own build/layout/tmp.
+
+Ground was ideal by construction
+--------------------------------
+
+The core's and the coils' ground port was named gnd, which ngspice ties to node 0 inside every subcircuit, so every bench simulated an ideal ground and no bench could put a bump in series with it. A copy of the sp bench with 1 ohm between the core's ground pin and node 0 gave the same figures as the sp bench at typ on the gnd-named core (S21 16.645 dB, K 55.0). The port is now vss in every netlist, the layout's pin and every bench, and the same copy moves S21 to 16.83 dB, the step from 6.67 to 6.24 dB and the lowest K from 55 to 8.6 at typ.
+
+With both ports returned off-chip and the core and the coils on one shared 20 pH bump, the lowest K was -0.20 at 22 GHz in the high range at typ, because the output loop's current (the secondary with its load) crossed the bump that also carries Le's return, and so fed back into the input stage. Le and the secondary now return on their own ground pins (vss_in and vss_out), with the core, Le2 and L3 on vss. With 20 pH on each pin the lowest K is 62 (fast) to 90 (hot), the ground bench at every corner. Merged again on one shared bump, the pins keep K above 1 up to 5 pH at fast, 7 pH at typ and slow and 8 pH at hot.

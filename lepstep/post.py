@@ -7,7 +7,15 @@ import numpy as np
 from lepstep import MeasurementError
 from lepstep.noise import noise_figure_curve_db, noise_figure_db
 from lepstep.readers import check_log, read_table, read_touchstone
-from lepstep.rf import phase_change_deg, s11_max_db, s21_db, s22_max_db, stability_worst, step_range_db
+from lepstep.rf import (
+    largest_stable,
+    phase_change_deg,
+    s11_max_db,
+    s21_db,
+    s22_max_db,
+    stability_worst,
+    step_range_db,
+)
 from lepstep.tone import (
     available_power_dbm,
     gain_drop_db,
@@ -29,6 +37,9 @@ TWO_TONES = (28.0e9, 28.2e9)
 TWO_TONE_WINDOW = 5e-9
 TWO_TONE_STOP = 12e-9
 TWO_TONE_LEVELS = ("m30", "m25")
+
+# shared ground bump of the package bench, swept in pH
+SHARED_BUMP_PH = range(1, 21)
 
 # collector and emitter nets of every hbt, as the testbench names them
 HBTS = {
@@ -93,6 +104,21 @@ def sp(run):
     report("phase_change_deg", phase_change_deg(high, low))
     report("s22_high_max_db", s22_max_db([high]))
     report("s22_low_max_db", s22_max_db([low]))
+
+
+def ground(run):
+    own = [read_touchstone(run / f"ground_{mode}.s2p", 1e9, 60e9) for mode in ("high", "low")]
+    k_min, delta_max = stability_worst(own)
+    report("k_min", k_min)
+    report("delta_max", delta_max)
+    report("s21_high_db", s21_db(own[0]))
+    report("s21_low_db", s21_db(own[1]))
+    report("s11_max_db", s11_max_db(own))
+    sweep = [
+        (value, [read_touchstone(run / f"ground_shared_{value}_{mode}.s2p", 1e9, 60e9) for mode in ("high", "low")])
+        for value in SHARED_BUMP_PH
+    ]
+    report("shared_bump_max_ph", largest_stable(sweep))
 
 
 def noise(run):
@@ -193,6 +219,7 @@ def twotone(run):
 
 BENCHES = {
     "sp": sp,
+    "ground": ground,
     "noise": noise,
     "noise_sweep": noise_sweep,
     "compress": compress,

@@ -85,3 +85,21 @@ def _band(network, f_low, f_high, rel_tol=1e-6):
     if f[0] > f_low * (1 + rel_tol) or f[-1] < f_high * (1 - rel_tol):
         raise MeasurementError(f"network spans {f[0]:g} to {f[-1]:g} Hz, short of {f_low:g} to {f_high:g} Hz")
     return (f >= f_low * (1 - rel_tol)) & (f <= f_high * (1 + rel_tol))
+
+
+def largest_stable(sweep, f_low=1e9, f_high=60e9):
+    """The largest swept value below the first whose networks bring K to 1 or under.
+
+    sweep holds (value, networks) pairs in ascending order of value."""
+    values = [value for value, _ in sweep]
+    if not values or values != sorted(values):
+        raise MeasurementError(f"the sweep must be given in ascending order, not {values}")
+    stable = None
+    for value, networks in sweep:
+        k_min, _ = stability_worst(networks, f_low, f_high)
+        if k_min <= 1:
+            if stable is None:
+                raise MeasurementError(f"K is {k_min:.3g} already at the sweep's first value, {value:g}")
+            return stable
+        stable = value
+    raise MeasurementError(f"K stays above 1 up to the sweep's last value, {stable:g}, so its bound is not found")

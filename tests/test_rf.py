@@ -6,7 +6,16 @@ import skrf
 
 from lepstep import MeasurementError
 from lepstep.readers import read_touchstone
-from lepstep.rf import phase_change_deg, rollett, s11_max_db, s21_db, s22_max_db, stability_worst, step_range_db
+from lepstep.rf import (
+    largest_stable,
+    phase_change_deg,
+    rollett,
+    s11_max_db,
+    s21_db,
+    s22_max_db,
+    stability_worst,
+    step_range_db,
+)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -143,3 +152,34 @@ def test_s22_band_not_covered():
     network = two_port([27, 28, 29.5], 0.1, 2.0, 0.01, 0.1)
     with pytest.raises(MeasurementError, match="short of"):
         s22_max_db([network])
+
+
+def reflecting(s11):
+    # with s21 = 2 and s12 = 0.1, K is 2.6 when matched and -0.61975 at s11 = s22 = 0.9
+    return two_port([1, 30, 60], s11, 2.0, 0.1, s11)
+
+
+def test_largest_stable_stops_at_first_unstable():
+    stable, unstable = reflecting(0.0), reflecting(0.9)
+    assert np.allclose(rollett(stable)[0], 2.6)
+    assert np.allclose(rollett(unstable)[0], -0.61975)
+    sweep = [(1, [stable]), (2, [stable, stable]), (3, [stable, unstable]), (4, [stable])]
+    assert largest_stable(sweep) == 2
+
+
+def test_largest_stable_either_network():
+    stable, unstable = reflecting(0.0), reflecting(0.9)
+    assert largest_stable([(5, [stable, stable]), (6, [unstable, stable])]) == 5
+    assert largest_stable([(5, [stable, stable]), (6, [stable, unstable])]) == 5
+
+
+def test_largest_stable_undecided():
+    stable, unstable = reflecting(0.0), reflecting(0.9)
+    with pytest.raises(MeasurementError, match="first value"):
+        largest_stable([(1, [unstable]), (2, [stable])])
+    with pytest.raises(MeasurementError, match="last value"):
+        largest_stable([(1, [stable]), (2, [stable])])
+    with pytest.raises(MeasurementError, match="ascending"):
+        largest_stable([(2, [stable]), (1, [unstable])])
+    with pytest.raises(MeasurementError, match="ascending"):
+        largest_stable([])
