@@ -12,7 +12,7 @@ lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5
                      |   ^                    |   ^
                      Le  | vb1                Le2 | vb2
                      |   +----| lepstep_bias |----+
-                    gnd              |
+                  vss_in             |
                                    iref
 ```
 
@@ -77,7 +77,7 @@ The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayou
 | out | a 3 um pad at the edge | 10 um at 5 um, 5.6 pH |
 | tert | 7 um, 3 um wide | 17 um at 3 um, 11.2 pH |
 
-Each coil's return to vcc or gnd is a 15 um wire at 5 um (8.3 pH), and each coil is shortened by its wires so that each path keeps its inductance.
+Each coil's return to vcc or its ground pin is a 15 um wire at 5 um (8.3 pH), and each coil is shortened by its wires so that each path keeps its inductance.
 
 ## Ports
 
@@ -86,13 +86,19 @@ Each coil's return to vcc or gnd is a 15 um wire at 5 um (8.3 pH), and each coil
 | rf_in | input | | 50 ohm RF input, through Lg to the lg pin. DC blocked inside the core |
 | rf_out | output | | 50 ohm RF output, DC grounded through the secondary. The core's out pin is its hot end |
 | vcc | supply | TopMetal2, north | 1.425 to 1.575 V |
-| gnd | supply | TopMetal2, south | ground and substrate |
+| vss | supply | TopMetal2, south | ground and substrate of the core, and the returns of Le2 and L3 |
+| vss_in | supply | | return of Le, the input stage's emitter coil |
+| vss_out | supply | | return of the secondary Ls, the output loop with its load |
 | range | input | TopMetal2, east | CMOS level. High selects the high range, low the low range |
-| iref | input | TopMetal2, west | bias reference. An external sink draws 100 uA out of the pin to gnd, and the pin sits about one PMOS Vgs (0.55 to 0.64 V) below vcc |
+| iref | input | TopMetal2, west | bias reference. An external sink draws 100 uA out of the pin to ground, and the pin sits about one PMOS Vgs (0.55 to 0.64 V) below vcc |
 
 The core adds one TopMetal2 pin for each coil terminal: lg and e1 on the west edge, c1 on the north edge, e2 on the south edge, and c2, out and tert on the east edge. out connects to no device inside the core.
 
 Note that iref must sink current. A source that pushes current into the pin holds it at vcc, the PMOS multiplier turns off and both stages lose their bias. The project row iref_pin holds the pin between 0.3 and 1.0 V below vcc at every corner.
+
+### Ground returns
+
+The three ground pins must reach the package or board ground on their own bumps or vias and must not be joined on the die. vss carries the core's current, the supply decoupling's return and the local loops of the output stage (Le2) and the switch (L3). vss_in carries only the input stage's emitter current through Le, which closes through the source. vss_out carries only the secondary's current, which closes through the load. Where the output loop shares a bump with Le's return, its current feeds back into the input stage. The package bench (bench/ground.sp) returns both ports off-chip and puts 20 pH on each pin. There the lowest Rollett K stays above 60 at every corner (project rows ground_stability and ground_stability_delta). Joined on one shared bump, the pins keep K above 1 only up to 5 pH at fast, the figure shared_bump_max_ph.
 
 ## Design
 
@@ -100,7 +106,7 @@ Note that iref must sink current. A source that pushes current into the pin hold
 
 **Output stage.** Q3 is two Nx=10 devices with 200 pH of emitter degeneration (Le2), which holds the c2 swing at -20 dBm, and Q4 is three Nx=10 devices. Q4 runs at a low current density so that its lower Vbe leaves Q3 its collector-emitter headroom at -40 C. The primary path (250 pH, coil and wires) is tuned by a 4 um cap_cmim (about 25 fF) at c2, the drawn wiring and the transistor capacitance, with its high-range peak near 30 GHz at typ (15.5 to 17.2 dB across 26.5 to 29.5 GHz). Tuning above the band halves the step's spread between the fast and hot corners. The 200 pH secondary drives rf_out with k(p,s) = 0.79 between the coils, 0.67 from c2 to rf_out once the wires are in series.
 
-**Coupling switch.** A 64 um sg13_lv_nmos shorts L3 to gnd in the low range. Its gate is fed through a 4.7 kohm rppd from a minimum CMOS inverter on vcc, whose input is the range pin. The switch measures 7.7 ohm on and 31 fF off at typ.
+**Coupling switch.** A 64 um sg13_lv_nmos shorts L3 to vss in the low range. Its gate is fed through a 4.7 kohm rppd from a minimum CMOS inverter on vcc, whose input is the range pin. The switch measures 7.7 ohm on and 31 fF off at typ.
 
 **Bias.** iref feeds a diode-connected sg13_lv_pmos that copies it 5.1 times into one reference leg for each stage. Each leg feeds a diode-connected npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the DC resistance of its stage's emitter path, coil and wires (3.0 and 4.5 ohm). The block draws 1.13 mA, and the input stage carries 5.04 mA at typ (power bench, on the e1 line).
 
