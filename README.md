@@ -114,7 +114,19 @@ make layout                       # draw, DRC, LVS, extraction, every bench on i
 make test                         # draw, pytest, then signoff run on both configurations
 ```
 
-`make sim` takes MODE=high or low, CORNER=typ, slow, fast or hot, and TEMP in degrees C to override the corner's temperature. It leaves the Touchstone file in build/sim/. `make compress MODE=low` prints the gain drop at -20 dBm. `make model CORNER=typ` fits the model at that corner and prints its S21, noise figure and IIP3 in both ranges beside the transistors' S21 and noise figure. Every simulation target draws the core first, since the benches simulate its extraction.
+The Python packages are installed by `make sim`, `make test` and every other target that simulates, which run `python3 -m pip install -r requirements.txt` once and again whenever requirements.txt changes (build/python-packages.stamp). The benches run python3 from PATH, so where the system's python3 refuses to install packages, a virtual environment must be activated first.
+
+`make sim` takes MODE=high or low, CORNER=typ, slow, fast or hot, and TEMP to override the corner's temperature. TEMP is a number of degrees C from -40 to 85, the range of the models and the specification. make checks all three before it draws or simulates anything, and a bad value stops it with a one-line error that leaves build/ as it was. A TEMP in the environment is ignored, because it usually names a temporary folder. `make compress MODE=low` prints the gain drop at -20 dBm, and refuses MODE=high because the compression bench runs the low range only. `make model CORNER=typ` fits the model at that corner and prints its S21, noise figure and IIP3 in both ranges beside the transistors' S21 and noise figure. Every simulation target draws the core first, since the benches simulate its extraction, and each long target prints its run time as its first line.
+
+`make sim` prints the S-parameters, Rollett K and abs(delta) of the chosen range and its noise figure at 28 GHz, and writes these folders. RUN is the corner, or the corner and the temperature when TEMP is given (slow_temp_-40.0).
+
+| folder | contents |
+| --- | --- |
+| build/sim/ | lepstep_MODE_RUN.s2p, the chosen range's Touchstone file, kept from run to run |
+| build/signoff/lepstep.sim.sp/spec/sp/RUN/ | the sp bench's deck (run.sp), the extracted core (cells.spice), logs and both ranges' Touchstone files |
+| build/signoff/lepstep.sim.noise/spec/noise/RUN/ | the noise bench's deck, logs and the input-referred noise densities of both ranges |
+
+signoff empties build/signoff/lepstep.sim.sp/ and build/signoff/lepstep.sim.noise/ at the start of each `make sim`, so only the last run stays there.
 
 Three records are too long for CI. Each writes a small CSV and PNG under doc/records/ that name the commit and corner they ran on, and each writes a failed run into its CSV with the reason. bench/records.toml holds their benches, outside signoff/, since CI runs every configuration there whole.
 
