@@ -2,6 +2,7 @@
 import csv
 import hashlib
 import json
+import math
 import re
 import subprocess
 import sys
@@ -23,10 +24,10 @@ from lepstep.tone import input_p1db
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/lepstep"
+LIMITS = ROOT / "signoff/lepstep.limits.toml"
 RECORDS = ROOT / "doc/records"
 SWEEPS = ROOT / "build/records"
 CORNERS = ["typ", "slow", "fast", "hot"]
-CORNER_TEXT = {"typ": "tt, 1.5 V, 27 C", "slow": "ss, 1.425 V, -40 C", "fast": "ff, 1.575 V, -40 C", "hot": "tt, 1.425 V, 85 C"}
 BAND = (26.5e9, 29.5e9)
 
 # benches whose figures come from the extracted core, the block schematics or the model
@@ -136,6 +137,37 @@ def limits():
             text += " (stretch)"
         table[row["name"]] = {"figure": row["figure"], "limit": text}
     return table
+
+
+def read_corners(path):
+    """The [[corner]] entries of a limits file, each with its name, process, supply and temperature."""
+    if not Path(path).is_file():
+        fail(f"{path} is missing")
+    try:
+        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{path}: {error}")
+    if not corners:
+        fail(f"{path} holds no [[corner]]")
+    for corner in corners:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+        if missing:
+            fail(f"{path}: corner {corner.get('name', '')} has no {' or '.join(missing)}")
+        for key in ("vdd", "temp"):
+            value = corner[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+                fail(f"{path}: corner {corner['name']} has {key} = {value!r}, not a number")
+    return corners
+
+
+def corner_table(corners):
+    lines = ["| corner | process | resistors | capacitors | HBTs | supply | temperature |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for corner in corners:
+        # signoff loads the kit's typ libraries where a corner names none
+        passives = " | ".join(corner.get(key, "typ") for key in ("res", "cap", "hbt"))
+        lines.append(f"| {corner['name']} | {corner['process']} | {passives} | {corner['vdd']:g} V | {corner['temp']:g} C |")
+    return "\n".join(lines)
 
 
 def electrical(values, bounds):
@@ -272,6 +304,9 @@ def peak_and_bandwidth():
 
 
 def main():
+    corners = read_corners(LIMITS)
+    if sorted(corner["name"] for corner in corners) != sorted(CORNERS):
+        fail(f"{LIMITS} names the corners {', '.join(corner['name'] for corner in corners)}, not {', '.join(CORNERS)}")
     report = sign_off_run()
     values = rows()
     bounds = limits()
@@ -304,7 +339,7 @@ def main():
         s22_best=min(min(printed("sp", corner)["s22_high_max_db"], printed("sp", corner)["s22_low_max_db"]) for corner in CORNERS),
         hot_band_nf=band_noise_figure("hot", "high"),
         p1db_high=p1db[("typ", "high")], p1db_low=p1db[("typ", "low")],
-        safe_high=safe[("fast", "high")], safe_low=safe[("fast", "low")],
+        safe_high=safe[("fast", "high")], safe_low=safe[("fast", "low")], safe_input=safe_input(safe),
         dynamic=dynamic_table(ranges), twotone_check=twotone_table(twotone),
         peak_db=peak_db, peak_ghz=peak_hz / 1e9, lower_ghz=lower_hz / 1e9, upper_ghz=upper_hz / 1e9,
         lowest_nf=lowest_nf, dc_power=dc_power, fom=fom,
@@ -312,7 +347,7 @@ def main():
         step_greatest=max(printed("sp", corner)["step_max_db"] for corner in CORNERS),
         phase_typ=printed("sp", "typ")["phase_change_deg"],
         coupling_shorted=values["coupling_shorted"]["typ"], coupling_open=values["coupling_open"]["typ"],
-        corners="\n".join(f"| {corner} | {CORNER_TEXT[corner]} |" for corner in CORNERS),
+        corners=corner_table(corners),
         pending="\n".join(f"| {key} | {reason.strip()} |" for key, reason in pending) or "| none | |",
     )
     (ROOT / "doc/datasheet.md").write_text(text)
@@ -336,6 +371,14 @@ def compression(records):
             under = float(row["level_dbm"])
         safe[key] = under
     return p1db, safe
+
+
+def safe_input(safe):
+    """The lower of both ranges' highest inputs that keep every HBT under 1.5 V at fast."""
+    levels = [safe.get(("fast", mode)) for mode in ("high", "low")]
+    if any(level is None or math.isnan(level) for level in levels):
+        fail("the compression record gives no safe input at fast in both ranges")
+    return min(levels)
 
 
 def record_commit(title):
@@ -431,8 +474,6 @@ rf_in and rf_out are the ends of Lg and Ls outside the core, in a 50 ohm system.
 
 Corners are those of the specification. Min and max are over the four corners, typ is the typical corner. Every row comes from `signoff run signoff/lepstep.toml` at {commit}. The source column says whether the figure was simulated on the extracted core, on a block's schematic, or computed by the Python model from the extracted core's operating point. A limit marked figure is printed by the bench and holds no row.
 
-| corner | process, supply, temperature |
-| --- | --- |
 {corners}
 
 {electrical}
@@ -485,7 +526,7 @@ The drawn core:
 | --- | --- | --- |
 | supply vcc | 1.575 V | the highest supply simulated; no stress or ageing simulation was run beyond it |
 | range pin | 0 V to vcc | the gate of a 1.5 V sg13_lv inverter; levels outside the supply were not simulated |
-| RF input at 28 GHz | {safe_low:.0f} dBm available | the lower of both ranges' highest inputs at which every HBT stays under 1.5 V at fast |
+| RF input at 28 GHz | {safe_input:.0f} dBm available | the lower of both ranges' highest inputs at which every HBT stays under 1.5 V at fast |
 
 ## Known limits
 
