@@ -57,6 +57,7 @@ PLOT_LAYOUT := klayout -zz -r layout/plot.py
 SWEEP := build/records/compress_sweep
 SWEEP_CORNERS := typ,fast
 SWEEP_LEVELS := -40,-30,-20,-19,-18,-17,-16,-15,-14,-13,-12,-11,-10,-9,-8,-7,-6,-5
+SWEEP_JOBS ?= 3
 PACKAGES := build/python-packages.stamp
 
 .PHONY: sim compress compress-sweep layout draw layout-plot model twotone datasheet test plots
@@ -84,7 +85,7 @@ compress: $(PACKAGES) draw
 # the compression record, outside CI, with each corner and input level in its own run folder.
 # signoff exits non-zero when any run fails, and the script then records that run's reason in the csv
 compress-sweep: $(PACKAGES) draw
-	-signoff sim bench/records.toml compress_sweep --corner $(SWEEP_CORNERS) --samples 0 --at pin=$(SWEEP_LEVELS) -j 3 --out $(SWEEP)
+	-signoff sim bench/records.toml compress_sweep --corner $(SWEEP_CORNERS) --samples 0 --at pin=$(SWEEP_LEVELS) -j $(SWEEP_JOBS) --out $(SWEEP)
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/compress_sweep.py $(SWEEP) --corners $(SWEEP_CORNERS) --levels=$(SWEEP_LEVELS)
 
 # the drawn core's own checks, then every bench on its extraction, then its plot

@@ -31,7 +31,7 @@ CORNERS = ["typ", "slow", "fast", "hot"]
 BAND = (26.5e9, 29.5e9)
 
 # benches whose figures come from the extracted core, the block schematics or the model
-SOURCE = {"sp": "extracted", "noise": "extracted", "compress": "extracted", "headroom": "extracted", "power": "extracted",
+SOURCE = {"sp": "extracted", "ground": "extracted", "noise": "extracted", "compress": "extracted", "headroom": "extracted", "power": "extracted",
           "function": "extracted", "bias": "schematic", "coupling": "schematic", "model": "model"}
 
 # electrical characteristics: label, figure (row name or bench.figure), unit, format
@@ -50,6 +50,9 @@ ELECTRICAL = [
     ("highest S22, 26.5 to 29.5 GHz, low range", "sp.s22_low_max_db", "dB", "{:.1f}"),
     ("lowest Rollett K, 1 to 60 GHz", "rollett_k", "", "{:.0f}"),
     ("highest abs(delta), 1 to 60 GHz", "rollett_delta", "", "{:.3f}"),
+    ("lowest Rollett K in a package, 20 pH on each ground pin", "ground_stability", "", "{:.0f}"),
+    ("highest abs(delta) in a package, 20 pH on each ground pin", "ground_stability_delta", "", "{:.3f}"),
+    ("largest bump shared by all ground pins with K above 1", "ground.shared_bump_max_ph", "pH", "{:.0f}"),
     ("gain drop at -20 dBm, low range", "gain_drop", "dB", "{:.2f}"),
     ("highest HBT collector-emitter voltage at -20 dBm", "vce_peak", "V", "{:.2f}"),
     ("lowest HBT collector-emitter voltage at -20 dBm", "vce_headroom", "V", "{:.2f}"),
@@ -441,7 +444,7 @@ lepstep is a two-range low-noise amplifier IP for the 28 GHz receive channel of 
                      |   ^                    |   ^
                      Le  | vb1                Le2 | vb2
                      |   +----| bias |-----------+
-                    gnd          |
+                  vss_in         |
                                iref
 ```
 
@@ -450,8 +453,10 @@ lepstep is a two-range low-noise amplifier IP for the 28 GHz receive channel of 
 | pin | layer and edge | direction | function |
 | --- | --- | --- | --- |
 | vcc | TopMetal2, north | supply | 1.425 to 1.575 V |
-| gnd | TopMetal2, south | supply | ground and substrate |
-| iref | TopMetal2, west | input | bias reference, 100 uA drawn out of the pin to gnd |
+| vss | TopMetal2, south | supply | ground and substrate of the core, and the returns of Le2 and L3 |
+| vss_in | at Le | supply | return of Le, the input stage's emitter coil, on its own bump |
+| vss_out | at Ls | supply | return of the secondary Ls, on its own bump |
+| iref | TopMetal2, west | input | bias reference, 100 uA drawn out of the pin to ground |
 | range | TopMetal2, east | input | CMOS level, high selects the high range |
 | lg | TopMetal2, west | RF | cold end of Lg, the RF input through the core's DC block |
 | e1 | TopMetal2, west | RF | Q1 emitters, to Le |
@@ -465,7 +470,8 @@ rf_in and rf_out are the ends of Lg and Ls outside the core, in a 50 ohm system.
 
 ## Application notes
 
-- iref must sink 100 uA to gnd. The pin sits one PMOS gate voltage below vcc (0.3 to 1.0 V, the iref_pin row). A source that pushes current into the pin holds it at vcc and leaves both stages unbiased.
+- vss, vss_in and vss_out must each reach the package or board ground on their own bump or via, and must not be joined on the die. vss carries the core's current, the decoupling's return and the local loops of Le2 and L3. vss_in carries only the input stage's emitter current through Le, and vss_out only the secondary's current, which closes through the load. With both ports returned off the die and 20 pH on each pin, the lowest Rollett K is in the table below (ground_stability). Joined on one shared bump, the pins keep K above 1 only up to the inductance in the table, because the output loop's current then crosses Le's return and feeds back into the input stage.
+- iref must sink 100 uA to ground. The pin sits one PMOS gate voltage below vcc (0.3 to 1.0 V, the iref_pin row). A source that pushes current into the pin holds it at vcc and leaves both stages unbiased.
 - range is a CMOS input on the vcc domain. At vcc the switch is open and the high range is selected, at 0 V the switch shorts L3 and the low range is selected. It drives a minimum inverter, whose output charges the switch gate through 4.7 kohm, and the benches drive it through 1 kohm with 100 ps edges.
 - The core carries 9.6 pF of supply decoupling (four 2.4 pF MIM capacitors). The integrator adds the bond wire or bump to the supply and its off-chip decoupling. Every figure here was simulated with 0.5 nH and 0.5 ohm of bond wire to an ideal supply.
 - The coils are lumped in netlist/lepstep_coils.spice with a Q of 15 at 28 GHz and top-metal DC resistance. Each path's inductance includes the wire from the core pin, and the transformer's coupling is 0.79 between the coils (0.67 from c2 to rf_out with the wires). A drawn coil set must be extracted and checked against these values.
