@@ -2,6 +2,7 @@
 import csv
 import hashlib
 import json
+import math
 import re
 import subprocess
 import sys
@@ -23,14 +24,14 @@ from lepstep.tone import input_p1db
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/lepstep"
+LIMITS = ROOT / "signoff/lepstep.limits.toml"
 RECORDS = ROOT / "doc/records"
 SWEEPS = ROOT / "build/records"
 CORNERS = ["typ", "slow", "fast", "hot"]
-CORNER_TEXT = {"typ": "tt, 1.5 V, 27 C", "slow": "ss, 1.425 V, -40 C", "fast": "ff, 1.575 V, -40 C", "hot": "tt, 1.425 V, 85 C"}
 BAND = (26.5e9, 29.5e9)
 
 # benches whose figures come from the extracted core, the block schematics or the model
-SOURCE = {"sp": "extracted", "noise": "extracted", "compress": "extracted", "headroom": "extracted", "power": "extracted",
+SOURCE = {"sp": "extracted", "ground": "extracted", "noise": "extracted", "compress": "extracted", "headroom": "extracted", "power": "extracted",
           "function": "extracted", "bias": "schematic", "coupling": "schematic", "model": "model"}
 
 # electrical characteristics: label, figure (row name or bench.figure), unit, format
@@ -49,6 +50,9 @@ ELECTRICAL = [
     ("highest S22, 26.5 to 29.5 GHz, low range", "sp.s22_low_max_db", "dB", "{:.1f}"),
     ("lowest Rollett K, 1 to 60 GHz", "rollett_k", "", "{:.0f}"),
     ("highest abs(delta), 1 to 60 GHz", "rollett_delta", "", "{:.3f}"),
+    ("lowest Rollett K in a package, 20 pH on each ground pin", "ground_stability", "", "{:.0f}"),
+    ("highest abs(delta) in a package, 20 pH on each ground pin", "ground_stability_delta", "", "{:.3f}"),
+    ("largest bump shared by all ground pins with K above 1", "ground.shared_bump_max_ph", "pH", "{:.0f}"),
     ("gain drop at -20 dBm, low range", "gain_drop", "dB", "{:.2f}"),
     ("highest HBT collector-emitter voltage at -20 dBm", "vce_peak", "V", "{:.2f}"),
     ("lowest HBT collector-emitter voltage at -20 dBm", "vce_headroom", "V", "{:.2f}"),
@@ -136,6 +140,37 @@ def limits():
             text += " (stretch)"
         table[row["name"]] = {"figure": row["figure"], "limit": text}
     return table
+
+
+def read_corners(path):
+    """The [[corner]] entries of a limits file, each with its name, process, supply and temperature."""
+    if not Path(path).is_file():
+        fail(f"{path} is missing")
+    try:
+        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{path}: {error}")
+    if not corners:
+        fail(f"{path} holds no [[corner]]")
+    for corner in corners:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+        if missing:
+            fail(f"{path}: corner {corner.get('name', '')} has no {' or '.join(missing)}")
+        for key in ("vdd", "temp"):
+            value = corner[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+                fail(f"{path}: corner {corner['name']} has {key} = {value!r}, not a number")
+    return corners
+
+
+def corner_table(corners):
+    lines = ["| corner | process | resistors | capacitors | HBTs | supply | temperature |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for corner in corners:
+        # signoff loads the kit's typ libraries where a corner names none
+        passives = " | ".join(corner.get(key, "typ") for key in ("res", "cap", "hbt"))
+        lines.append(f"| {corner['name']} | {corner['process']} | {passives} | {corner['vdd']:g} V | {corner['temp']:g} C |")
+    return "\n".join(lines)
 
 
 def electrical(values, bounds):
@@ -272,6 +307,9 @@ def peak_and_bandwidth():
 
 
 def main():
+    corners = read_corners(LIMITS)
+    if sorted(corner["name"] for corner in corners) != sorted(CORNERS):
+        fail(f"{LIMITS} names the corners {', '.join(corner['name'] for corner in corners)}, not {', '.join(CORNERS)}")
     report = sign_off_run()
     values = rows()
     bounds = limits()
@@ -304,7 +342,7 @@ def main():
         s22_best=min(min(printed("sp", corner)["s22_high_max_db"], printed("sp", corner)["s22_low_max_db"]) for corner in CORNERS),
         hot_band_nf=band_noise_figure("hot", "high"),
         p1db_high=p1db[("typ", "high")], p1db_low=p1db[("typ", "low")],
-        safe_high=safe[("fast", "high")], safe_low=safe[("fast", "low")],
+        safe_high=safe[("fast", "high")], safe_low=safe[("fast", "low")], safe_input=safe_input(safe),
         dynamic=dynamic_table(ranges), twotone_check=twotone_table(twotone),
         peak_db=peak_db, peak_ghz=peak_hz / 1e9, lower_ghz=lower_hz / 1e9, upper_ghz=upper_hz / 1e9,
         lowest_nf=lowest_nf, dc_power=dc_power, fom=fom,
@@ -312,7 +350,7 @@ def main():
         step_greatest=max(printed("sp", corner)["step_max_db"] for corner in CORNERS),
         phase_typ=printed("sp", "typ")["phase_change_deg"],
         coupling_shorted=values["coupling_shorted"]["typ"], coupling_open=values["coupling_open"]["typ"],
-        corners="\n".join(f"| {corner} | {CORNER_TEXT[corner]} |" for corner in CORNERS),
+        corners=corner_table(corners),
         pending="\n".join(f"| {key} | {reason.strip()} |" for key, reason in pending) or "| none | |",
     )
     (ROOT / "doc/datasheet.md").write_text(text)
@@ -336,6 +374,14 @@ def compression(records):
             under = float(row["level_dbm"])
         safe[key] = under
     return p1db, safe
+
+
+def safe_input(safe):
+    """The lower of both ranges' highest inputs that keep every HBT under 1.5 V at fast."""
+    levels = [safe.get(("fast", mode)) for mode in ("high", "low")]
+    if any(level is None or math.isnan(level) for level in levels):
+        fail("the compression record gives no safe input at fast in both ranges")
+    return min(levels)
 
 
 def record_commit(title):
@@ -398,7 +444,7 @@ lepstep is a two-range low-noise amplifier IP for the 28 GHz receive channel of 
                      |   ^                    |   ^
                      Le  | vb1                Le2 | vb2
                      |   +----| bias |-----------+
-                    gnd          |
+                  vss_in         |
                                iref
 ```
 
@@ -407,8 +453,10 @@ lepstep is a two-range low-noise amplifier IP for the 28 GHz receive channel of 
 | pin | layer and edge | direction | function |
 | --- | --- | --- | --- |
 | vcc | TopMetal2, north | supply | 1.425 to 1.575 V |
-| gnd | TopMetal2, south | supply | ground and substrate |
-| iref | TopMetal2, west | input | bias reference, 100 uA drawn out of the pin to gnd |
+| vss | TopMetal2, south | supply | ground and substrate of the core, and the returns of Le2 and L3 |
+| vss_in | at Le | supply | return of Le, the input stage's emitter coil, on its own bump |
+| vss_out | at Ls | supply | return of the secondary Ls, on its own bump |
+| iref | TopMetal2, west | input | bias reference, 100 uA drawn out of the pin to ground |
 | range | TopMetal2, east | input | CMOS level, high selects the high range |
 | lg | TopMetal2, west | RF | cold end of Lg, the RF input through the core's DC block |
 | e1 | TopMetal2, west | RF | Q1 emitters, to Le |
@@ -422,7 +470,8 @@ rf_in and rf_out are the ends of Lg and Ls outside the core, in a 50 ohm system.
 
 ## Application notes
 
-- iref must sink 100 uA to gnd. The pin sits one PMOS gate voltage below vcc (0.3 to 1.0 V, the iref_pin row). A source that pushes current into the pin holds it at vcc and leaves both stages unbiased.
+- vss, vss_in and vss_out must each reach the package or board ground on their own bump or via, and must not be joined on the die. vss carries the core's current, the decoupling's return and the local loops of Le2 and L3. vss_in carries only the input stage's emitter current through Le, and vss_out only the secondary's current, which closes through the load. With both ports returned off the die and 20 pH on each pin, the lowest Rollett K is in the table below (ground_stability). Joined on one shared bump, the pins keep K above 1 only up to the inductance in the table, because the output loop's current then crosses Le's return and feeds back into the input stage.
+- iref must sink 100 uA to ground. The pin sits one PMOS gate voltage below vcc (0.3 to 1.0 V, the iref_pin row). A source that pushes current into the pin holds it at vcc and leaves both stages unbiased.
 - range is a CMOS input on the vcc domain. At vcc the switch is open and the high range is selected, at 0 V the switch shorts L3 and the low range is selected. It drives a minimum inverter, whose output charges the switch gate through 4.7 kohm, and the benches drive it through 1 kohm with 100 ps edges.
 - The core carries 9.6 pF of supply decoupling (four 2.4 pF MIM capacitors). The integrator adds the bond wire or bump to the supply and its off-chip decoupling. Every figure here was simulated with 0.5 nH and 0.5 ohm of bond wire to an ideal supply.
 - The coils are lumped in netlist/lepstep_coils.spice with a Q of 15 at 28 GHz and top-metal DC resistance. Each path's inductance includes the wire from the core pin, and the transformer's coupling is 0.79 between the coils (0.67 from c2 to rf_out with the wires). A drawn coil set must be extracted and checked against these values.
@@ -431,8 +480,6 @@ rf_in and rf_out are the ends of Lg and Ls outside the core, in a 50 ohm system.
 
 Corners are those of the specification. Min and max are over the four corners, typ is the typical corner. Every row comes from `signoff run signoff/lepstep.toml` at {commit}. The source column says whether the figure was simulated on the extracted core, on a block's schematic, or computed by the Python model from the extracted core's operating point. A limit marked figure is printed by the bench and holds no row.
 
-| corner | process, supply, temperature |
-| --- | --- |
 {corners}
 
 {electrical}
@@ -485,7 +532,7 @@ The drawn core:
 | --- | --- | --- |
 | supply vcc | 1.575 V | the highest supply simulated; no stress or ageing simulation was run beyond it |
 | range pin | 0 V to vcc | the gate of a 1.5 V sg13_lv inverter; levels outside the supply were not simulated |
-| RF input at 28 GHz | {safe_low:.0f} dBm available | the lower of both ranges' highest inputs at which every HBT stays under 1.5 V at fast |
+| RF input at 28 GHz | {safe_input:.0f} dBm available | the lower of both ranges' highest inputs at which every HBT stays under 1.5 V at fast |
 
 ## Known limits
 
