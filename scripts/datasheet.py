@@ -32,7 +32,7 @@ BAND = (26.5e9, 29.5e9)
 
 # benches whose figures come from the extracted core, the block schematics or the model
 SOURCE = {"sp": "extracted", "ground": "extracted", "noise": "extracted", "compress": "extracted", "headroom": "extracted", "power": "extracted",
-          "function": "extracted", "bias": "schematic", "coupling": "schematic", "model": "model"}
+          "function": "extracted", "ripple": "extracted", "bias": "schematic", "coupling": "schematic", "model": "model"}
 
 # electrical characteristics: label, figure (row name or bench.figure), unit, format
 ELECTRICAL = [
@@ -57,6 +57,14 @@ ELECTRICAL = [
     ("highest HBT collector-emitter voltage at -20 dBm", "vce_peak", "V", "{:.2f}"),
     ("lowest HBT collector-emitter voltage at -20 dBm", "vce_headroom", "V", "{:.2f}"),
     ("DC power", "dc_power", "mW", "{:.1f}"),
+    ("supply ripple to rf_out at 0.1 GHz, high range", "ripple.ripple_high_0p1ghz_db", "dB", "{:.1f}"),
+    ("supply ripple to rf_out at 1 GHz, high range", "ripple.ripple_high_1ghz_db", "dB", "{:.1f}"),
+    ("supply ripple to rf_out at 2.5 GHz, high range", "ripple.ripple_high_2p5ghz_db", "dB", "{:.1f}"),
+    ("supply ripple to rf_out at 0.1 GHz, low range", "ripple.ripple_low_0p1ghz_db", "dB", "{:.1f}"),
+    ("supply ripple to rf_out at 1 GHz, low range", "ripple.ripple_low_1ghz_db", "dB", "{:.1f}"),
+    ("supply ripple to rf_out at 2.5 GHz, low range", "ripple.ripple_low_2p5ghz_db", "dB", "{:.1f}"),
+    ("highest supply ripple to rf_out, 0.05 to 5 GHz", "supply_ripple", "dB", "{:.1f}"),
+    ("output stage current for 10 mV of supply ripple at 1 GHz, high range", "ripple.output_ripple_high_ma", "mA", "{:.2f}"),
     ("tone gain in a transient, high range", "function_tt", "dB", "{:.1f}"),
     ("tone step after the range pin toggles", "function", "dB", "{:.2f}"),
     ("IIP3 at 28 GHz, high range", "model.iip3_high_dbm", "dBm", "{:.1f}"),
@@ -473,7 +481,7 @@ rf_in and rf_out are the ends of Lg and Ls outside the core, in a 50 ohm system.
 - vss, vss_in and vss_out must each reach the package or board ground on their own bump or via, and must not be joined on the die. vss carries the core's current, the decoupling's return and the local loops of Le2 and L3. vss_in carries only the input stage's emitter current through Le, and vss_out only the secondary's current, which closes through the load. With both ports returned off the die and 20 pH on each pin, the lowest Rollett K is in the table below (ground_stability). Joined on one shared bump, the pins keep K above 1 only up to the inductance in the table, because the output loop's current then crosses Le's return and feeds back into the input stage.
 - iref must sink 100 uA to ground. The pin sits one PMOS gate voltage below vcc (0.3 to 1.0 V, the iref_pin row). A source that pushes current into the pin holds it at vcc and leaves both stages unbiased.
 - range is a CMOS input on the vcc domain. At vcc the switch is open and the high range is selected, at 0 V the switch shorts L3 and the low range is selected. It drives a minimum inverter, whose output charges the switch gate through 4.7 kohm, and the benches drive it through 1 kohm with 100 ps edges.
-- The core carries 9.6 pF of supply decoupling (four 2.4 pF MIM capacitors). The integrator adds the bond wire or bump to the supply and its off-chip decoupling. Every figure here was simulated with 0.5 nH and 0.5 ohm of bond wire to an ideal supply.
+- The core carries 9.6 pF of supply decoupling (four 2.4 pF MIM capacitors). Two of them reach vcc through 29 ohm of rppd each, which damps the ring of the bond wire against the decoupling near 2.5 GHz, and two are undamped to hold vcc at 28 GHz. The integrator adds the bond wire or bump to the supply and its off-chip decoupling. Every figure here was simulated with 0.5 nH and 0.5 ohm of bond wire to an ideal supply. The supply ripple rows give the transfer from ripple behind that bond wire to rf_out.
 - The coils are lumped in netlist/lepstep_coils.spice with a Q of 15 at 28 GHz and top-metal DC resistance. Each path's inductance includes the wire from the core pin, and the transformer's coupling is 0.79 between the coils (0.67 from c2 to rf_out with the wires). A drawn coil set must be extracted and checked against these values.
 
 ## Electrical characteristics
