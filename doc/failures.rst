@@ -292,3 +292,12 @@ The north pair (xdec1, xdec2) now reaches vcc through an rppd each (20 by 2 um, 
 The project row supply_ripple bounds the highest transfer at -13 dB at every corner, which every undamped corner misses. vcc now peaks by 0.61 dB at typ and 1.24 dB at hot. On the sp bench S21 in the high range moved from 16.64 to 16.48 dB at typ, from 17.37 to 17.12 dB at slow, from 15.43 to 15.10 dB at hot and stayed at 17.10 dB at fast, the lowest K fell from 55 to 46 at typ and from 41 to 34 at fast, and the highest abs(delta) stayed at 0.946. The lowest collector-emitter voltage at slow moved from 0.416 to 0.415 V (headroom bench), and the DC power stays at 16.8 mW at typ (power bench).
 
 While sizing, ideal resistors on scratch copies of the benches were tried as well. With the north pair damped, 11 to 15 ohm for the pair gave the lowest peak (-14.4 to -14.5 dB at fast), and both less and more resistance raised it. Damping three units and keeping one gave -15.6 dB at fast but cost 0.3 dB of S21 at typ and needs the south pair redrawn over the bias multiplier. Adding 30 pF of capacitance with 4 ohm in series, beyond the core's area of MIM, reached -19.9 dB at typ and raised the 1 GHz current to 1.05 mA. The 1 GHz current itself is set by the output stage's path from vcc through c1 and is left as it is.
+
+Base-emitter capacitor cost noise it no longer bought
+-----------------------------------------------------
+
+The 60 fF cap_cmim across Q1's base and emitter was sized when Q1 ran near its linear limit at -20 dBm. On the extraction it cost about 0.85 dB of noise figure and 1.2 dB of S21 at hot, while Q1's ac current at -20 dBm and fast stays under half of its bias without it. It is removed from the schematic and the drawing, and the input is matched again with Lg 290 pH and Le 85 pH (Q1's higher fT asks less Le for the same input resistance), L1 185 pH, and xreref1 at 2.4 ohm to follow the smaller Le.
+
+The first retune (Le2 raised to 340 pH to hold the c2 swing) missed vce_headroom: the headroom bench at slow read 0.394 V, on Q3 in the low range, and S21 fell to 14.4 dB at typ. Le2 at 200, 250 and 290 pH gave 0.396, 0.395 and 0.394 V, because Q3's emitter follows its base, so its collector-emitter swing is set by the swing at vb2 and not by Le2. Lowering the c1 load from 420 to about 250 ohm (xrc1 3.5 um wide) gave 0.403 V, and with the interstage capacitor cut from 16 to 12 um on a side, which divides the c1 swing against Q3's input, the lowest Vce at slow is 0.418 V with Le2 back at 200 pH. Those runs were `signoff sim signoff/lepstep.toml headroom --corner slow,fast` and `sp noise --corner typ,slow,fast,hot` on scratch copies of the tree, each with its core redrawn.
+
+On the final tree those scratch runs read a noise figure of 2.39 dB at typ and 3.47 dB at hot (against 2.87 and 4.15 dB before), S21 of 16.5 dB at typ and 15.1 dB at hot, a step of 6.0 to 7.1 dB and a highest S11 of -12.5 dB. Q4 still peaks at 1.23 V at fast with -20 dBm, as before, so the safe input is not raised by this change.

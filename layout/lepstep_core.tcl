@@ -1,6 +1,6 @@
 # device sizes that the netlist may still move
 set xreref1_w 6
-set xreref1_l 1.29
+set xreref1_l 0.76
 set xreref2_w 6
 set xreref2_l 2.58
 set xct_w 4
@@ -123,7 +123,6 @@ origin 48 87
 place npn13G2_nx10 xq1b 0 -3.33
 place npn13G2_nx10 xq1 0 3.33 v
 place npn13G2_nx10 xq2 24 0 v
-place cmim_6p3 xcbe -16.5 -3.15
 place cmim_18 xcin -30 -27
 place npn13G2_nx2 xqref1 0 -9.54
 place rsil_reref1 xreref1 7 -16
@@ -145,13 +144,8 @@ emitter -0.9 -4.115 17.55 -2.56 ;# xq1b
 rect metal1 -6 4.35 -0.975 4.59
 rect metal1 -6 -4.59 -0.975 -4.35
 rect metal1 -6 -4.59 -4.8 4.59
-stack 1 6 -7.8 -1 -4.8 1
+stack 1 5 -7.8 -1 -4.8 1
 name vb1 metal1 -6 -1 -4.8 1
-
-# base-emitter capacitor
-rect metal6 -10.6 -1 -7.8 1
-rect metal5 -21.9 -1.5 -16.9 1.5
-stack 5 7 -21.9 -1.5 -19.2 1.5
 
 # dc block, lg on its top plate
 rect metal6 -36 -22 -29.5 -14
@@ -183,10 +177,10 @@ stack 1 6 15.5 43 18 48.5
 rect metal6 15.5 43 18 53
 
 # c1 load resistor, at the foot of the c1 wire
-place rppd_2x3 xrc1 32 42
-rect metal1 32 39.3 34 41.87
+place rppd_3p5x3 xrc1 32 42
+rect metal1 32 39.3 35.5 41.87
 stack 1 7 31.6 39.3 34.4 41.5
-rect metal1 32 45.13 34 47
+rect metal1 32 45.13 35.5 47
 stack 1 6 31 45.5 35 48.5
 rect metal6 31 45.5 35 53
 
@@ -230,7 +224,9 @@ stack 1 5 44.5 -3.2 46.5 2.7
 
 # interstage
 origin 74 63
-place cmim_16 xcc 0 0
+place cmim_12 xcc 0 0
+rect metal6 2 2 4.5 15.5
+rect metal5 5 -0.6 16.6 0.6
 
 # output stage: the q3 row and the q4 row share a ring row
 origin 98 51

@@ -18,11 +18,10 @@ cells = {
     "cmim_36p5": ("cmim", {"w": "36.5u", "l": "36.5u"}),
     "cmim_26": ("cmim", {"w": "26u", "l": "26u"}),
     "cmim_18": ("cmim", {"w": "18u", "l": "18u"}),
-    "cmim_16": ("cmim", {"w": "16u", "l": "16u"}),
-    "cmim_6p3": ("cmim", {"w": "6.3u", "l": "6.3u"}),
+    "cmim_12": ("cmim", {"w": "12u", "l": "12u"}),
     "cmim_ct": ("cmim", {"w": sized["xct", "w"], "l": sized["xct", "l"]}),
 
-    "rppd_2x3": ("rppd", {"w": "2u", "l": "3u"}),
+    "rppd_3p5x3": ("rppd", {"w": "3.5u", "l": "3u"}),
     "rppd_0p5x9": ("rppd", {"w": "0.5u", "l": "9u"}),
     "rppd_20x2": ("rppd", {"w": "20u", "l": "2u"}),
     "rsil_1x28": ("rsil", {"w": "1u", "l": "28u"}),

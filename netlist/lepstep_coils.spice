@@ -1,9 +1,12 @@
 .subckt lepstep_coils rf_in lg e1 c1 e2 c2 out tert vcc vss vss_in vss_out
 
 * inductance of each path, coil and wires together
-.param l_lg=250p
-.param l_le=120p
-.param l_l1=200p
+* lg and le match 50 ohm into q1 without a base-emitter capacitor: its higher ft
+* asks less le for the same input resistance
+.param l_lg=290p
+.param l_le=85p
+* l1 tunes c1 near 28 ghz against q2, q3 and the drawn wiring
+.param l_l1=185p
 .param l_le2=200p
 .param l_lp=250p
 .param l_ls=200p

@@ -8,16 +8,13 @@ xcin lg vb1 cap_cmim w=18u l=18u
 xq1 q1c vb1 e1 vss npn13G2 Nx=10
 xq1b q1c vb1 e1 vss npn13G2 Nx=10
 
-* added base-emitter capacitance lowers the effective ft, so q1 stays linear at -20 dbm
-xcbe vb1 e1 cap_cmim w=6.3u l=6.3u
-
 * cascode, nx=10 so that its vbe at -40 c leaves q1 its headroom
 xq2 c1 cb q1c vss npn13G2 Nx=10
 xrcb vcc cb vss rsil w=1u l=28u
 xccb cb vss cap_cmim w=26u l=26u
 
-* c1 load, about 420 ohm across l1
-* it holds the gain near 17 db, so that -20 dbm in the high range leaves q3 and q4 their headroom
-xrc1 c1 vcc vss rppd w=2u l=3u
+* c1 load, about 250 ohm across l1
+* it holds the c1 swing, so that -20 dbm leaves q3 its headroom at slow without the old base-emitter capacitor
+xrc1 c1 vcc vss rppd w=3.5u l=3u
 
 .ends lepstep_input

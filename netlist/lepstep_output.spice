@@ -1,8 +1,9 @@
 * lepstep output stage
 .subckt lepstep_output c1 e2 c2 out vb2 vcc vss
 
-* interstage coupling
-xcc c1 vb2 cap_cmim w=16u l=16u
+* interstage coupling, 0.22 pf: with q3's input it divides the c1 swing, so that q3's
+* emitter swing at -20 dbm leaves it 0.4 v at slow
+xcc c1 vb2 cap_cmim w=12u l=12u
 
 * gain device, two nx=10 halves for half the base resistance
 * le2 at e2 sets the stage gain. 200 ph holds the c2 swing at -20 dbm, so q4 keeps 0.4 v
