@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three independent passes that read only the specification and the plan (cases 1 to 9). The landed schematic design was reviewed in a second round (cases 10 to 15), and the layout plan in a third (cases 16 to 20). Case 21 was found when the port table was checked against the bias block. Each case below held for the design as it then stood. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
+The plan was reviewed before any design work by three independent passes that read only the specification and the plan (cases 1 to 9). The landed schematic design was reviewed in a second round (cases 10 to 15), and the layout plan in a third (cases 16 to 20). Case 21 was found when the port table was checked against the bias block. Cases 22 to 28 are findings 21 to 26 and 30 of the fourth and fifth review rounds, on the signed-off design. Each case below held for the design as it then stood. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
 
 .. list-table::
    :header-rows: 1
@@ -117,5 +117,40 @@ The plan was reviewed before any design work by three independent passes that re
      - function
      - The port table and the benches state that an external sink draws 100 uA out of iref to gnd, with the pin about one PMOS Vgs below vcc.
      - project row iref_pin (power bench) at every corner. The power bench with 100 uA pushed into the pin, run once at typ outside CI on the schematic, gave 66 nA in each stage and the pin 0.85 V above vcc, which fails iref_pin and dc_power.
+   * - 22
+     - Finding 21: every figure was simulated on an ideal ground, because ngspice maps a node named gnd to node 0 even as a subcircuit port. With one shared 20 pH return in a package the lowest Rollett K is -0.20 at 22 GHz.
+     - stability
+     - The ground port is vss in every netlist, label and bench; a 1 ohm resistor in series with vss now moves S21 and K (doc/failures.rst, Ground was ideal by construction). Le returns on its own pin vss_in and the secondary Ls on vss_out, and the datasheet and README give the return rules.
+     - project rows ground_stability and ground_stability_delta (ground bench, both ports off-chip, 20 pH on each ground pin) at every corner, the figure shared_bump_max_ph, and the planted fault returns_on_core_ground, which fails ground_stability.
+   * - 23
+     - Finding 22: the datasheet's absolute maximum RF input printed the low range's figure, and the high range's Q4 reaches 1.5 V at -15 dBm at fast.
+     - documents
+     - The generator takes the lower of both ranges. The goal of -12 dBm in both ranges is not reached; it stands in signoff/pending with its best figure.
+     - tests/test_datasheet.py (safe input in both orders of unequal values) and the compression record (make compress-sweep, doc/records/compress_sweep.csv).
+   * - 24
+     - Finding 23: the 60 fF capacitor across Q1's base and emitter cost about 0.85 dB of noise figure and 1.2 dB of S21 at hot for a linearity it no longer needed.
+     - binding row
+     - The capacitor is removed, Lg, Le and L1 are retuned, and Q3's headroom is held by a 250 ohm c1 load and a 12 um interstage capacitor (doc/failures.rst, Base-emitter capacitor cost noise it no longer bought).
+     - nf_high, s21_high, s11, gain_drop, vce_peak and vce_headroom at every corner they bind, in the sign-off run.
+   * - 25
+     - Finding 24: the datasheet named the hot corner as tt.
+     - documents
+     - The corner table is read from the limits file.
+     - tests/test_datasheet.py, from tests/cases/corners.limits.toml.
+   * - 26
+     - Finding 25: 0.5 nH of bond wire against the supply decoupling rang near 2.5 GHz, with a ripple transfer of -12.3 dB to rf_out.
+     - supply
+     - The north decoupling pair reaches vcc through a 29 ohm rppd each (doc/failures.rst, Bond wire rang against the supply decoupling). The 1 mA per 10 mV of output stage current at 1 GHz is left as a known limit.
+     - project row supply_ripple (ripple bench) at every corner, with the transfer at 0.1, 1 and 2.5 GHz printed, and tests/test_ripple.py.
+   * - 27
+     - Finding 26: a fresh machine had no install step, and make checked MODE, CORNER and TEMP only after drawing, emptying a run folder on a bad TEMP.
+     - function
+     - The simulating targets install requirements.txt once, make checks its arguments at parse time with a one-line error, and each long target prints its run time.
+     - tests/test_make.py (bad MODE, CORNER and TEMP leave build/ as it was), and .ci/run with an empty HOME on a clean clone.
+   * - 28
+     - Finding 30: the ground row as first written, with the rf_out load on the chip's ground, could not fail, since an inductance in series with one port leaves K unchanged.
+     - coverage
+     - The ground bench returns both ports off-chip and puts each ground pin on its own 20 pH.
+     - ground_stability at every corner, and the planted fault returns_on_core_ground, which joins Le's and Ls's returns to vss and fails it.
 
 The two sizing changes from the plan, Le2 of 150 pH rather than 0.2 to 0.4 nH and the 420 ohm load across L1, were found sound in the second round. Le2 has since returned to 200 pH, inside the plan's range, to hold Q4's headroom on the extraction. The reasons for each are in doc/failures.rst.

@@ -20,36 +20,38 @@ The coils are lumped coupled inductors with a Q of 15 at 28 GHz. Each has the DC
 
 ## Results
 
-All figures are from `signoff run signoff/lepstep.toml` on this tree, which simulates the extracted core (typical corner: tt, 1.5 V, 27 C), unless the row names another run. The worst case over the four corners is given where the limit binds every corner.
+All figures are from `signoff run signoff/lepstep.toml` on this tree at dad1a7a, whose verdict was SIGNOFF PASS. It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner, and the goals of the fourth design review stand beside their rows.
 
 | figure | typ | worst over corners | limit |
 | --- | --- | --- | --- |
-| S21 at 28 GHz, high range | 16.6 dB | 15.4 dB (hot) | at least 12 dB |
-| gain step at 28 GHz | 6.7 dB | 6.0 to 7.0 dB | 4 to 8 dB |
-| gain step, 30 mismatch samples at typ | 6.3 to 6.9 dB (sigma 0.19 dB) | | 4 to 8 dB |
-| noise figure at 28 GHz, high range | 2.87 dB | 4.15 dB (hot) | at most 4.5 dB |
-| noise figure change between ranges | 0.10 dB | | at most 0.5 dB (stretch) |
-| highest S11, 26.5 to 29.5 GHz, both ranges | -15.9 dB | -11.6 dB (fast) | at most -8 dB |
-| lowest Rollett K, 1 to 60 GHz | 55 | 41 (fast) | above 1 |
-| highest abs(delta), 1 to 60 GHz | 0.946 | 0.946 (typ) | below 1 |
-| gain drop at -20 dBm, low range | 0.12 dB | 0.17 dB (hot) | at most 1 dB |
+| S21 at 28 GHz, high range | 16.5 dB | 15.1 dB (hot) | at least 12 dB |
+| gain step at 28 GHz | 6.7 dB | 6.0 to 7.1 dB | 4 to 8 dB |
+| gain step, 30 mismatch samples at typ | 6.3 to 7.0 dB | | 4 to 8 dB |
+| noise figure at 28 GHz, high range | 2.39 dB (goal 2.4 dB) | 3.47 dB (hot, goal 3.5 dB) | at most 4.5 dB |
+| noise figure change between ranges | 0.12 dB | 0.14 dB (hot) | at most 0.5 dB (stretch) |
+| highest S11, 26.5 to 29.5 GHz, both ranges | -15.5 dB | -12.5 dB (hot) | at most -8 dB |
+| lowest Rollett K, 1 to 60 GHz | 55 | 40 (fast) | above 1 |
+| highest abs(delta), 1 to 60 GHz | 0.943 | 0.943 (typ) | below 1 |
+| lowest Rollett K in the package, 20 pH on each ground pin (ground bench) | 97 | 75 (fast) | above 1 |
+| largest shared ground inductance that keeps K above 1 (ground bench, figure) | 6 pH | 5 pH (fast) | |
+| highest ripple transfer from vcc to rf_out, 0.05 to 5 GHz (ripple bench) | -16.0 dB | -15.3 dB (fast) | at most -13 dB |
+| gain drop at -20 dBm, low range | 0.13 dB | 0.17 dB (hot) | at most 1 dB |
 | peak collector-emitter voltage, -20 dBm | | 1.23 V (fast) | below 1.5 V at fast |
-| lowest collector-emitter voltage, -20 dBm | | 0.42 V (slow) | at least 0.4 V at slow |
+| lowest collector-emitter voltage, -20 dBm | | 0.418 V (slow, goal 0.45 V) | at least 0.4 V at slow |
 | DC power | 16.8 mW | | at most 20 mW at typ |
-| whole-circuit tone gain, high range (transient) | 16.7 dB | | at least 12 dB at typ |
-| whole-circuit tone step after the range pin toggles | 6.6 dB | 5.9 to 7.0 dB | 4 to 8 dB |
-| S21 at 28 GHz, high range, `signoff run signoff/lepstep_core.toml` | 16.6 dB | 15.4 dB (hot) | at least 12 dB |
-| bias reference impedance peak over its DC value (bias block, schematic) | 0.98 | 0.996 (fast) | at most 1.15 |
-| model S21 against the transistors, both ranges | 0.28 dB | 0.32 dB (slow) | within 1 dB |
-| IIP3, low range (model) | -1.9 dBm | -3.1 dBm (slow) | at least -10 dBm (stretch) |
+| whole-circuit tone gain, high range (transient) | 16.5 dB | | at least 12 dB at typ |
+| whole-circuit tone step after the range pin toggles | 6.7 dB | 6.0 to 7.0 dB | 4 to 8 dB |
+| bias reference impedance peak over its DC value (bias block, schematic) | | 0.996 (fast) | at most 1.15 |
+| model S21 against the transistors, both ranges | 0.17 dB | 0.22 dB (fast) | within 1 dB |
+| IIP3, low range (model) | -1.9 dBm | -3.0 dBm (hot) | at least -10 dBm (stretch) |
 
-The sp bench also prints figures that hold no row, for a phased-array user. Over 26.5 to 29.5 GHz and the four corners the step runs from 4.63 dB (hot) to 7.12 dB (fast), 5.70 to 7.07 dB at typ. S21's phase turns by -27 (fast) to -37 degrees (slow) between the ranges at 28 GHz, -32 degrees at typ. The output is poorly matched: the highest S22 in the band is -1.9 (fast) to -4.5 dB (hot) in the high range and -2.5 to -3.8 dB in the low range. The model's IIP3 is -3.2 dBm in the high range at typ, and the transistor two-tone check reads -2.4 dBm (at -30 dBm per tone) and -2.9 dBm (at -25 dBm) in the low range at typ (`make twotone`).
+The sp bench also prints figures that hold no row, for a phased-array user. Over 26.5 to 29.5 GHz and the four corners the step runs from 4.74 dB (hot) to 7.13 dB (fast), 5.81 to 7.09 dB at typ. S21's phase turns by -27 (fast) to -37 degrees (slow) between the ranges at 28 GHz, -32 degrees at typ. The output is poorly matched: the highest S22 in the band is -1.9 (fast) to -4.4 dB (hot) in the high range and -2.5 to -3.8 dB in the low range. These are the subject of the phase-held ranges, still pending. The ripple bench reads -52.4, -22.6 and -16.0 dB from vcc to rf_out at 0.1, 1 and 2.5 GHz at typ in the high range, and 10 mV of ripple at 1 GHz moves the output stage's current by 0.82 mA.
 
 The datasheet, doc/datasheet.md, is generated by `make datasheet` from the sign-off run and the records, and gives every figure with its least, typical and greatest value.
 
-The gain step over the 30 mismatch seeds was also run once at fast and at hot, outside CI (`signoff sim signoff/lepstep.toml sp --corner C --samples 30`). The mean less and plus 3 sigma is 6.09 to 7.21 dB at typ, 6.81 to 7.23 dB at fast and 5.01 to 6.88 dB at hot.
+The gain step over the 30 mismatch seeds at fast and at hot was run outside CI on the design before the noise retune, and has not been rerun on this tree.
 
-At slow the lowest collector-emitter voltage at -20 dBm is Q3's, 0.42 V. Q4's, in the high range, is 0.46 V at typ (`signoff sim signoff/lepstep.toml headroom --corner typ`) and 0.48 V at fast.
+At slow the lowest collector-emitter voltage at -20 dBm is Q3's, 0.418 V, in the low range. At fast it is 0.49 V.
 
 ![S11 and S21 of both ranges at the typical corner](doc/sp_typ.png)
 
@@ -65,7 +67,7 @@ The specification asks for an effective coupling of about 0.7 with the switch op
 
 The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane.
 
-`signoff run signoff/lepstep_core.toml` finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 932 fF of wiring capacitance (lepstep_core.wiring_fF in its report). About 17 fF of it lies at c2, which the 4 um tuning capacitor allows for. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, with its 861 wiring capacitors, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+`signoff run signoff/lepstep_core.toml` finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 1004 fF of wiring capacitance (lepstep_core.wiring_fF in its report). About 17 fF of it lies at c2, which the 4 um tuning capacitor allows for. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, with its 872 wiring capacitors, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
 | pin | drawn run to the devices | wire in the coil netlist |
 | --- | --- | --- |
@@ -102,13 +104,13 @@ The three ground pins must reach the package or board ground on their own bumps 
 
 ## Design
 
-**Input stage.** Q1 is two npn13G2 devices of Nx=10 in parallel at 2.5 mA each, which halves the base resistance of a single device, the largest noise source of the first cut. A 60 fF cap_cmim across its base and emitter lowers the effective fT, so that Q1's ac current at -20 dBm stays near 0.35 of its bias. Le (120 pH) sets the input resistance and Lg (250 pH) with the 480 fF DC block resonates the input. Q2 is one Nx=10 cascode with its base within 10 mV of vcc. A 420 ohm rppd across L1 (200 pH) loads the first stage.
+**Input stage.** Q1 is two npn13G2 devices of Nx=10 in parallel at 2.5 mA each, which halves the base resistance of a single device, the largest noise source of the first cut. Le (85 pH) sets the input resistance and Lg (290 pH) with the 480 fF DC block resonates the input. An earlier 60 fF capacitor across Q1's base and emitter is gone: it cost about 0.85 dB of noise figure at hot for a linearity that Q1 no longer needs (doc/failures.rst). Q2 is one Nx=10 cascode with its base within 10 mV of vcc. A 250 ohm rppd across L1 (185 pH) loads the first stage and, with the 12 um interstage capacitor that divides the c1 swing against Q3's input, holds Q3's collector-emitter headroom at slow.
 
 **Output stage.** Q3 is two Nx=10 devices with 200 pH of emitter degeneration (Le2), which holds the c2 swing at -20 dBm, and Q4 is three Nx=10 devices. Q4 runs at a low current density so that its lower Vbe leaves Q3 its collector-emitter headroom at -40 C. The primary path (250 pH, coil and wires) is tuned by a 4 um cap_cmim (about 25 fF) at c2, the drawn wiring and the transistor capacitance, with its high-range peak near 30 GHz at typ (15.5 to 17.2 dB across 26.5 to 29.5 GHz). Tuning above the band halves the step's spread between the fast and hot corners. The 200 pH secondary drives rf_out with k(p,s) = 0.79 between the coils, 0.67 from c2 to rf_out once the wires are in series.
 
 **Coupling switch.** A 64 um sg13_lv_nmos shorts L3 to vss in the low range. Its gate is fed through a 4.7 kohm rppd from a minimum CMOS inverter on vcc, whose input is the range pin. The switch measures 7.7 ohm on and 31 fF off at typ.
 
-**Bias.** iref feeds a diode-connected sg13_lv_pmos that copies it 5.1 times into one reference leg for each stage. Each leg feeds a diode-connected npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the DC resistance of its stage's emitter path, coil and wires (3.0 and 4.5 ohm). The block draws 1.13 mA, and the input stage carries 5.04 mA at typ (power bench, on the e1 line).
+**Bias.** iref feeds a diode-connected sg13_lv_pmos that copies it 5.1 times into one reference leg for each stage. Each leg feeds a diode-connected npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the DC resistance of its stage's emitter path, coil and wires (2.4 and 4.5 ohm). The block draws 1.13 mA, and the input stage carries 5.04 mA at typ (power bench, on the e1 line).
 
 ## Use
 
@@ -150,7 +152,7 @@ lepstep/model.py is a small-signal model written as its equations. Each HBT is a
 
 The third-order terms of each HBT group (collector current, base current, base-emitter and base-collector charge) come from its transfer curves, a DC sweep of one device at its own collector-emitter voltage and temperature without self-heating. Each stage's IIP3 follows from the method of nonlinear currents on the whole linear network with the stage's HBTs nonlinear, so its degeneration and the impedances at 2f1 and f1-f2 are in it. The two stages combine as 1/IIP3 = 1/IIP3_in + 1/IIP3_out, referred to the input. The dynamic range is (2/3)(IIP3 - floor) with the floor -174 dBm/Hz + NF + 10 log10(100 MHz).
 
-At typ the model reads 16.44 and 9.70 dB against the transistors' 16.64 and 9.97 dB, and a noise figure of 2.71 and 2.81 dB against 2.87 and 2.97 dB, in the high and low range (`make model CORNER=typ`). Its low-range IIP3 of -1.9 dBm stands 0.5 to 1.0 dB above the transistor two-tone check (`make twotone`, doc/records/twotone.csv). The cascodes dominate it. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
+At typ the model reads 16.41 and 9.58 dB against the transistors' 16.48 and 9.76 dB, and a noise figure of 2.22 and 2.34 dB against 2.39 and 2.50 dB, in the high and low range (the model bench of the sign-off run at dad1a7a). Its low-range IIP3 is -1.9 dBm. The transistor two-tone check (`make twotone`, doc/records/twotone.csv) was run on the design before the noise retune, where it read 0.5 to 1.0 dB below the model, and has not been rerun on this tree. The cascodes dominate it. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
 
 lepstep has no logic beyond the range inverter, which is a transistor block in the core, so there is no logic bench and no OpenROAD flow.
 
@@ -167,22 +169,25 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | power | transient from the operating point, both ranges | DC power, each stage's current, the iref pin voltage |
 | function | transient, -40 dBm tone, range toggled at 5 ns | tone gain in both ranges and the step |
 | bias | operating point of the bias block with both stages and the coils as its load, and an ac test current into each reference node | stage currents, bias current, PMOS saturation margin, each reference node's impedance peak from 10 MHz to 5 GHz over its value at 1 kHz |
+| ground | .sp from 1 to 60 GHz, both ranges, in a package: both ports off-chip, each ground pin on its own 20 pH, then one shared inductance swept from 1 to 20 pH | lowest K and highest abs(delta), S21 in both ranges, highest S11, the largest shared inductance that keeps K above 1 |
+| ripple | ac from 0.05 to 5 GHz, 1 V of ripple on the supply behind the bond wire, both ranges | transfer from vcc to rf_out at 0.1, 1 and 2.5 GHz and its highest, the output stage's current for 10 mV at 1 GHz |
 | coupling | ac analysis of the coils and the switch with a current into c2 | transimpedance in both ranges, the step, the effective coupling in both states, each coil's Q at 28 GHz, the c2 resonance |
 | model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21 and noise figure in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
 
-On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and `bash .ci/run` on a fresh clone, with both sign-off runs, the model bench and the four planted faults, took 4 min 4 s on 8 cores.
+On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and `bash .ci/run` on a fresh clone, with both sign-off runs, the model bench and the five planted faults, took CI_TIME on 8 cores.
 
-Four planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail.
+Five planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail.
 
 | fault | slip | must fail |
 | --- | --- | --- |
 | switch_gate_from_range | the switch gate tied to the range pin, past the inverter | gain_step (signoff/lepstep.toml) |
 | bias_bypass_missing | xcbypass1 left out of the input stage reference | bias_stability (signoff/lepstep.toml) |
-| interstage_cap_small | the interstage capacitor 5 um on a side instead of 16 um, which moves the model's S21 by 8 dB | s21_high (signoff/lepstep.toml) |
+| interstage_cap_small | the interstage capacitor 5 um on a side instead of 12 um | s21_high (signoff/lepstep.toml) |
+| returns_on_core_ground | Le's and Ls's returns joined to the core's vss in the coil netlist | ground_stability (signoff/lepstep.toml) |
 | q1_emitter_off_strap | one Q1 half's emitter left off the emitter strap in the drawing | lvs (signoff/lepstep_core.toml) |
 
 The noise figure follows the IEEE definition. The source is a plain 50 ohm resistor at the circuit temperature and the load is noiseless, so F = 1 + (vn² - 4kTR)/(4kT0R), with vn the input-referred noise density, T the circuit temperature and T0 = 290 K.
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and CI prints it. It holds one row, the stretch row coupling_shorted, which three recorded attempts show out of reach. Both configurations end in SIGNOFF PASS, and `signoff run signoff/lepstep.toml --release` and `signoff run signoff/lepstep_core.toml --release` each passed once on a fresh clone of this tree. signoff runs no antenna rules on the drawn core. The crossed corners of the specification's ranges were run once on the extraction outside CI, and every row held there (doc/failures.rst). The design history is in doc/failures.rst and the review in doc/design_review.rst.
+signoff/pending lists what is not met or not built, and CI prints it. It holds four rows. coupling_shorted is the stretch row that three recorded attempts show out of reach. safe_input is the review's goal of -12 dBm of safe input in both ranges, not reached: Q4 peaks at 1.23 V at -20 dBm at fast, as before the noise retune. phase_held_ranges and standby are version 2's next two steps of the plan, not built yet. Both configurations end in SIGNOFF PASS on this tree. The --release runs, the crossed corners of the specification's ranges and the gain step's 30 seeds at fast and hot were run on the design before the noise retune (doc/failures.rst) and have not been rerun. signoff runs no antenna rules on the drawn core. The design history is in doc/failures.rst and the review in doc/design_review.rst.
