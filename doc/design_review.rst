@@ -130,8 +130,8 @@ The plan was reviewed before any design work by three independent passes that re
    * - 24
      - Finding 23: the 60 fF capacitor across Q1's base and emitter cost about 0.85 dB of noise figure and 1.2 dB of S21 at hot for a linearity it no longer needed.
      - binding row
-     - The capacitor is removed, Lg, Le and L1 are retuned, and Q3's headroom is held by a 250 ohm c1 load and a 12 um interstage capacitor (doc/failures.rst, Base-emitter capacitor cost noise it no longer bought).
-     - nf_high, s21_high, s11, gain_drop, vce_peak and vce_headroom at every corner they bind, in the sign-off run.
+     - The capacitor is removed, Lg, Le and L1 are retuned, and Q3's headroom is held by a 250 ohm c1 load and a 12 um interstage capacitor (doc/failures.rst, Base-emitter capacitor cost noise it no longer bought). Q2 makes 11.8% of the output noise at hot in the high range and is left at Nx=10 (README, Design).
+     - nf_high, s21_high, s11, gain_drop, vce_peak and vce_headroom at every corner they bind, in the sign-off run, and a copy of its noise deck at hot with each device's contribution printed.
    * - 25
      - Finding 24: the datasheet named the hot corner as tt.
      - documents
