@@ -550,7 +550,7 @@ The drawn core:
 - The output match is poor. The highest S22 over the band is {s22_best:.1f} to {s22_worst:.1f} dB over both ranges and the four corners, since the secondary is sized for the step and the gain, not for a match. The specification holds no S22 row, so an integrator who needs a 50 ohm output match adds it after rf_out.
 - The absolute maximum RF input is {safe_input:.0f} dBm, short of the -12 dBm that the fourth design review set as a goal: Q4's collector swing at c2 sets it in the high range at fast.
 - The noise figure rises toward the top of the band. At hot it reaches {hot_band_nf:.2f} dB at 29.5 GHz in the high range, against the 4.5 dB that the specification binds at 28 GHz.
-- The model's IIP3 comes from each HBT's quasi-static nonlinearity at its operating point (collector and base current, base-emitter and base-collector charge). In the low range at typ it reads {model_iip3_low:.1f} dBm against the transistor check's {check_iip3[0]:.1f} and {check_iip3[1]:.1f} dBm, a check run on the design before the noise retune and not rerun since. Q4, the output cascode, dominates it.
+- The model's IIP3 comes from each HBT's quasi-static nonlinearity at its operating point (collector and base current, base-emitter and base-collector charge). In the low range at typ it reads {model_iip3_low:.1f} dBm against the transistor check's {check_iip3[0]:.1f} and {check_iip3[1]:.1f} dBm ({twotone_title}). Q4, the output cascode, dominates it.
 - Open items in signoff/pending at this commit:
 
 | item | reason |
