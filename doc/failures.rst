@@ -193,6 +193,78 @@ The crossed-corner runs (sp, noise, compress and headroom decks through the prod
 
 Every row held at every crossing, and every HBT kept at least 0.42 V.
 
+They were run once more at f6770ac, after the noise retune (the base-emitter capacitor removed, the 250 ohm c1 load and the 12 um interstage capacitor), with the same crossings written again in a scratch configuration (tt process where the row names only the passives and HBTs) and the sp, noise, compress and headroom decks copied with iref changed for the last two rows, on the extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - S21 high
+     - step
+     - noise figure
+     - highest S11
+     - gain drop
+     - lowest Vce
+     - peak Vce
+   * - fast process at 85 C, 1.425 V
+     - 15.8 dB
+     - 6.93 dB
+     - 2.52 dB
+     - -14.5 dB
+     - 0.10 dB
+     - 0.43 V
+     - 1.05 V
+   * - fast process at 85 C, 1.575 V
+     - 15.8 dB
+     - 6.97 dB
+     - 2.48 dB
+     - -14.4 dB
+     - 0.10 dB
+     - 0.43 V
+     - 1.05 V
+   * - wcs passives with bcs HBTs, 1.5 V, 27 C
+     - 17.5 dB
+     - 6.97 dB
+     - 1.96 dB
+     - -14.4 dB
+     - 0.11 dB
+     - 0.41 V
+     - 1.18 V
+   * - bcs passives with wcs HBTs, 1.5 V, 27 C
+     - 15.2 dB
+     - 6.43 dB
+     - 2.91 dB
+     - -14.1 dB
+     - 0.14 dB
+     - 0.53 V
+     - 1.09 V
+   * - slow at 1.575 V, -40 C
+     - 17.2 dB
+     - 6.30 dB
+     - 2.14 dB
+     - -15.3 dB
+     - 0.15 dB
+     - 0.50 V
+     - 1.23 V
+   * - typ with iref at 90 uA
+     - 16.1 dB
+     - 6.72 dB
+     - 2.44 dB
+     - -15.4 dB
+     - 0.16 dB
+     - 0.48 V
+     - 1.11 V
+   * - typ with iref at 110 uA
+     - 16.8 dB
+     - 6.72 dB
+     - 2.34 dB
+     - -15.5 dB
+     - 0.11 dB
+     - 0.46 V
+     - 1.15 V
+
+Every row held at every crossing again. The lowest collector-emitter voltage is 0.41 V with wcs passives and bcs HBTs, 0.01 V less than before the retune, and the noise figure is 0.40 to 0.54 dB lower at each crossing.
+
 Bias bench lost its first ratio
 -------------------------------
 
