@@ -190,4 +190,4 @@ The noise figure follows the IEEE definition. The source is a plain 50 ohm resis
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and CI prints it. It holds four rows. coupling_shorted is the stretch row that three recorded attempts show out of reach. safe_input is the review's goal of -12 dBm of safe input in both ranges, not reached: Q4 peaks at 1.23 V at -20 dBm at fast, as before the noise retune. phase_held_ranges and standby are version 2's next two steps of the plan, not built yet. Both configurations end in SIGNOFF PASS on this tree. The --release runs, the crossed corners of the specification's ranges and the gain step's 30 seeds at fast and hot were run on the design before the noise retune (doc/failures.rst) and have not been rerun. signoff runs no antenna rules on the drawn core. The design history is in doc/failures.rst and the review in doc/design_review.rst.
+signoff/pending lists what is not met or not built, and CI prints it. It holds four rows. coupling_shorted is the stretch row that three recorded attempts show out of reach. safe_input is the review's goal of -12 dBm of safe input in both ranges, not reached and not yet attempted: at fast every HBT stays under 1.5 V up to -15 dBm in the high range, where Q4 reads 1.50 V at -15 dBm and 1.57 V at -14 dBm, and up to -12 dBm in the low range (`make compress-sweep` at ef71a9f). The c2 swing that sets it follows the primary's impedance, which the phase-held ranges resize, so the attempts belong to that design. phase_held_ranges and standby are version 2's next two steps of the plan, not built yet. Both configurations end in SIGNOFF PASS on this tree. The crossed corners of the specification's ranges were run again at f6770ac and the gain step's 30 seeds at fast and hot at 36f5ff7 (doc/failures.rst and the results above). The --release runs were made on the design before the noise retune and have not been rerun; --release cannot pass while safe_input, phase_held_ranges and standby stand open. signoff runs no antenna rules on the drawn core. The design history is in doc/failures.rst and the review in doc/design_review.rst.
