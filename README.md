@@ -20,7 +20,7 @@ The coils are lumped coupled inductors with a Q of 15 at 28 GHz. Each has the DC
 
 ## Results
 
-All figures are from `signoff run signoff/lepstep.toml` on this tree at dad1a7a, whose verdict was SIGNOFF PASS. It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner, and the goals of the fourth design review stand beside their rows.
+All figures are from `signoff run signoff/lepstep.toml` on this tree at 413ac0a, whose verdict was SIGNOFF PASS. It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner, and the goals of the fourth design review stand beside their rows.
 
 | figure | typ | worst over corners | limit |
 | --- | --- | --- | --- |
@@ -67,7 +67,7 @@ The specification asks for an effective coupling of about 0.7 with the switch op
 
 The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane.
 
-`signoff run signoff/lepstep_core.toml` finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 1004 fF of wiring capacitance (lepstep_core.wiring_fF in its report). About 17 fF of it lies at c2, which the 4 um tuning capacitor allows for. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, with its 872 wiring capacitors, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+`signoff run signoff/lepstep_core.toml` at 413ac0a finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 1004 fF of wiring capacitance (lepstep_core.wiring_fF in its report). About 17 fF of it lies at c2, which the 4 um tuning capacitor allows for. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, with its 872 wiring capacitors, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
 | pin | drawn run to the devices | wire in the coil netlist |
 | --- | --- | --- |
@@ -152,7 +152,7 @@ lepstep/model.py is a small-signal model written as its equations. Each HBT is a
 
 The third-order terms of each HBT group (collector current, base current, base-emitter and base-collector charge) come from its transfer curves, a DC sweep of one device at its own collector-emitter voltage and temperature without self-heating. Each stage's IIP3 follows from the method of nonlinear currents on the whole linear network with the stage's HBTs nonlinear, so its degeneration and the impedances at 2f1 and f1-f2 are in it. The two stages combine as 1/IIP3 = 1/IIP3_in + 1/IIP3_out, referred to the input. The dynamic range is (2/3)(IIP3 - floor) with the floor -174 dBm/Hz + NF + 10 log10(100 MHz).
 
-At typ the model reads 16.41 and 9.58 dB against the transistors' 16.48 and 9.76 dB, and a noise figure of 2.22 and 2.34 dB against 2.39 and 2.50 dB, in the high and low range (the model bench of the sign-off run at dad1a7a). Its low-range IIP3 is -1.9 dBm. The transistor two-tone check (`make twotone` at 36f5ff7, doc/records/twotone.csv) reads -2.2 and -2.6 dBm at -30 and -25 dBm per tone, 0.3 to 0.7 dB below the model. The cascodes dominate it. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
+At typ the model reads 16.41 and 9.58 dB against the transistors' 16.48 and 9.76 dB, and a noise figure of 2.22 and 2.34 dB against 2.39 and 2.50 dB, in the high and low range (the model bench of the sign-off run at 413ac0a). Its low-range IIP3 is -1.9 dBm. The transistor two-tone check (`make twotone` at 36f5ff7, doc/records/twotone.csv) reads -2.2 and -2.6 dBm at -30 and -25 dBm per tone, 0.3 to 0.7 dB below the model. The cascodes dominate it. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
 
 lepstep has no logic beyond the range inverter, which is a transistor block in the core, so there is no logic bench and no OpenROAD flow.
 
