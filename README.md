@@ -174,7 +174,7 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | coupling | ac analysis of the coils and the switch with a current into c2 | transimpedance in both ranges, the step, the effective coupling in both states, each coil's Q at 28 GHz, the c2 resonance |
 | model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21 and noise figure in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
 
-On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and `bash .ci/run` on a fresh clone, with both sign-off runs, the model bench and the five planted faults, took CI_TIME on 8 cores.
+On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and `bash .ci/run` on a fresh clone, with both sign-off runs, the model bench and the five planted faults, took 9 min 34 s on 8 cores at 3e74fb2.
 
 Five planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail.
 
