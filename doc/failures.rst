@@ -193,7 +193,7 @@ The crossed-corner runs (sp, noise, compress and headroom decks through the prod
 
 Every row held at every crossing, and every HBT kept at least 0.42 V.
 
-They were run once more at f6770ac, after the noise retune (the base-emitter capacitor removed, the 250 ohm c1 load and the 12 um interstage capacitor), with the same crossings written again in a scratch configuration (tt process where the row names only the passives and HBTs) and the sp, noise, compress and headroom decks copied with iref changed for the last two rows, on the extraction:
+They were run once more at f6770ac, after the noise retune (the base-emitter capacitor removed, the 250 ohm c1 load and the 12 um interstage capacitor), with the same crossings written again in a scratch configuration (ff process with bcs passives and HBTs for the fast rows, ss with wcs for the slow row, tt where the row names only the passives and HBTs) and the sp, noise, compress and headroom decks copied with iref changed for the last two rows, on the extraction:
 
 .. list-table::
    :header-rows: 1
