@@ -33,12 +33,6 @@ $(error TEMP '$(TEMP)' is not a temperature from -40 to 85 (degrees C))
 endif
 endif
 
-ifneq ($(filter compress,$(MAKECMDGOALS)),)
-ifneq ($(MODE),low)
-$(error make compress runs the low range only: use MODE=low)
-endif
-endif
-
 # run times of the long targets
 TIME_compress := about 4 minutes
 TIME_compress-sweep := about 43 minutes
@@ -79,8 +73,9 @@ $(PACKAGES): requirements.txt
 	mkdir -p $(@D)
 	touch $@
 
+# the deck runs the low range, which the gain_drop row judges, unless range_high is set
 compress: $(PACKAGES) draw
-	signoff sim $(CONFIG) compress --corner $(CORNER) --samples 0 $(AT)
+	signoff sim $(CONFIG) compress --corner $(CORNER) --samples 0 $(strip $(AT) $(if $(filter high,$(MODE)),--at range_high=1))
 
 # the compression record, outside CI, with each corner and input level in its own run folder.
 # signoff exits non-zero when any run fails, and the script then records that run's reason in the csv

@@ -12,11 +12,11 @@ xbias iref vb1 vb2 vccbias 0 lepstep_bias
 
 * both stages and the coils as loads, emitter currents on the e1 and e2 lines
 xinput lg e1_stage c1 vb1 vcc 0 lepstep_input
-xoutput c1 e2_stage c2 out vb2 vcc 0 lepstep_output
+xoutput c1 e2_stage c2 out rf_out vb2 vcc 0 lepstep_output
 vemitter1 e1_stage e1 dc 0
 vemitter2 e2_stage e2 dc 0
 xcoils 0 lg e1 c1 e2 c2 out tert vcc 0 0 0 lepstep_coils
-rload out 0 50
+rload rf_out 0 50
 
 * ac test currents into the reference nodes, 1 A so that the node voltage reads in ohms
 iref1test 0 xbias.ref1 dc 0 ac 1

@@ -1,4 +1,4 @@
-lepstep compression at 28 GHz, low range
+lepstep compression at 28 GHz, low range unless range_high is 1
 .include netlist/lepstep_coils.spice
 
 * supply through the bond wire
@@ -9,15 +9,16 @@ rbond vwire vcc 0.5
 * 100 ua drawn out of iref
 isink iref 0 100u
 
-* range pin through 1 kohm
-vrange rdrive 0 0
+* range pin through 1 kohm. make compress MODE=high runs with --at range_high=1
+.param range_high = 0
+vrange rdrive 0 {range_high * vdd}
 rrange rdrive range 1k
 
 * core and coils, with the stage currents read on the emitter lines
-xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+xcore lg e1_core c1 e2_core c2 sec rf_out tert vcc 0 range iref lepstep_core
 vemitter1 e1_core e1 dc 0
 vemitter2 e2_core e2 dc 0
-xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 0 0 lepstep_coils
+xcoils rf_in lg e1 c1 e2 c2 sec tert vcc 0 0 0 lepstep_coils
 * -40 dbm available from 50 ohm, 6.32 mv emf
 vin source 0 dc 0 sin(0 6.32m 28e9)
 rsource source rf_in 50

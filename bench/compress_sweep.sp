@@ -17,10 +17,10 @@ vrange rdrive 0 {vdd}
 rrange rdrive range 1k
 
 * core and coils
-xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+xcore lg e1_core c1 e2_core c2 sec rf_out tert vcc 0 range iref lepstep_core
 vemitter1 e1_core e1 dc 0
 vemitter2 e2_core e2 dc 0
-xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 0 0 lepstep_coils
+xcoils rf_in lg e1 c1 e2 c2 sec tert vcc 0 0 0 lepstep_coils
 
 * emf whose available power into 50 ohm is pin
 vin source 0 dc 0 sin(0 {sqrt(8 * 50 * pow(10, (pin - 30) / 10))} 28e9)

@@ -1,72 +1,73 @@
 lepstep coupling switch and load transformer
 .include netlist/lepstep_switch.spice
 .include netlist/lepstep_coils.spice
-* 8.19 um square puts the high-range tank peak at 28 ghz at typ
-.param c_tune_w=8.19u
-.param c_tune_l=8.19u
 
 * supply and range levels
 vvcc vcc 0 {vdd}
 vrange_high range_high 0 {vdd}
 vrange_low range_low 0 0
 
+* the step is read on the design's own tank: the drawn core, biased, with a test current
+* into c2. q4, the fixed and switched tuning capacitors, the primary's load, the output
+* network and c2's wiring are then the extraction's, and the input stage carries no signal
+
 * loaded tank, high range
 ic2_high 0 c2_high dc 0 ac 1
-xtune_high c2_high 0 cap_cmim w={c_tune_w} l={c_tune_l}
-xcout_high c2_high 0 cparasitic c=30f
-xcoils_high in_high 0 0 vcc 0 c2_high out_high tert_high vcc 0 0 0 lepstep_coils
+isink_high iref_high 0 100u
+xcore_high lg_high e1_high c1_high e2_high c2_high sec_high out_high tert_high vcc 0 range_pin_high iref_high lepstep_core
+xcoils_high in_high lg_high e1_high c1_high e2_high c2_high sec_high tert_high vcc 0 0 0 lepstep_coils
 rin_high in_high 0 50
 rload_high out_high 0 50
-xswitch_high tert_high range_pin_high vcc 0 lepstep_switch
 rrange_high range_high range_pin_high 1k
 
 * loaded tank, low range
 ic2_low 0 c2_low dc 0 ac 1
-xtune_low c2_low 0 cap_cmim w={c_tune_w} l={c_tune_l}
-xcout_low c2_low 0 cparasitic c=30f
-xcoils_low in_low 0 0 vcc 0 c2_low out_low tert_low vcc 0 0 0 lepstep_coils
+isink_low iref_low 0 100u
+xcore_low lg_low e1_low c1_low e2_low c2_low sec_low out_low tert_low vcc 0 range_pin_low iref_low lepstep_core
+xcoils_low in_low lg_low e1_low c1_low e2_low c2_low sec_low tert_low vcc 0 0 0 lepstep_coils
 rin_low in_low 0 50
 rload_low out_low 0 50
-xswitch_low tert_low range_pin_low vcc 0 lepstep_switch
 rrange_low range_low range_pin_low 1k
 
+* the couplings and the swing test see the coils and the coupling switch alone: the
+* range block's tuning branch hangs on vcc and its output network on vss
 * open-circuit z11 and z21, high range
 ic2_p1_high 0 c2_p1_high dc 0 ac 1
 xcoils_p1_high in_p1_high 0 0 vcc 0 c2_p1_high out_p1_high tert_p1_high vcc 0 0 0 lepstep_coils
 rin_p1_high in_p1_high 0 50
-xswitch_p1_high tert_p1_high range_pin_p1_high vcc 0 lepstep_switch
+xswitch_p1_high tert_p1_high vcc 0 0 range_pin_p1_high vcc 0 lepstep_switch
 rrange_p1_high range_high range_pin_p1_high 1k
 
 * open-circuit z22 and z12, high range
 iout_p2_high 0 out_p2_high dc 0 ac 1
 xcoils_p2_high in_p2_high 0 0 vcc 0 c2_p2_high out_p2_high tert_p2_high vcc 0 0 0 lepstep_coils
 rin_p2_high in_p2_high 0 50
-xswitch_p2_high tert_p2_high range_pin_p2_high vcc 0 lepstep_switch
+xswitch_p2_high tert_p2_high vcc 0 0 range_pin_p2_high vcc 0 lepstep_switch
 rrange_p2_high range_high range_pin_p2_high 1k
 
 * open-circuit z11 and z21, low range
 ic2_p1_low 0 c2_p1_low dc 0 ac 1
 xcoils_p1_low in_p1_low 0 0 vcc 0 c2_p1_low out_p1_low tert_p1_low vcc 0 0 0 lepstep_coils
 rin_p1_low in_p1_low 0 50
-xswitch_p1_low tert_p1_low range_pin_p1_low vcc 0 lepstep_switch
+xswitch_p1_low tert_p1_low vcc 0 0 range_pin_p1_low vcc 0 lepstep_switch
 rrange_p1_low range_low range_pin_p1_low 1k
 
 * open-circuit z22 and z12, low range
 iout_p2_low 0 out_p2_low dc 0 ac 1
 xcoils_p2_low in_p2_low 0 0 vcc 0 c2_p2_low out_p2_low tert_p2_low vcc 0 0 0 lepstep_coils
 rin_p2_low in_p2_low 0 50
-xswitch_p2_low tert_p2_low range_pin_p2_low vcc 0 lepstep_switch
+xswitch_p2_low tert_p2_low vcc 0 0 range_pin_p2_low vcc 0 lepstep_switch
 rrange_p2_low range_low range_pin_p2_low 1k
 
 * off switch under a large swing, high range
 * 5 ma peak is the whole output-stage bias, more than q4 can swing in class a
 ic2_swing 0 c2_swing dc 0 sin(0 5m 28e9)
-xtune_swing c2_swing 0 cap_cmim w={c_tune_w} l={c_tune_l}
-xcout_swing c2_swing 0 cparasitic c=30f
+* about the high range's tank capacitance against the 150 ph primary
+cswing c2_swing 0 150f
 xcoils_swing in_swing 0 0 vcc 0 c2_swing out_swing tert_swing vcc 0 0 0 lepstep_coils
 rin_swing in_swing 0 50
 rload_swing out_swing 0 50
-xswitch_swing tert_swing range_pin_swing vcc 0 lepstep_switch
+xswitch_swing tert_swing vcc 0 0 range_pin_swing vcc 0 lepstep_switch
 rrange_swing range_high range_pin_swing 1k
 
 * coil q, one coil of the transformer driven at a time with the others open
@@ -81,14 +82,10 @@ xcoils_qs 0 qs_lg qs_e1 qs_c1 qs_e2 qs_c2 qs_out qs_tert vcc 0 0 0 lepstep_coils
 iq_tert 0 q3_tert dc 0 ac 1
 xcoils_q3 0 q3_lg q3_e1 q3_c1 q3_e2 q3_c2 q3_out q3_tert vcc 0 0 0 lepstep_coils
 
-* tuning capacitor alone
-vcap cap 0 dc 0 ac 1
-xcap cap 0 cap_cmim w={c_tune_w} l={c_tune_l}
-
 .control
 save v(c2_high) v(out_high) v(c2_low) v(out_low)
 + v(c2_p1_high) v(out_p1_high) v(c2_p2_high) v(out_p2_high)
-+ v(c2_p1_low) v(out_p1_low) v(c2_p2_low) v(out_p2_low) i(vcap)
++ v(c2_p1_low) v(out_p1_low) v(c2_p2_low) v(out_p2_low)
 + v(q_lg) v(xcoils_q.lg_hot) v(xcoils_q.le_hot) v(xcoils_q.le_cold) v(xcoils_q.l1_hot) v(xcoils_q.l1_cold)
 + v(xcoils_q.le2_hot) v(xcoils_q.le2_cold) v(xcoils_q.lp_hot) v(xcoils_q.lp_cold)
 + v(xcoils_qs.ls_hot) v(xcoils_qs.ls_cold) v(xcoils_q3.l3_hot) v(xcoils_q3.l3_cold)
@@ -102,13 +99,11 @@ let z21_low = abs(v(out_low))
 let step = 20*log10(z21_high/z21_low)
 let k_high = imag(v(c2_p2_high))/sqrt(imag(v(c2_p1_high))*imag(v(out_p2_high)))
 let k_low = imag(v(c2_p2_low))/sqrt(imag(v(c2_p1_low))*imag(v(out_p2_low)))
-let c_tune = abs(imag(i(vcap)))/omega*1e15
 echo "z21_high_ohm = $&z21_high"
 echo "z21_low_ohm = $&z21_low"
 echo "step_db = $&step"
 echo "k_eff_high = $&k_high"
 echo "k_eff_low = $&k_low"
-echo "c_tune_ff = $&c_tune"
 
 * each coil's q between its own ends, wires left out
 let z = v(q_lg) - v(xcoils_q.lg_hot)

@@ -15,8 +15,8 @@ rrange rdrive range 1k
 
 * core and coils, each ground pin on its own bump to the package ground. the
 * ports return off-chip, so every stage's return current crosses a bump
-xcore lg e1 c1 e2 c2 rf_out tert vcc vss range iref lepstep_core
-xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc vss vss_in vss_out lepstep_coils
+xcore lg e1 c1 e2 c2 sec rf_out tert vcc vss range iref lepstep_core
+xcoils rf_in lg e1 c1 e2 c2 sec tert vcc vss vss_in vss_out lepstep_coils
 lbump vss shared 20p
 lbump_in vss_in shared 20p
 lbump_out vss_out shared 20p
@@ -28,14 +28,14 @@ vout rf_out 0 dc 0 ac 0 portnum 2 z0 50
 let Rbase = 50
 
 * own bumps, in 0.1 ghz steps like the sp bench, then every pin merged on one shared
-* bump swept in 1 ph steps. the range pin moves once, since the control section
+* bump swept in 5 ph steps. the range pin moves once, since the control section
 * cannot read the supply parameter back
 sp lin 591 1e9 60e9
 wrs2p ground_high.s2p
 alter lbump = 1e-15
 alter lbump_in = 1e-15
 alter lbump_out = 1e-15
-foreach picohenry 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+foreach picohenry 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100
   let henry = $picohenry * 1e-12
   alter lshared = $&henry
   sp lin 237 1e9 60e9
@@ -46,7 +46,7 @@ end
 
 * low range, shared bump first, then own bumps
 alter vrange dc=0
-foreach picohenry 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+foreach picohenry 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100
   let henry = $picohenry * 1e-12
   alter lshared = $&henry
   sp lin 237 1e9 60e9

@@ -1,4 +1,4 @@
-lepstep collector-emitter voltages at -20 dBm, both ranges
+lepstep collector-emitter and switch voltages at -20 dBm, both ranges
 .include netlist/lepstep_coils.spice
 
 * supply through the bond wire
@@ -14,10 +14,10 @@ vrange rdrive 0 {vdd}
 rrange rdrive range 1k
 
 * core and coils, with the stage currents read on the emitter lines
-xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+xcore lg e1_core c1 e2_core c2 sec rf_out tert vcc 0 range iref lepstep_core
 vemitter1 e1_core e1 dc 0
 vemitter2 e2_core e2 dc 0
-xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 0 0 lepstep_coils
+xcoils rf_in lg e1 c1 e2 c2 sec tert vcc 0 0 0 lepstep_coils
 * -20 dbm available from 50 ohm, 63.2 mv emf
 vin source 0 dc 0 sin(0 63.2m 28e9)
 rsource source rf_in 50
@@ -27,7 +27,7 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-set probes = ( v(xcore.xinput.q1c) v(e1_core) v(c1) v(xcore.xoutput.q3c) v(e2_core) v(c2) v(xcore.xbias.ref1) v(xcore.xbias.eref1) v(xcore.xbias.ref2) v(xcore.xbias.eref2) v(rf_out) v(source) i(vemitter2) i(vemitter1) )
+set probes = ( v(xcore.xinput.q1c) v(e1_core) v(c1) v(xcore.xoutput.q3c) v(e2_core) v(c2) v(xcore.xbias.ref1) v(xcore.xbias.eref1) v(xcore.xbias.ref2) v(xcore.xbias.eref2) v(rf_out) v(source) i(vemitter2) i(vemitter1) v(tert) v(xcore.xswitch.gate) v(xcore.xswitch.plate) v(xcore.xswitch.tgate) v(sec) v(xcore.mo) v(xcore.xswitch.ogate) )
 save $probes
 
 * high range

@@ -14,10 +14,10 @@ vrange rdrive 0 0
 rrange rdrive range 1k
 
 * core and coils
-xcore lg e1_core c1 e2_core c2 rf_out tert vcc 0 range iref lepstep_core
+xcore lg e1_core c1 e2_core c2 sec rf_out tert vcc 0 range iref lepstep_core
 vemitter1 e1_core e1 dc 0
 vemitter2 e2_core e2 dc 0
-xcoils rf_in lg e1 c1 e2 c2 rf_out tert vcc 0 0 0 lepstep_coils
+xcoils rf_in lg e1 c1 e2 c2 sec tert vcc 0 0 0 lepstep_coils
 
 * two tones 200 mhz apart, so that the tones, the products at 27.8 and 28.4 ghz
 * and the beat all repeat every 5 ns, the window that follows 7 ns of settling

@@ -1,10 +1,19 @@
 # device sizes that the netlist may still move
 set xreref1_w 6
-set xreref1_l 0.76
+set xreref1_l 0.66
 set xreref2_w 6
-set xreref2_l 2.58
-set xct_w 4
-set xct_l 4
+set xreref2_l 1.21
+set xct_w 6.29
+set xct_l 6.29
+set xctune_w 6.74
+set xctune_l 6.74
+set xcout_w 13.66
+set xcout_l 13.66
+set xrload_w 2.6
+set xrload_l 1.4
+set xrout_w 10
+set xrout_l 0.69
+set xtune_w 20
 
 gds readonly true
 gds read build/layout/lepstep_pcells.gds
@@ -62,7 +71,8 @@ proc stack {bottom top x1 y1 x2 y2} {
 }
 
 # kit mos pcell with its sources (even strips) on a bus beside a tap row and its drains
-# (odd strips) on a bus beyond the gate; dir 1 has the gate above the channel, -1 below
+# (odd strips) on a bus beyond the gate; dir 1 has the gate above the channel, -1 below.
+# well none leaves the tap row out, to be drawn apart
 proc mos {cell name x y fingers pitch length width dir {well psub}} {
     place $cell $name $x $y [expr {$dir > 0 ? 0 : "v"}]
     set active [expr {$x + 0.34 + ($fingers - 1) * $pitch + $length + 0.27}]
@@ -82,7 +92,7 @@ proc mos {cell name x y fingers pitch length width dir {well psub}} {
     if {$well == "nwell"} {
         rect nsd $x [expr {$y - $dir * 1.05}] $active [expr {$y - $dir * 1.55}]
         rect nsc [expr {$x + 0.17}] [expr {$y - $dir * 1.22}] [expr {$active - 0.17}] [expr {$y - $dir * 1.38}]
-    } else {
+    } elseif {$well == "psub"} {
         rect psd $x [expr {$y - $dir * 1.05}] $active [expr {$y - $dir * 1.55}]
         rect psc [expr {$x + 0.17}] [expr {$y - $dir * 1.22}] [expr {$active - 0.17}] [expr {$y - $dir * 1.38}]
     }
@@ -93,6 +103,21 @@ proc gate {x bar dir} {
     rect poly [expr {$x - 0.8}] [expr {$bar - $dir * 0.05}] [expr {$x + 0.4}] [expr {$bar + $dir * 0.35}]
     rect pc [expr {$x - 0.68}] [expr {$bar + $dir * 0.07}] [expr {$x - 0.52}] [expr {$bar + $dir * 0.23}]
     rect metal1 [expr {$x - 0.8}] [expr {$bar - $dir * 0.05}] [expr {$x - 0.4}] [expr {$bar + $dir * 0.35}]
+}
+
+# minimum inverter, nmos over pmos: input on the west and output on the east, 0.7 um
+# below the nmos, its sources to a ground bus above and a supply bus below
+proc inverter {nmos pmos x y} {
+    place nmos_0p5 $nmos $x $y
+    place pmos_1 $pmos $x [expr {$y - 2.4}]
+    rect poly [expr {$x + 0.34}] [expr {$y - 1.22}] [expr {$x + 0.47}] [expr {$y - 0.18}]
+    rect poly [expr {$x - 0.8}] [expr {$y - 0.95}] [expr {$x + 0.47}] [expr {$y - 0.45}]
+    rect pc [expr {$x - 0.58}] [expr {$y - 0.78}] [expr {$x - 0.42}] [expr {$y - 0.62}]
+    rect metal1 [expr {$x - 0.7}] [expr {$y - 0.9}] [expr {$x - 0.3}] [expr {$y - 0.5}]
+    rect metal1 [expr {$x + 0.58}] [expr {$y - 1.4}] [expr {$x + 0.74}] $y
+    rect metal1 [expr {$x + 0.58}] [expr {$y - 0.9}] [expr {$x + 1.7}] [expr {$y - 0.5}]
+    rect metal1 [expr {$x + 0.07}] [expr {$y + 0.5}] [expr {$x + 0.23}] [expr {$y + 1.4}]
+    rect metal1 [expr {$x + 0.07}] [expr {$y - 3.4}] [expr {$x + 0.23}] [expr {$y - 2.4}]
 }
 
 # substrate tie along a ring or row, contacts 0.12 um inside its edges
@@ -280,12 +305,6 @@ foreach x {0.1 18.5 41 60.4} {
 rect metal7 0.1 8 87 11
 pin c2 metal7 84 8 87 11
 
-# c2 tuning capacitor
-place cmim_ct xct 66.5 0
-rect metal6 66.8 [expr {$xct_l / 2}] 68.8 12
-stack 6 7 66.8 9 68.8 12
-rect metal5 66.5 0 87 2
-
 # ring tie on the west side, above the cascode base feed
 ptap -3.15 6.4 -2.65 9.5
 rect metal1 -6 6.4 -2.65 8.5
@@ -307,68 +326,163 @@ rect via1 56.1 [expr {-3.5 + $xreref2_l + 0.1}] [expr {55.9 + min($xreref2_w, 2)
 name xbias_eref2 metal2 48 -0.5 49.5 0.2
 rect metal1 56.5 -4.5 59 -3.57
 stack 1 5 56.5 -5.5 59 -4.5
-rect metal5 56.5 -5.5 68 -3.5
-rect metal5 66.5 -5.5 68.5 0
+rect metal5 56.5 -9 59 -4.5
 
-# coupling switch at the tert pin: 16 fingers of 4 um
-origin 170 80
-mos nmos_16x4 xswitch 0 0 16 0.51 0.13 4 1
-gate 0 4.18 1
-rect metal1 0.58 4.93 7.88 7
-stack 1 7 1 5 7 7
-rect metal7 1 5 15 8
-pin tert metal7 12 5 15 8
-rect metal1 -0.2 -1.7 13 -0.7
-stack 1 5 11 -2 13 0
+# c2 tuning capacitors under the east end of the c2 bar
+# both hang from the bar, so a resize moves only their lower and outer edges
+origin 0 0
+place cmim_tune xctune 163.8 [expr {56.8 - $xctune_l}]
+place cmim_ct xct [expr {182.5 - $xct_w}] [expr {56.8 - $xct_l}]
+rect metal6 165 [expr {56.8 - $xctune_l / 2}] 168 62
+stack 6 7 165 59.3 168 61.7
+rect metal6 [expr {181 - $xct_w / 2}] [expr {56.8 - $xct_l / 2}] [expr {184 - $xct_w / 2}] 62
+stack 6 7 [expr {181 - $xct_w / 2}] 59.3 [expr {184 - $xct_w / 2}] 61.7
 
-# gate resistor, its far head on the gate contact
-place rppd_0p5x9 xrgate -3.5 -6.5
-rect metal1 -3.48 2.63 -0.4 2.93
-rect metal1 -0.8 2.63 -0.4 4.53
-name xswitch_gate metal1 -3.48 2.63 -2 2.93
+# tuning and coupling switches on one ground bus
+set tune_fingers [expr {round($xtune_w / 4)}]
+set tune_drains [expr {162.53 + ($tune_fingers - 1 + $tune_fingers % 2) * 0.51}]
+mos nmos_tune xtune 162.3 39.2 $tune_fingers 0.51 0.13 4 1 none
+gate 162.3 43.38 1
+mos nmos_16x4 xswitch 174.5 36.6 16 0.51 0.13 4 -1 none
+gate 174.5 32.42 -1
+rect metal1 162.1 37.3 183.2 38.5
+ptap 162.3 37.65 183 38.15
+stack 1 5 163.5 37.5 183.4 38.5
 
-# inverter, drains facing the gate resistor
-place nmos_0p5 xinvn -1 -11 h
-place pmos_1 xinvp -1 -8 h
-rect metal1 -2.4 -11 -1.58 -7
-rect metal1 -3.7 -8 -1.58 -7.4
-name xswitch_drive metal1 -2.4 -10.5 -1.58 -10.2
-rect poly -1.47 -10.4 -1.34 -8.1
-rect poly -3 -9.5 -1.34 -9.1
-rect pc -2.9 -9.38 -2.74 -9.22
-rect metal1 -2.95 -9.5 -2.6 -9.1
-rect metal1 -5 -9.5 -2.6 -9.1
-rect metal1 -5 -9.5 -4.1 -5.5
-rect metal1 -1.23 -11.8 -1.07 -11
-ptap -1.6 -12.5 0 -12
-rect metal1 -1.6 -12.6 2 -11.8
-rect metal1 -1.23 -7 -1.07 -5.8
-rect nwell -2.12 -8.5 0.5 -4.5
-rect nsd -1.5 -6 0 -5.5
-rect nsc -1.38 -5.83 -0.12 -5.67
-rect metal1 -1.5 -6.1 2 -5.4
+# the bus reaches vss at both ends: the east spine, and xcref2's bottom plate beside
+# the tuning switch
+rect metal5 162 37.5 163.5 38.5
 
-# inverter supplies: ground to the east spine, vcc up to the north rail
-stack 1 5 0.2 -13.4 2.2 -11.8
-rect metal5 0.2 -13.4 15 -12.4
-rect metal5 11 -2 15 0
-rect metal1 2 -6.1 11.5 -5.4
-stack 1 6 9 -7 11.5 -4.5
-rect metal6 9 -7 11.5 60
-rect metal6 8 17 11.5 57
+# tuning drains up to the bottom plate
+rect metal1 162.88 44.13 $tune_drains 45.8
+stack 1 5 163.4 44.2 [expr {max(165, $tune_drains)}] 45.8
+rect metal5 163.4 44.2 [expr {max(165, $tune_drains)}] [expr {57.3 - $xctune_l}]
+name xswitch_plate metal5 164 44.5 166 45.5
 
-# the gate resistor's input, from the inverter output
-rect metal1 -3.48 -7.4 -3.02 -6.6
+# coupling drains to tert
+rect metal1 175.08 29.3 182.38 31.67
+stack 1 7 175.5 29.4 182.3 31.6
+rect metal7 180 29.2 185 32.2
+pin tert metal7 182 29.2 185 32.2
+
+# range driver
+inverter xinvn xinvp 164.6 36.1
+inverter xinv2n xinv2p 166.6 36.1
+rect nwell 163.7 31.7 167.91 35.01
+rect nsd 164 32.1 167.4 32.6
+rect nsc 164.17 32.27 167.23 32.43
+rect metal1 161.9 32 167.5 32.7
+stack 1 4 161.9 32 162.6 32.7
+rect metal4 162 32 162.4 66
 
 # range pin on the east edge
-stack 1 3 -5 -9.5 -4.1 -8.5
-rect metal3 -5 -9.5 7 -8.7
-stack 3 7 4 -11.5 7 -8.5
-rect metal7 4 -11.5 15 -8.5
-pin range metal7 12 -11.5 15 -8.5
+rect metal7 180 25 185 27.1
+stack 3 7 180.2 25 182.5 27.1
+pin range metal7 182 25 185 27.1
+rect metal3 163.6 25 182.5 25.8
+rect metal3 163.6 25 164 35.7
+stack 1 3 163.6 35.1 164.3 35.7
 
-# out, the hot end of the secondary, reaches the edge only
-pin out metal7 12 10 15 13
+# drive to both gate resistors
+stack 1 2 165.3 35.15 165.75 35.65
+rect metal2 165.3 32.95 165.75 35.65
+rect metal2 161 32.95 165.75 33.35
+rect metal2 161 28.5 161.45 33.35
+rect metal2 161 28.5 163.1 28.98
+name xswitch_drive metal2 163.8 32.95 165 33.35
+
+# tuning gate resistor, its far head on the gate contact
+place rppd_0p5x9 xrtgate 161 33.4
+stack 1 2 161 32.95 161.5 33.35
+rect metal1 161.02 42.53 161.9 43.73
+name xswitch_tgate metal1 161.02 42.53 161.48 42.83
+
+# coupling gate resistor, its far head up to the gate contact
+place rppd_0p5x9 xrgate 163.2 29 90
+stack 1 2 162.6 28.55 163.1 28.95
+rect metal1 172.33 28.52 172.63 32.47
+rect metal1 172.33 32.07 174.1 32.47
+name xswitch_gate metal1 172.33 29.5 172.63 31
+
+# drive_b past the bar to the output gate resistor
+stack 1 2 167.85 35.15 168.3 35.65
+rect metal2 167.85 35.15 168.3 37
+rect metal2 161.6 36.6 168.3 37
+stack 2 3 161.6 36.6 162 37
+rect metal3 161.6 36.6 162 60.4
+rect metal3 161.6 59.7 167.1 60.4
+stack 1 3 166.6 59.7 167.1 60.3
+name xswitch_drive_b metal3 161.6 45 162 47
+
+# output switch at the sec pin
+# its source is mo, so its tap row stands apart from the sec bus
+mos nmos_20x4 xoutsw 169 65.1 20 0.51 0.13 4 1 none
+gate 169 69.28 1
+ptap 168.8 62.35 179.7 62.85
+rect metal1 168.8 62.3 183.1 62.9
+stack 1 5 181.2 62.3 183.1 62.9
+foreach layer {metal1 metal2 metal3 metal4} {
+    rect $layer 169 63.4 182.5 64.4
+}
+stack 1 4 169 63.4 179.5 64.4
+rect metal1 180 63.4 182.5 66.8
+stack 1 7 180 64.2 182.5 66.8
+rect metal7 180 64.2 185 67.2
+pin sec metal7 182 64.2 185 67.2
+rect metal1 169.58 70.03 178.92 72.6
+stack 1 6 170 70.4 178.5 72.6
+name mo metal1 170 70.1 172 70.5
+
+# output gate resistor, its far head on the gate contact
+place rppd_0p5x9 xrogate 166.6 60.2
+rect metal1 166.62 69.33 168.6 69.63
+name xswitch_ogate metal1 167.2 69.33 168 69.63
+
+# output resistor, sec at its foot and mo at its top
+place rppd_out xrout [expr {165.29 - $xrout_l}] 72.6 90
+set rout_foot [expr {72.62 - $xrout_w}]
+rect metal2 [expr {164.66 - $xrout_l}] [expr {min(63.4, $rout_foot)}] [expr {165.16 - $xrout_l}] [expr {max(64.4, $rout_foot + 0.8)}]
+stack 1 2 [expr {164.66 - $xrout_l}] $rout_foot [expr {165.16 - $xrout_l}] [expr {$rout_foot + 0.8}]
+rect metal2 [expr {164.66 - $xrout_l}] 63.4 169.2 64.4
+rect metal2 165.42 71.78 170.2 72.58
+stack 1 2 165.42 71.78 165.92 72.58
+
+# dc block over the switch
+place cmim_out xcout 168.1 75.5
+rect metal6 170 70.4 178.5 77.5
+rect metal5 178 [expr {75 + $xcout_l}] 182.3 93
+stack 5 7 178 90.6 182.5 93
+rect metal7 178 90.6 185 93.6
+pin out metal7 182 90.6 185 93.6
+
+# plate bias between the c2 bar and the vcc rail
+place rhigh_0p5x36 xrhalf1 97.6 78.6 90
+place rhigh_0p5x36 xrhalf2 97.6 76.6 90
+stack 1 7 95 77.9 97 80
+rect metal7 94 77.9 97 80
+rect metal1 95 78.12 97.45 78.58
+stack 1 5 95 75.6 97 76.9
+rect metal5 94 75.6 97 76.9
+rect metal1 95 76.12 97.45 76.58
+rect metal1 133.75 75.2 134.01 78.58
+rect metal1 116.47 75.2 134.01 75.5
+name xswitch_half metal1 125 75.2 127 75.5
+
+# plate resistor just above the c2 bar, so that the long run is on half and the plate
+# wire only drops past the bar's east end into the capacitor's bottom plate
+place rppd_0p5x38 xrplate 116.9 63.6 90
+rect metal1 116.47 63.12 116.77 75.5
+stack 1 2 155 63.1 155.45 63.6
+rect metal2 155 63.1 163.3 63.5
+rect metal2 162.9 56 163.3 63.5
+stack 2 5 162.8 56 163.7 57
+
+# primary load on the last cascode collector tap
+place rppd_load xrload [expr {160.6 - $xrload_w}] 62.6
+rect metal1 158.4 61 160.4 62.47
+stack 1 3 [expr {160.6 - $xrload_w}] [expr {62.73 + $xrload_l}] 160.6 [expr {64.93 + $xrload_l}]
+stack 3 7 158 [expr {max(64.3, 62.73 + $xrload_l)}] 163.1 [expr {max(66.5, 64.93 + $xrload_l)}]
+rect metal7 156 [expr {max(64.3, 62.73 + $xrload_l)}] 163.1 82.5
 
 # north side: input stage reference capacitors over its compensation resistor
 origin 0 0
@@ -389,8 +503,7 @@ rect metal5 10 134 30 140
 
 # north side: supply decoupling over a tied ground plane
 # the top plates stop 3 um short of the vcc rail, since each reaches vcc through
-# its damping resistor below it. xdec2 keeps 2 um of TopMetal1 space to the
-# inverter's vcc strap at x = 178
+# its damping resistor below it
 place cmim_40 xdec1 95 93.5
 place cmim_40 xdec2 136.5 93.5
 rect metal5 135.5 92.9 136 134.1
@@ -425,7 +538,10 @@ rect metal7 92 0 94.5 140
 rect metal5 92 0 94.5 140
 stack 6 7 92 0.2 94.5 3.8
 stack 6 7 92 136.2 94.5 139.8
-rect metal5 183 50 185 140
+
+# the east spine steps 0.2 um in beside xcbypass2, whose wide plate asks for 0.6 um
+rect metal5 183.2 0 185 26
+rect metal5 183 26 185 140
 
 # south side: supply decoupling over the bias multiplier
 place cmim_40 xdec3 1.5 5.5

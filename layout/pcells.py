@@ -20,10 +20,16 @@ cells = {
     "cmim_18": ("cmim", {"w": "18u", "l": "18u"}),
     "cmim_12": ("cmim", {"w": "12u", "l": "12u"}),
     "cmim_ct": ("cmim", {"w": sized["xct", "w"], "l": sized["xct", "l"]}),
+    "cmim_tune": ("cmim", {"w": sized["xctune", "w"], "l": sized["xctune", "l"]}),
+    "cmim_out": ("cmim", {"w": sized["xcout", "w"], "l": sized["xcout", "l"]}),
 
     "rppd_3p5x3": ("rppd", {"w": "3.5u", "l": "3u"}),
     "rppd_0p5x9": ("rppd", {"w": "0.5u", "l": "9u"}),
     "rppd_20x2": ("rppd", {"w": "20u", "l": "2u"}),
+    "rppd_0p5x38": ("rppd", {"w": "0.5u", "l": "38u"}),
+    "rppd_load": ("rppd", {"w": sized["xrload", "w"], "l": sized["xrload", "l"]}),
+    "rppd_out": ("rppd", {"w": sized["xrout", "w"], "l": sized["xrout", "l"]}),
+    "rhigh_0p5x36": ("rhigh", {"w": "0.5u", "l": "36u"}),
     "rsil_1x28": ("rsil", {"w": "1u", "l": "28u"}),
     "rsil_reref1": ("rsil", {"w": sized["xreref1", "w"], "l": sized["xreref1", "l"]}),
     "rsil_reref2": ("rsil", {"w": sized["xreref2", "w"], "l": sized["xreref2", "l"]}),
@@ -36,6 +42,10 @@ cells = {
                                 "SegmentConnection": "Serial", "SegmentSpacing": "0.8u"}),
 
     "nmos_16x4": ("nmos", {"w": "64u", "l": "0.13u", "ng": 16}),
+    "nmos_20x4": ("nmos", {"w": "80u", "l": "0.13u", "ng": 20}),
+    # the tuning switch in 4 um fingers
+    "nmos_tune": ("nmos", {"w": sized["xtune", "w"], "l": "0.13u",
+                           "ng": round(float(sized["xtune", "w"][:-1]) / 4)}),
     "nmos_0p5": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1}),
     "pmos_1": ("pmos", {"w": "1u", "l": "0.13u", "ng": 1}),
 

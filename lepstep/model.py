@@ -294,7 +294,7 @@ COIL_PATHS = {
 }
 TRANSFORMER = {
     "lp": ("c2", "vcc", [("wire", "c2"), ("wire", "return")]),
-    "ls": ("out", GROUND, [("wire", "out"), ("wire", "return")]),
+    "ls": ("sec", GROUND, [("wire", "out"), ("wire", "return")]),
     "l3": ("tert", GROUND, [("wire", "tert"), ("wire", "return")]),
 }
 COUPLINGS = {("lp", "ls"): "k_ps", ("lp", "l3"): "k_p3", ("ls", "l3"): "k_s3"}

@@ -15,7 +15,7 @@ from lepstep import model
 from lepstep.noise import noise_figure_db as bench_noise_figure_db
 from lepstep.post import environment, report
 from lepstep.readers import check_log, read_table, read_touchstone
-from lepstep.rf import s21_db
+from lepstep.rf import phase_change_deg, s21_db
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = "lepstep_core"
@@ -28,10 +28,15 @@ FREQUENCIES = np.linspace(1e9, 60e9, 119)
 BLOCKS = [
     ("input stage", "rf_in", "c1", {"rf_in", "lg", "vb1", "e1", "xinput_q1c", "xinput_cb", "c1"}),
     ("output stage", "c1", "c2", {"c1", "vb2", "e2", "xoutput_q3c", "xoutput_cb2", "c2"}),
-    ("transformer", "c2", "out", {"c2", "out", "tert"}),
+    ("output network", "c2", "out", {"c2", "xswitch_plate", "tert", "sec", "mo", "out"}),
 ]
 # the reference nodes carry 2 pF each, under 3 ohm at 28 GHz
 AC_GROUND = {"vss", "vcc", "xbias_ref1", "xbias_ref2"}
+
+# the range block is measured in place at these nets, with their wiring
+PROBES = ["tert", "xswitch_plate", "sec", "mo"]
+# range block nets that the drawing may leave unlabelled, each beyond one kit capacitor from a port
+BEYOND = {"xswitch_plate": "c2", "mo": "out"}
 
 # hbt groups by base net, since the extraction renumbers devices that share their nets
 GROUPS = {"vb1": "q1", "xinput_cb": "q2", "vb2": "q3", "xoutput_cb2": "q4"}
@@ -118,7 +123,22 @@ def read_core(path):
             core["wiring"].append({"nets": words[1:3], "value": float(words[3])})
     if not core["hbts"]:
         raise MeasurementError(f"{path}: {CORE} holds no npn13g2 at its top level; the model needs the extracted core")
+
+    # the tuning plate and mo, under their drawn names and renamed
+    core["drawn"] = {name: beyond(core, net) for name, net in BEYOND.items()}
+    renamed = {drawn: name for name, drawn in core["drawn"].items()}
+    for item in core["hbts"] + core["parts"] + core["wiring"]:
+        item["nets"] = [renamed.get(net, net) for net in item["nets"]]
     return core
+
+
+def beyond(core, net):
+    """The one net, not AC ground, that a kit capacitor joins to net."""
+    found = {other for part in core["parts"] if part["kind"] == "capacitor" and net in part["nets"]
+             for other in part["nets"] if other != net and other not in AC_GROUND}
+    if len(found) != 1:
+        raise MeasurementError(f"{CORE}: {len(found)} kit capacitors from {net} to a signal net, one expected")
+    return found.pop()
 
 
 def groups(core):
@@ -225,8 +245,11 @@ def is_model_net(net):
 
 def parts(simulator, core):
     """Each kit capacitor and resistor between model nets, alone at 28 GHz: C and its series R, or R and its shunt C."""
+    # the isolation resistors are read from their drop, and a drawing may leave one in a single piece
+    isolation = [set(pair) for pair in ISOLATION.items()]
     chosen = [part for part in core["parts"]
-              if all(is_model_net(net) for net in part["nets"]) and not all(net in AC_GROUND for net in part["nets"])]
+              if all(is_model_net(net) for net in part["nets"]) and not all(net in AC_GROUND for net in part["nets"])
+              and set(part["nets"]) not in isolation]
     lines = []
     for part in chosen:
         words = part["line"].split()
@@ -239,7 +262,7 @@ def parts(simulator, core):
     omega = 2 * math.pi * TONE
     result = []
     for part in chosen:
-        admittance = -single(values, f"v{part['name']}")
+        admittance = -single(values, f"i(v{part['name']})")
         if part["kind"] == "capacitor":
             impedance = 1 / admittance
             if impedance.imag >= 0:
@@ -255,45 +278,134 @@ def parts(simulator, core):
 
 
 def _complex_prints(text):
-    """Each source's printed currents, real and imaginary, in the order of the prints."""
+    """Each printed vector, real and imaginary, in the order of the prints."""
     reals, imaginaries = {}, {}
     for line in text.splitlines():
-        match = re.match(r"^(real|imag)\(i\((\w+)\)\)\s+=\s+(\S+)", line.strip(), re.I)
+        match = re.match(r"^(real|imag)\(([vi]\(\w+\))\)\s+=\s+(\S+)", line.strip(), re.I)
         if match:
             (reals if match[1].lower() == "real" else imaginaries).setdefault(match[2].lower(), []).append(float(match[3]))
     if reals.keys() != imaginaries.keys() or any(len(reals[name]) != len(imaginaries[name]) for name in reals):
-        raise MeasurementError("a current was printed in part only")
+        raise MeasurementError("a vector was printed in part only")
     return {name: [complex(real, imaginary) for real, imaginary in zip(reals[name], imaginaries[name])] for name in reals}
 
 
 def single(values, name, count=1):
     if len(values.get(name, [])) != count:
-        raise MeasurementError(f"{name}: {len(values.get(name, []))} currents printed, {count} expected")
+        raise MeasurementError(f"{name}: {len(values.get(name, []))} values printed, {count} expected")
     return values[name][0] if count == 1 else values[name]
 
 
-def switch(simulator, core):
-    """The impedance at tert of the core alone, with its wiring: off (range high) and on (range low)."""
+def part_admittance(part, omega):
+    """A kit part as the model places it: C with its series R, or R with its shunt C."""
+    if part["kind"] == "capacitor":
+        return 1 / (part["resistance"] + 1 / (1j * omega * part["capacitance"]))
+    return 1 / part["resistance"] + 1j * omega * part["capacitance"]
+
+
+def admittance_between(passive, a, b, omega):
+    """The kit parts between a and b together, since a drawing may split one into units."""
+    found = [part for part in passive if set(part["nets"]) == {a, b}]
+    if not found:
+        raise MeasurementError(f"no kit part between {a} and {b}")
+    return sum(part_admittance(part, omega) for part in found)
+
+
+def probe_core(path, core):
+    """The core with the tuning plate and mo brought out as ports, under its own name."""
+    match = re.search(rf"^\.subckt\s+{CORE}\s+(.*?)$(.*?)^\.ends", Path(path).read_text(), re.S | re.M | re.I)
+    ports = " ".join(core["drawn"].values())
+    return f".subckt {CORE}_probe {match[1]} {ports}{match[2]}.ends {CORE}_probe\n"
+
+
+def range_block(simulator, core, passive):
+    """
+    The range block in place on the core at 28 GHz, in each range. tert, the tuning plate, sec and mo
+    are driven in turn with the others held, and each switch is what its nets show less the kit parts
+    that the model places there.
+    """
+    probe = simulator.folder / "probe.spice"
+    probe.write_text(probe_core(simulator.netlist, core))
+    pins = {"lg": "0", "e1": "0", "c1": "vcc", "e2": "0", "c2": "c2", "sec": "sec", "out": "out", "tert": "tert",
+            "vcc": "vcc", "vss": "0", "range": "range", "iref": "iref"}
+    missing = [port for port in core["ports"] if port not in pins]
+    if missing:
+        raise MeasurementError(f"{CORE}: no probe pin for {', '.join(missing)}")
+
+    runs = []
+    for probe_net in PROBES:
+        runs += [f"alter @v{probe_net}[acmag]=1", f"ac lin 1 {TONE:g} {TONE:g}",
+                 *(f"print real(i(v{net})) imag(i(v{net}))" for net in PROBES), f"alter @v{probe_net}[acmag]=0"]
     body = f"""
+.include {probe}
 vsupply vcc 0 {{vdd}}
 isink iref 0 100u
 vrange rdrive 0 {{vdd}}
 rrange rdrive range 1k
-xcore 0 0 vcc 0 vcc 0 tert vcc 0 range iref {CORE}
-vtert tert 0 dc 0 ac 1
+xcore {" ".join(pins[port] for port in core["ports"])} {" ".join(BEYOND)} {CORE}_probe
+vc2 c2 0 {{vdd}}
+vout out 0 0
+vtert tert 0 dc 0 ac 0
+vsec sec 0 dc 0 ac 0
+vmo mo 0 dc 0 ac 0
+* the plate keeps its own bias behind 1 F
+vxswitch_plate plate_feed 0 dc 0 ac 0
+cplate_feed plate_feed xswitch_plate 1
 .control
-ac lin 1 {TONE:g} {TONE:g}
-print real(i(vtert)) imag(i(vtert))
+{chr(10).join(runs)}
 alter vrange dc=0
-ac lin 1 {TONE:g} {TONE:g}
-print real(i(vtert)) imag(i(vtert))
+{chr(10).join(runs)}
 .endc"""
-    text = simulator.run("switch", body)
-    off, on = (-1 / current for current in single(_complex_prints(text), "vtert", count=2))
+    values = _complex_prints(simulator.run("range_block", body))
+
+    # admittance[mode][m][k] into net m with net k driven
+    admittance = {}
+    for index, mode in enumerate(("high", "low")):
+        currents = {net: single(values, f"i(v{net})", count=2 * len(PROBES))[index * len(PROBES):] for net in PROBES}
+        admittance[mode] = {m: {k: -currents[m][column] for column, k in enumerate(PROBES)} for m in PROBES}
+
     omega = 2 * math.pi * TONE
-    if off.imag >= 0 or on.real <= 0:
-        raise MeasurementError(f"switch: off {off:g} ohm, on {on:g} ohm at 28 GHz")
-    return {"off_capacitance": -1 / (omega * off.imag), "off_resistance": off.real, "on_resistance": on.real}
+    return range_switches(admittance, passive, omega)
+
+
+def range_switches(admittance, passive, omega):
+    """The switches of each range from the range block's admittances at 28 GHz."""
+    ctune = admittance_between(passive, "c2", "xswitch_plate", omega)
+    xrout = admittance_between(passive, "sec", "mo", omega)
+    xcout = admittance_between(passive, "mo", "out", omega)
+    plate = "xswitch_plate"
+    result = {}
+    for mode, y in admittance.items():
+        low = mode == "low"
+        output_switch = -y["sec"]["mo"] - xrout
+        impedances = {
+            "coupling_switch": (1 / y["tert"]["tert"], low),
+            "tuning_switch": (1 / (y[plate][plate] - ctune), low),
+            "sec_shunt": (1 / (y["sec"]["sec"] + y["mo"]["sec"]), False),
+            "mo_shunt": (1 / (y["mo"]["mo"] + y["sec"]["mo"] - xcout), False),
+        }
+        if not low:
+            impedances["output_switch"] = (1 / output_switch, True)
+        result[mode] = {}
+        for name, (impedance, on) in impedances.items():
+            if (impedance.real <= 0) if on else (impedance.real < 0 or impedance.imag >= 0):
+                raise MeasurementError(f"range block, {mode} range: {name} reads {impedance:.4g} ohm at 28 GHz")
+            result[mode][name] = lumped(impedance, on, omega)
+
+        # off, the output switch's floating gate makes a tee of its overlap capacitances, whose
+        # conductance from sec to mo comes out slightly negative, so only its susceptance is kept
+        if low:
+            if output_switch.imag <= 0:
+                raise MeasurementError(f"range block, low range: output_switch reads {output_switch:.4g} S at 28 GHz")
+            result[mode]["output_switch"] = {"capacitance": output_switch.imag / omega, "series_resistance": 0.0}
+    return result
+
+
+def lumped(impedance, on, omega):
+    """An on switch as Ron with its junctions' capacitance across it, anything else as C with its series R."""
+    if on:
+        admittance = 1 / impedance
+        return {"resistance": 1 / admittance.real, "shunt_capacitance": admittance.imag / omega}
+    return {"capacitance": -1 / (omega * impedance.imag), "series_resistance": impedance.real}
 
 
 def transfer_curves(simulator, points, devices):
@@ -350,8 +462,8 @@ def transfer_curves(simulator, points, devices):
 
 # the model
 
-def build(core, coils, points, isolation, passive, switch_values, temperature, nonlinear=None, on=False):
-    """The three blocks as circuits. nonlinear maps an HBT group to its curves."""
+def build(core, coils, points, isolation, passive, switches, temperature, nonlinear=None):
+    """The three blocks as circuits in one range, with that range's switches. nonlinear maps an HBT group to its curves."""
     nonlinear = nonlinear or {}
     circuits = [model.Circuit(grounds=AC_GROUND) for _ in BLOCKS]
 
@@ -376,22 +488,26 @@ def build(core, coils, points, isolation, passive, switch_values, temperature, n
         place(model.resistor(base, model.GROUND, resistance, temperature))
 
     for part in passive:
-        a, b = part["nets"]
-        if part["kind"] == "capacitor":
-            place(model.capacitor(a, b, part["capacitance"], part["resistance"], temperature))
+        place(model.Admittance(*part["nets"], lambda omega, part=part: part_admittance(part, omega), temperature))
+
+    # range block switches, as measured in place
+    def switch(a, b, value):
+        if "resistance" in value:
+            resistance, capacitance = value["resistance"], value["shunt_capacitance"]
+            place(model.Admittance(a, b, lambda omega: 1 / resistance + 1j * omega * capacitance, temperature))
         else:
-            resistance, capacitance = part["resistance"], part["capacitance"]
-            place(model.Admittance(a, b, lambda omega, r=resistance, c=capacitance: 1 / r + 1j * omega * c, temperature))
+            place(model.capacitor(a, b, value["capacitance"], value["series_resistance"], temperature))
 
-    # the switch's measurement holds the wiring at tert, so tert's wiring is left out below
-    if on:
-        place(model.resistor("tert", model.GROUND, switch_values["on_resistance"], temperature))
-    else:
-        place(model.capacitor("tert", model.GROUND, switch_values["off_capacitance"], switch_values["off_resistance"], temperature))
+    switch("xswitch_plate", model.GROUND, switches["tuning_switch"])
+    switch("tert", model.GROUND, switches["coupling_switch"])
+    switch("sec", "mo", switches["output_switch"])
+    switch("sec", model.GROUND, switches["sec_shunt"])
+    switch("mo", model.GROUND, switches["mo_shunt"])
 
+    # the range block's measurement holds the wiring at its nets, so that wiring is left out
     for wire in core["wiring"]:
         a, b = wire["nets"]
-        if "tert" in (a, b) or not (is_model_net(a) or is_model_net(b)):
+        if a in PROBES or b in PROBES or not (is_model_net(a) or is_model_net(b)):
             continue
         inside = [net for net in (a, b) if is_model_net(net) and net not in AC_GROUND]
         if not inside:
@@ -405,16 +521,16 @@ def build(core, coils, points, isolation, passive, switch_values, temperature, n
     return circuits
 
 
-def evaluate(core, coils, points, isolation, passive, switch_values, curves, temperature):
+def evaluate(core, coils, points, isolation, passive, switches, curves, temperature):
     results = {}
-    for mode, on in (("high", False), ("low", True)):
-        circuits = build(core, coils, points, isolation, passive, switch_values, temperature, on=on)
+    for mode in ("high", "low"):
+        circuits = build(core, coils, points, isolation, passive, switches[mode], temperature)
         blocks = [model.network(circuit, port1, port2, FREQUENCIES) for circuit, (_, port1, port2, _) in zip(circuits, BLOCKS)]
         whole = model.cascade(blocks)
 
         def intercept(nonlinear_groups):
-            parts = build(core, coils, points, isolation, passive, switch_values, temperature,
-                          nonlinear={group: curves[group] for group in nonlinear_groups}, on=on)
+            parts = build(core, coils, points, isolation, passive, switches[mode], temperature,
+                          nonlinear={group: curves[group] for group in nonlinear_groups})
             return model.third_order_intercept_dbm(parts[0].merged(*parts[1:]), "rf_in", "out", TONE, TONE + SPACING)
 
         intercepts = {stage: intercept(members) for stage, members in STAGES.items()}
@@ -446,9 +562,9 @@ def main():
     points, isolation = operating_point(simulator, core, node, temperature)
     coefficients = transfer_curves(simulator, points, {group: hbts[0]["name"] for group, hbts in groups(core).items()})
     passive = parts(simulator, core)
-    switch_values = switch(simulator, core)
+    switches = range_block(simulator, core, passive)
 
-    results = evaluate(core, coils, points, isolation, passive, switch_values, coefficients, temperature)
+    results = evaluate(core, coils, points, isolation, passive, switches, coefficients, temperature)
     measured = transistors(simulator)
     measured_nf = {mode: bench_noise_figure_db(folder / f"noise_{mode}.txt", temperature - zero_Celsius) for mode in ("high", "low")}
 
@@ -468,11 +584,16 @@ def main():
     report("iip3_high_dbm", results["high"]["iip3_dbm"])
     report("iip3_low_dbm", results["low"]["iip3_dbm"])
     report("s21_error_db", max(errors))
+    phase = {"model": phase_change_deg(results["high"]["network"], results["low"]["network"]),
+             "transistors": phase_change_deg(measured["high"], measured["low"])}
+    report("model_phase_change_deg", phase["model"])
+    report("transistor_phase_change_deg", phase["transistors"])
 
     summary = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "tone_hz": TONE, "spacing_hz": SPACING, "bandwidth_hz": BANDWIDTH,
-        "switch": switch_values,
+        "range_block": switches,
+        "phase_change_deg": phase,
         "isolation_ohm": isolation,
         "curves": coefficients,
         "devices": {name: {"group": entry["group"], "vce": entry["vce"], "vbe": entry["vbe"], **vars(entry["point"])}
@@ -498,6 +619,8 @@ def summary(path):
         print(f"{mode:6} {model_range['s21_db']:10.2f} {transistor['s21_db']:10.2f} "
               f"{model_range['s21_db'] - transistor['s21_db']:7.2f} {model_range['nf_db']:9.2f} {transistor['nf_db']:9.2f} "
               f"{stages['input stage']:8.1f} {stages['output stage']:8.1f} {model_range['iip3_dbm']:7.1f} {model_range['sfdr_db']:6.1f}")
+    phase = result["phase_change_deg"]
+    print(f"phase change, high range less low: model {phase['model']:.1f} deg, transistors {phase['transistors']:.1f} deg")
     print(f"dB and dBm at {result['tone_hz'] / 1e9:g} GHz; IIP3 with tones {result['spacing_hz'] / 1e6:g} MHz apart, "
           f"per stage referred to the input; SFDR in {result['bandwidth_hz'] / 1e6:g} MHz")
 

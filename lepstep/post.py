@@ -9,6 +9,7 @@ from lepstep.noise import noise_figure_curve_db, noise_figure_db
 from lepstep.readers import check_log, read_table, read_touchstone
 from lepstep.rf import (
     largest_stable,
+    phase_change_band_deg,
     phase_change_deg,
     s11_max_db,
     s21_db,
@@ -39,7 +40,7 @@ TWO_TONE_STOP = 12e-9
 TWO_TONE_LEVELS = ("m30", "m25")
 
 # shared ground bump of the package bench, swept in pH
-SHARED_BUMP_PH = range(1, 21)
+SHARED_BUMP_PH = range(5, 101, 5)
 
 # collector and emitter nets of every hbt, as the testbench names them
 HBTS = {
@@ -49,6 +50,14 @@ HBTS = {
     "q4": ("v(c2)", "v(xcore.xoutput.q3c)"),
     "qref1": ("v(xcore.xbias.ref1)", "v(xcore.xbias.eref1)"),
     "qref2": ("v(xcore.xbias.ref2)", "v(xcore.xbias.eref2)"),
+}
+
+# drain, gate and source nets of each switch of the range block (the coupling and tuning
+# switches have their sources on vss, which the testbench ties to node 0)
+SWITCHES = {
+    "coupling": ("v(tert)", "v(xcore.xswitch.gate)", None),
+    "tuning": ("v(xcore.xswitch.plate)", "v(xcore.xswitch.tgate)", None),
+    "output": ("v(sec)", "v(xcore.xswitch.ogate)", "v(xcore.mo)"),
 }
 
 # emitter currents of each stage, from the zero-volt sources on the e1 and e2 lines
@@ -106,7 +115,10 @@ def sp(run):
     step_min, step_max = step_range_db(high, low)
     report("step_min_db", step_min)
     report("step_max_db", step_max)
+    report("step_flatness_db", step_max - step_min)
     report("phase_change_deg", phase_change_deg(high, low))
+    report("phase_change_abs_deg", abs(phase_change_deg(high, low)))
+    report("phase_change_band_deg", phase_change_band_deg(high, low))
     report("s22_high_max_db", s22_max_db([high]))
     report("s22_low_max_db", s22_max_db([low]))
 
@@ -157,9 +169,21 @@ def compress(run):
     report("input_ac_ratio", amplitude(large, INPUT_CURRENT) / mean_over_window(large, INPUT_CURRENT))
 
 
+def switch_stress(table, keep):
+    """Highest gate-drain, gate-source and drain-source voltage of each switch, in V."""
+    stress = {}
+    for name, (drain, gate, source) in SWITCHES.items():
+        d = table[drain][keep]
+        g = table[gate][keep]
+        s = table[source][keep] if source else np.zeros_like(d)
+        stress[name] = max(np.abs(g - d).max(), np.abs(g - s).max(), np.abs(d - s).max())
+    return stress
+
+
 def headroom(run):
-    nets = sorted({net for pair in HBTS.values() for net in pair})
-    peaks, lows = [], []
+    switch_nets = [net for nets in SWITCHES.values() for net in nets if net]
+    nets = sorted({net for pair in HBTS.values() for net in pair} | set(switch_nets))
+    peaks, lows, stresses = [], [], {}
     for mode in ("high", "low"):
         table = read_table(run / f"headroom_{mode}.txt", nets + [OUTPUT_CURRENT, INPUT_CURRENT], end=7e-9)
         keep = table["time"] >= table["time"][-1] - PERIODS / TONE
@@ -167,11 +191,16 @@ def headroom(run):
             vce = table[collector][keep] - table[emitter][keep]
             peaks.append(vce.max())
             lows.append(vce.min())
+        for name, value in switch_stress(table, keep).items():
+            stresses[name] = max(stresses.get(name, 0.0), value)
         report(f"c2_swing_{mode}_v", amplitude(table, "v(c2)"))
         report(f"output_ac_ratio_{mode}", amplitude(table, OUTPUT_CURRENT) / mean_over_window(table, OUTPUT_CURRENT))
         report(f"input_ac_ratio_{mode}", amplitude(table, INPUT_CURRENT) / mean_over_window(table, INPUT_CURRENT))
     report("vce_peak_v", highest(peaks))
     report("vce_min_v", lowest(lows))
+    for name, value in stresses.items():
+        report(f"{name}_switch_stress_v", value)
+    report("switch_stress_v", highest(list(stresses.values())))
 
 
 def power(run):

@@ -49,6 +49,14 @@ def phase_change_deg(high, low, frequency=28e9):
     return float((change + 180) % 360 - 180)
 
 
+def phase_change_band_deg(high, low, f_low=26.5e9, f_high=29.5e9):
+    """Largest abs phase change between the ranges over the band, each read at the high range's points."""
+    band = _band(high, f_low, f_high)
+    _band(low, f_low, f_high)
+    f = high.f[band]
+    return highest([abs(phase_change_deg(high, low, frequency)) for frequency in f])
+
+
 def _s21_phase_deg(network, frequency):
     phase = np.unwrap(np.angle(network.s[:, 1, 0]))
     return float(np.degrees(np.interp(frequency, _spanning(network, frequency), phase)))

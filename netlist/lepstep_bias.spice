@@ -11,7 +11,7 @@ xmleg2 ref2 iref vcc vcc sg13_lv_pmos w=204u l=1u ng=51 as=39.36p ad=39.36p ps=2
 
 * input stage reference
 xqref1 ref1 base1 eref1 vss npn13G2 Nx=2 ; a tenth of the two q1 halves, at their current density
-xreref1 eref1 vss vss rsil w=6u l=0.76u ; 2.4 ohm, ten times the dc resistance of le and its wires, so their drop does not move the copy
+xreref1 eref1 vss vss rsil w=6u l=0.66u ; 2.3 ohm, ten times the dc resistance of le and its wires, so their drop does not move the copy
 xrref1 ref1 base1 vss rsil w=0.5u l=27u b=39 ; 15 kohm, ten times xriso1
 xcbypass1 ref1 base1 cap_cmim w=18u l=18u ; 0.49 pF
 xcref1 ref1 vss cap_cmim w=36.5u l=36.5u ; 2.0 pF, under 3 ohm at 28 GHz
@@ -19,7 +19,7 @@ xriso1 ref1 vb1 vss rsil w=0.5u l=27u b=3 ; 1.50 kohm
 
 * output stage reference
 xqref2 ref2 base2 eref2 vss npn13G2 Nx=2 ; a tenth of the two q3 halves, at their current density
-xreref2 eref2 vss vss rsil w=6u l=2.58u ; 4.5 ohm, ten times the dc resistance of le2 and its wires
+xreref2 eref2 vss vss rsil w=6u l=1.21u ; 2.9 ohm, ten times the dc resistance of le2 and its wires
 xrref2 ref2 base2 vss rsil w=0.5u l=27u b=39 ; 15 kohm, ten times xriso2
 xcbypass2 ref2 base2 cap_cmim w=18u l=18u ; 0.49 pF
 xcref2 ref2 vss cap_cmim w=36.5u l=36.5u ; 2.0 pF, under 3 ohm at 28 GHz

@@ -1,24 +1,28 @@
-.subckt lepstep_coils rf_in lg e1 c1 e2 c2 out tert vcc vss vss_in vss_out
+.subckt lepstep_coils rf_in lg e1 c1 e2 c2 sec tert vcc vss vss_in vss_out
 
 * inductance of each path, coil and wires together
 * lg and le match 50 ohm into q1 without a base-emitter capacitor: its higher ft
-* asks less le for the same input resistance
+* asks less le for the same input resistance. le is 78 ph so that the 20 ph of a
+* package bump on vss_in, in series with it, keeps s11 under -10 db as well
 .param l_lg=290p
-.param l_le=85p
+.param l_le=78p
 * l1 tunes c1 near 28 ghz against q2, q3 and the drawn wiring
 .param l_l1=185p
-.param l_le2=200p
-.param l_lp=250p
-.param l_ls=200p
+* le2 sets the output stage's gain
+.param l_le2=110p
+* lp leaves the fixed and switched mim capacitors most of c2's tuning, and ls sets
+* the high range's output near 50 ohm
+.param l_lp=150p
+.param l_ls=110p
 .param l_l3=200p
 
-* transformer couplings, between the coils alone. 0.79 gives 0.67 from c2 to rf_out
-* with the wires in series
-.param k_ps=0.79
-* k(p,3) = k(s,3) sets the step at fixed high-range tuning. 0.78 each gives only 0.42
-* shorted with the wires in series, and an 11 db step.
-.param k_p3=0.64
-.param k_s3=0.64
+* transformer couplings, between the coils alone. 0.88 gives about 0.66 from c2 to
+* rf_out with the wires in series
+.param k_ps=0.88
+* k(p,3) = k(s,3) sets the step, with c2 retuned in the low range. 0.78 each gave
+* only 0.42 shorted, with an 11 db step
+.param k_p3=0.50
+.param k_s3=0.50
 
 * wires between the devices and each coil, in um: the drawn run inside the core
 * plus 10 um from the core edge to the coil. topmetal2 about 10 um over the
@@ -77,12 +81,12 @@ lp lp_hot lp_loss {lt_lp-rs_lp/omega0}
 xlploss lp_loss lp_dc lepstep_loss r={rs_lp}
 rlpdc lp_dc lp_cold {coil_ohm_per_h*lt_lp}
 xwlpret lp_cold vcc lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
-xwls out ls_hot lepstep_wire l={wire_l(wire_out, width_out)} r={wire_r(wire_out, width_out)}
+xwls sec ls_hot lepstep_wire l={wire_l(wire_out, width_out)} r={wire_r(wire_out, width_out)}
 ls ls_hot ls_loss {lt_ls-rs_ls/omega0}
 xlsloss ls_loss ls_dc lepstep_loss r={rs_ls}
 rlsdc ls_dc ls_cold {coil_ohm_per_h*lt_ls}
 xwlsret ls_cold vss_out lepstep_wire l={wire_l(wire_return, width_return)} r={wire_r(wire_return, width_return)}
-* same size as the secondary, so the switch sees about 35 ohm of reactance
+* the switch sees about 35 ohm of reactance on this coil
 xwl3 tert l3_hot lepstep_wire l={wire_l(wire_tert, width_tert)} r={wire_r(wire_tert, width_tert)}
 l3 l3_hot l3_loss {lt_l3-rs_l3/omega0}
 xl3loss l3_loss l3_dc lepstep_loss r={rs_l3}

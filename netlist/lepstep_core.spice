@@ -1,8 +1,8 @@
 * lepstep drawn core
-.subckt lepstep_core lg e1 c1 e2 c2 out tert vcc vss range iref
+.subckt lepstep_core lg e1 c1 e2 c2 sec out tert vcc vss range iref
 xinput lg e1 c1 vb1 vcc vss lepstep_input
-xoutput c1 e2 c2 out vb2 vcc vss lepstep_output
-xswitch tert range vcc vss lepstep_switch
+xoutput c1 e2 c2 mo out vb2 vcc vss lepstep_output
+xswitch tert c2 sec mo range vcc vss lepstep_switch
 xbias iref vb1 vb2 vcc vss lepstep_bias
 
 * supply decoupling, four 2.4 pf units

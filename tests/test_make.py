@@ -64,7 +64,6 @@ def calls(project):
     (["sim", "CORNER=nominal"], "unknown CORNER 'nominal'"),
     (["sim", "CORNER=typ,slow"], "unknown CORNER 'typ,slow'"),
     (["model", "TEMP=abc"], "TEMP 'abc' is not a temperature"),
-    (["compress", "MODE=high"], "make compress runs the low range only"),
     (["compress", "MODE=low", "TEMP=abc"], "TEMP 'abc' is not a temperature"),
 ])
 def test_bad_value_stops_before_any_recipe(project, arguments, message):
@@ -94,6 +93,19 @@ def test_compress_in_the_low_range_passes_and_gives_its_time(project):
     assert result.stdout.splitlines()[0] == "make compress takes about 4 minutes on 8 shared cores"
     assert "signoff sim signoff/lepstep.toml compress --corner hot --samples 0" in result.stdout
     assert calls(project) == []
+
+
+def test_compress_in_the_high_range_sets_the_range_pin(project):
+    result = make(project, "-n", "compress", "MODE=high", "CORNER=fast")
+    assert result.returncode == 0, result.stderr
+    assert "signoff sim signoff/lepstep.toml compress --corner fast --samples 0 --at range_high=1" in result.stdout
+    assert calls(project) == []
+
+
+def test_compress_in_the_low_range_leaves_the_range_pin(project):
+    result = make(project, "-n", "compress", "MODE=low", "CORNER=fast")
+    assert result.returncode == 0, result.stderr
+    assert "range_high" not in result.stdout
 
 
 def test_temp_from_the_environment_is_ignored(project):

@@ -7,7 +7,7 @@ import skrf
 
 from lepstep import MeasurementError
 from lepstep import model
-from lepstep.model_bench import ROOT, read_core, read_operating_point, top_nodes
+from lepstep.model_bench import PROBES, ROOT, probe_core, range_switches, read_core, read_operating_point, top_nodes
 
 CASES = Path(__file__).parent / "cases"
 F = np.linspace(1e9, 60e9, 60)
@@ -184,7 +184,93 @@ def test_garbled_operating_point_value_fails():
 
 def test_core_without_hbts_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt lepstep_core lg e1 c1 e2 c2 out tert vcc vss range iref\n"
+    netlist.write_text(".subckt lepstep_core lg e1 c1 e2 c2 sec out tert vcc vss range iref\n"
                        "xinput lg e1 c1 vb1 vcc vss lepstep_input\n.ends lepstep_core\n")
     with pytest.raises(MeasurementError):
         read_core(netlist)
+
+
+def test_unlabelled_plate_is_named_by_its_capacitor():
+    core = read_core(CASES / "model_core.spice")
+    assert core["drawn"] == {"xswitch_plate": "net_61_3", "mo": "mo"}
+    assert ["c2", "xswitch_plate"] in [part["nets"] for part in core["parts"]]
+
+
+def test_probe_core_brings_out_the_drawn_nets():
+    core = read_core(CASES / "model_core.spice")
+    first, *_ = probe_core(CASES / "model_core.spice", core).splitlines()
+    assert first == ".subckt lepstep_core_probe lg e1 c1 e2 c2 sec out tert vcc vss range iref net_61_3 mo"
+
+
+def test_core_with_two_tuning_plates_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "model_core.spice").read_text().replace(
+        ".ends", "X250 c2 net_70 cap_cmim l=5u w=5u\n.ends"))
+    with pytest.raises(MeasurementError):
+        read_core(netlist)
+
+
+OMEGA = 2 * math.pi * 28e9
+PASSIVE = [
+    {"nets": ["c2", "xswitch_plate"], "kind": "capacitor", "capacitance": 77e-15, "resistance": 0.055},
+    {"nets": ["sec", "mo"], "kind": "resistor", "resistance": 25.0, "capacitance": 0.4e-15},
+    {"nets": ["mo", "out"], "kind": "capacitor", "capacitance": 210e-15, "resistance": 0.055},
+]
+RANGES = {
+    "high": {"coupling_switch": {"capacitance": 30e-15, "series_resistance": 1.2},
+             "tuning_switch": {"capacitance": 10e-15, "series_resistance": 2.0},
+             "output_switch": {"resistance": 6.0, "shunt_capacitance": 4e-15},
+             "sec_shunt": {"capacitance": 22e-15, "series_resistance": 5.0},
+             "mo_shunt": {"capacitance": 24e-15, "series_resistance": 4.0}},
+    "low": {"coupling_switch": {"resistance": 7.7, "shunt_capacitance": 45e-15},
+            "tuning_switch": {"resistance": 25.0, "shunt_capacitance": 13e-15},
+            "output_switch": {"capacitance": 14e-15, "series_resistance": 0.0},
+            "sec_shunt": {"capacitance": 22e-15, "series_resistance": 4.5},
+            "mo_shunt": {"capacitance": 24e-15, "series_resistance": 3.9}},
+}
+
+
+def held_block(values):
+    # the probe deck holds c2 and out at ac ground
+    block = model.Circuit(grounds=(model.GROUND, "c2", "out"))
+    for part in PASSIVE:
+        if part["kind"] == "capacitor":
+            block.add(model.capacitor(*part["nets"], part["capacitance"], part["resistance"]))
+        else:
+            block.add(model.Admittance(*part["nets"],
+                                       lambda omega, part=part: 1 / part["resistance"] + 1j * omega * part["capacitance"]))
+    for name, (a, b) in {"coupling_switch": ("tert", model.GROUND), "tuning_switch": ("xswitch_plate", model.GROUND),
+                         "output_switch": ("sec", "mo"), "sec_shunt": ("sec", model.GROUND),
+                         "mo_shunt": ("mo", model.GROUND)}.items():
+        value = values[name]
+        if "resistance" in value:
+            block.add(model.Admittance(a, b, lambda omega, value=value:
+                                       1 / value["resistance"] + 1j * omega * value["shunt_capacitance"]))
+        else:
+            block.add(model.capacitor(a, b, value["capacitance"], value["series_resistance"]))
+    y = block.matrix(OMEGA)
+    return {m: {k: y[block.index(m), block.index(k)] for k in PROBES} for m in PROBES}
+
+
+def test_range_block_returns_the_switches_that_made_it():
+    found = range_switches({mode: held_block(values) for mode, values in RANGES.items()}, PASSIVE, OMEGA)
+    for mode, values in RANGES.items():
+        for name, value in values.items():
+            assert found[mode][name] == pytest.approx(value, rel=1e-9, abs=0), (mode, name)
+
+
+def test_inductive_off_switch_fails():
+    admittance = {mode: held_block(values) for mode, values in RANGES.items()}
+    admittance["high"]["tert"]["tert"] = 1 / complex(1.0, 20.0)
+    with pytest.raises(MeasurementError):
+        range_switches(admittance, PASSIVE, OMEGA)
+
+
+def test_split_tuning_capacitor_counts_whole():
+    half = {"nets": ["xswitch_plate", "c2"], "kind": "capacitor", "capacitance": 38.5e-15, "resistance": 0.11}
+    split = [half, dict(half)] + PASSIVE[1:]
+    admittance = {mode: held_block(values) for mode, values in RANGES.items()}
+    found, whole = range_switches(admittance, split, OMEGA), range_switches(admittance, PASSIVE, OMEGA)
+    for mode, values in whole.items():
+        for name, value in values.items():
+            assert found[mode][name] == pytest.approx(value, rel=1e-6, abs=0), (mode, name)

@@ -37,6 +37,16 @@ def headroom_columns(low_vce):
     columns["v(c2)"] = 0.6 + 1.0 + 0.2 * tone
     columns[post.OUTPUT_CURRENT] = 5e-3 + 2e-3 * tone
     columns[post.INPUT_CURRENT] = 5e-3 + 1e-3 * tone
+
+    # switches: the coupling switch off with tert swinging 0.3 V about vss, the tuning
+    # switch off with its plate at vcc/2, the output switch on with its gate at vcc
+    columns["v(tert)"] = 0.3 * tone
+    columns["v(xcore.xswitch.gate)"] = 0 * time
+    columns["v(xcore.xswitch.plate)"] = 0.75 + 0.2 * tone
+    columns["v(xcore.xswitch.tgate)"] = 0 * time
+    columns["v(sec)"] = 0.1 * tone
+    columns["v(xcore.mo)"] = 0.09 * tone
+    columns["v(xcore.xswitch.ogate)"] = np.full_like(time, 1.5)
     return columns
 
 
@@ -49,6 +59,19 @@ def test_headroom_takes_the_worst_device_and_range(tmp_path, capsys):
     assert float(printed["vce_peak_v"]) == pytest.approx(1.2, abs=2e-3)
     assert float(printed["c2_swing_high_v"]) == pytest.approx(0.2, abs=2e-3)
     assert float(printed["output_ac_ratio_high"]) == pytest.approx(0.4, abs=5e-3)
+    assert float(printed["coupling_switch_stress_v"]) == pytest.approx(0.3, abs=2e-3)
+    assert float(printed["tuning_switch_stress_v"]) == pytest.approx(0.95, abs=2e-3)
+    assert float(printed["output_switch_stress_v"]) == pytest.approx(1.6, abs=2e-3)
+    assert float(printed["switch_stress_v"]) == pytest.approx(1.6, abs=2e-3)
+
+
+def test_headroom_refuses_a_missing_switch_net(tmp_path):
+    columns = headroom_columns(0.45)
+    del columns["v(xcore.xswitch.tgate)"]
+    write_table(tmp_path / "headroom_high.txt", columns)
+    write_table(tmp_path / "headroom_low.txt", headroom_columns(0.45))
+    with pytest.raises(MeasurementError):
+        post.headroom(tmp_path)
 
 
 def test_headroom_refuses_a_missing_device(tmp_path):

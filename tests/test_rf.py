@@ -8,6 +8,7 @@ from lepstep import MeasurementError
 from lepstep.readers import read_touchstone
 from lepstep.rf import (
     largest_stable,
+    phase_change_band_deg,
     phase_change_deg,
     rollett,
     s11_max_db,
@@ -133,6 +134,21 @@ def test_phase_change_across_the_wrap_between_points():
     low = two_port(f_ghz, 0.1, 1.0, 0.01, 0.1)
     assert phase_change_deg(high, low) == pytest.approx(150)
     assert phase_change_deg(low, high) == pytest.approx(-150)
+
+
+def test_phase_change_band_takes_the_largest_abs_change():
+    # the change runs from -12 degrees at 26.5 GHz to +6 at 29.5 GHz, and +20 outside the band
+    f_ghz = [25, 26.5, 28, 29.5, 31]
+    change = np.radians([20, -12, -3, 6, 20])
+    high = two_port(f_ghz, 0.1, 4.0 * np.exp(1j * change), 0.01, 0.1)
+    low = two_port(f_ghz, 0.1, 2.0, 0.01, 0.1)
+    assert phase_change_band_deg(high, low) == pytest.approx(12)
+
+
+def test_phase_change_band_not_covered():
+    network = two_port([27, 29], 0.1, 2.0, 0.01, 0.1)
+    with pytest.raises(MeasurementError):
+        phase_change_band_deg(network, network)
 
 
 def test_phase_change_outside_sweep():
