@@ -15,10 +15,17 @@ rrange rdrive range 1k
 
 * the source resistor is plain, at the circuit temperature, and the load is noiseless
 * core and coils, with the stage currents read on the emitter lines
-xcore lg e1_core c1 e2_core c2 sec rf_out tert vcc 0 range iref lepstep_core
+xcore lg e1_core c1 e2_core c2 sec rf_out tert vcc vss range iref lepstep_core
 vemitter1 e1_core e1 dc 0
 vemitter2 e2_core e2 dc 0
-xcoils rf_in lg e1 c1 e2 c2 sec tert vcc 0 0 0 lepstep_coils
+xcoils rf_in lg e1 c1 e2 c2 sec tert vcc vss vss_in vss_out lepstep_coils
+
+* each ground pin on its own bump, next to nothing here. make datasheet runs the
+* package of the ground bench with --at bump=20e-12
+.param bump = 1e-18
+lbump vss 0 {bump}
+lbump_in vss_in 0 {bump}
+lbump_out vss_out 0 {bump}
 vin source 0 dc 0 ac 1
 rsource source rf_in 50
 rload rf_out 0 50 noisy=0

@@ -373,3 +373,43 @@ The 60 fF cap_cmim across Q1's base and emitter was sized when Q1 ran near its l
 The first retune (Le2 raised to 340 pH to hold the c2 swing) missed vce_headroom: the headroom bench at slow read 0.394 V, on Q3 in the low range, and S21 fell to 14.4 dB at typ. Le2 at 200, 250 and 290 pH gave 0.396, 0.395 and 0.394 V, because Q3's emitter follows its base, so its collector-emitter swing is set by the swing at vb2 and not by Le2. Lowering the c1 load from 420 to about 250 ohm (xrc1 3.5 um wide) gave 0.403 V, and with the interstage capacitor cut from 16 to 12 um on a side, which divides the c1 swing against Q3's input, the lowest Vce at slow is 0.418 V with Le2 back at 200 pH. Those runs were `signoff sim signoff/lepstep.toml headroom --corner slow,fast` and `sp noise --corner typ,slow,fast,hot` on scratch copies of the tree, each with its core redrawn.
 
 On the final tree those scratch runs read a noise figure of 2.39 dB at typ and 3.47 dB at hot (against 2.87 and 4.15 dB before), S21 of 16.5 dB at typ and 15.1 dB at hot, a step of 6.0 to 7.1 dB and a highest S11 of -12.5 dB. Q4 still peaks at 1.23 V at fast with -20 dBm, as before, so the safe input is not raised by this change.
+
+The low range was a detuned amplifier
+-------------------------------------
+
+Shorting L3 lowered the primary's inductance, so the c2 tank moved from about 30 to 37 GHz in the low range and the step at 28 GHz was mostly detuning. Over 26.5 to 29.5 GHz and the corners it ran from 4.7 to 7.1 dB, and S21's phase turned by -27 to -37 degrees between the ranges (sign-off run at 413ac0a). A cap_cmim is now switched from c2 to vss in the low range by an sg13_lv switch in the range block, so c2 resonates near 28 GHz in both ranges, and the step comes from the change of coupling alone. The first scratch decks (the sp bench on the extraction of 413ac0a, with the tuning branch added beside the core) tied each switch gate straight to an ideal source. The gate then sat at AC ground, so the switch's gate capacitance loaded its drain: 100 to 140 fF of tuning branch moved both ranges' peaks to 22 to 25 GHz, and an output switch so driven moved the high range's peak to 23.8 GHz. Every switch gate now reaches its driver through a 4.7 kohm rppd, as the coupling switch's always did, and the off gate floats.
+
+A low-resistance tuning switch turned the phase with the MIM corner
+---------------------------------------------------------------------
+
+With a 160 um tuning switch (about 3 ohm on, a Q near 15 for its capacitor), the phase change between the ranges at typ read -2.6 degrees with the capacitors at their bcs corner and 8.5 degrees at wcs, an 11 degree spread from the MIM corner alone (scratch sp decks at typ with one corner library swapped at a time, Lp 150 pH). The low range's tank holds the tuning capacitor besides the fixed one, so a MIM corner moves its resonance further than the high range's, and its higher Q turns its phase faster. A 20 um switch (about 25 ohm) lowers the low range's Q towards the high range's. The same decks then read -2.8 and 3.6 degrees, with an 80 fF capacitor in place of 125 fF, and over the four corners the phase change stayed within -1.0 to 3.0 degrees.
+
+Half the tank in fixed MIM did not hold the phase
+--------------------------------------------------
+
+The plan asked for a primary small enough that the fixed MIM is at least half of the high range's tank capacitance. With Lp at 100 pH and 135 fF of fixed MIM (about half), the phase change over the four corners ran from -6.4 to 5.6 degrees and the step's flatness reached 1.38 dB at fast, against -2.2 to 7.5 degrees and 0.81 dB at 150 pH with a 160 um switch (scratch sp decks on the extraction of 413ac0a, both centred at typ). A MIM corner moved the phase by 6.3 degrees either way at 100 pH and by 5.5 degrees at 150 pH, because the low range's share of MIM grows with the fixed capacitor as well. Lp stays at 150 pH, where the fixed capacitor is about a third of the high range's tank, and the spread is held by the tuning switch's resistance (previous entry).
+
+No lossless match served both ranges
+------------------------------------
+
+On the retuned primary with the 200 pH secondary, the output impedance at 28 GHz read 94-57j ohm in the high range and 19+11j ohm in the low range at typ, and the high range's moved from 56-44j (hot) to 178-31j ohm (fast) with the tank's tuning. The best two-element lossless match over the four corners, cascaded on those S-parameters, gave a highest S22 of -3.8 dB, and a lossless network with a resistive pad that reached -10 dB in both ranges cost 3.5 dB of S21 (9.8 dB at hot, against at least 12 dB). The output now has three parts. The secondary is 110 pH with k(p,s) = 0.88, so that the high range's output sits near 50 ohm. A 167 ohm rppd across the primary lowers the tank's Q, so that its output moves less with the tuning. A 25 ohm rppd lies in series with the secondary and is shorted by an 80 um switch in the high range, which raises the low range's output towards 50 ohm and takes part of the step. A 280 fF cap_cmim cancels the secondary's leakage inductance and blocks DC. Le2 fell from 200 to 110 pH to take back the gain that the load resistor costs.
+
+The drawn output network raised the high range's output
+-------------------------------------------------------
+
+The first drawing of the output network (200 pH secondary, 210 fF DC block, 200 ohm primary load) read S22 of -6.4 dB in the high range at typ on its extraction, with an output impedance of 126-17j ohm once the high range was retuned to 28 GHz, and S21 of 12.5 dB at hot (scratch sp decks on that extraction). The switch's interleaved fingers put about 20 fF on each of sec and mo, and the primary saw more capacitance than the sizing decks had assumed. The secondary was cut to 110 pH with k(p,s) raised to 0.88 to keep the effective coupling near 0.66, the DC block grown to 280 fF, the load to 167 ohm and Le2 cut to 110 pH. The next extraction read S22 of -11.4 dB at worst and S21 of 13.9 dB at hot (sp bench, every corner).
+
+The package's bump moved the input match
+----------------------------------------
+
+vss_in's 20 pH bump lies in series with Le, so with Le at 85 pH the highest in-band S11 in the package read -10.2 dB at fast (design review, sixth round). Le is now 78 pH, so that the input match is centred between the ideal ground and the package: on the extraction S11 reads -11.7 dB at worst on the ideal ground (hot) and -12.2 dB in the package (fast).
+
+The shared-bump sweep ran out
+-----------------------------
+
+With the output matched, the ground bench's sweep of one shared bump from 1 to 20 pH kept K above 1 at typ on the schematic, so the largest stable value was not found and the bench failed, as it should. The sweep now runs from 5 to 100 pH in 5 pH steps. On the extraction the bound is 10 pH at fast and 15 to 20 pH at the other corners.
+
+The coupling bench judged a tank of its own
+-------------------------------------------
+
+bench/coupling.sp tuned c2 with its own 8.19 um capacitor and a 30 fF stand-in for Q4, which peaked at 28 GHz at typ, while the design's c2 peaked near 30 GHz. Its coupling_step read 4.56 dB at slow where the whole circuit's gain_step read 6.27 dB (design review, sixth round). The bench now drives a test current into c2 of the drawn core itself, biased and joined to its coils, so that Q4, the fixed and switched tuning capacitors, the primary's load, the output network and c2's wiring are those of the extraction. The two steps now agree within 0.05 dB at every corner.

@@ -16,9 +16,9 @@
 .param l_ls=110p
 .param l_l3=200p
 
-* transformer couplings, between the coils alone. 0.88 gives about 0.66 from c2 to
-* rf_out with the wires in series
-.param k_ps=0.88
+* transformer couplings, between the coils alone, as in a broadside pair. 0.91 gives
+* about 0.66 from c2 to sec with the wires in series
+.param k_ps=0.91
 * k(p,3) = k(s,3) sets the step, with c2 retuned in the low range. 0.78 each gave
 * only 0.42 shorted, with an 11 db step
 .param k_p3=0.50
@@ -39,7 +39,8 @@
 .param wire_e2=60 width_e2=5
 * c2 counts a third of the 62 um bar that feeds the q4 row at four points
 .param wire_c2=55 width_c2=3
-.param wire_out=10 width_out=5
+* sec is a 1 um strap along the output switch, about 10 um to the middle of its fingers
+.param wire_out=20 width_out=3
 .param wire_tert=17 width_tert=3
 .param wire_return=15 width_return=5
 .func wire_l(length, width) {0.2e-12*length*ln(8*wire_height/width+width/(4*wire_height))}
