@@ -116,9 +116,11 @@ twotone: $(PACKAGES) draw
 	-signoff sim bench/records.toml twotone --corner typ --samples 0 --out build/records/twotone
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/twotone_record.py build/records/model build/records/twotone
 
-# doc/datasheet.md and its plots, generated from the latest signoff run of $(CONFIG) and the records
+# doc/datasheet.md and its plots, generated from the latest signoff run of $(CONFIG) and the records.
+# the noise bench runs again with 20 pH on each ground pin, the ground bench's package
 datasheet: $(PACKAGES) draw
 	signoff sim bench/records.toml noise_sweep --corner typ,slow,fast,hot --samples 0 -j 2 --out build/records/noise_sweep
+	signoff sim $(CONFIG) noise --corner typ,slow,fast,hot --samples 0 -j 4 --at bump=20e-12 --out build/records/noise_package
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/datasheet.py
 
 test: $(PACKAGES) draw

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three independent passes that read only the specification and the plan (cases 1 to 9). The landed schematic design was reviewed in a second round (cases 10 to 15), and the layout plan in a third (cases 16 to 20). Case 21 was found when the port table was checked against the bias block. Cases 22 to 28 are findings 21 to 26 and 30 of the fourth and fifth review rounds, on the signed-off design. Each case below held for the design as it then stood. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
+The plan was reviewed before any design work by three independent passes that read only the specification and the plan (cases 1 to 9). The landed schematic design was reviewed in a second round (cases 10 to 15), and the layout plan in a third (cases 16 to 20). Case 21 was found when the port table was checked against the bias block. Cases 22 to 28 are findings 21 to 26 and 30 of the fourth and fifth review rounds, on the signed-off design. Cases 29 to 34 are findings 27 to 29 of the fifth round and 32 to 34 of the sixth, taken with the phase-held ranges. Each case below held for the design as it then stood. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
 
 .. list-table::
    :header-rows: 1
@@ -152,5 +152,35 @@ The plan was reviewed before any design work by three independent passes that re
      - coverage
      - The ground bench returns both ports off-chip and puts each ground pin on its own 20 pH.
      - ground_stability at every corner, and the planted fault returns_on_core_ground, which joins Le's and Ls's returns to vss and fails it.
+   * - 29
+     - Finding 27: no lossless output match meets -10 dB in both ranges, since the two ranges' output impedances at 28 GHz lie 0.78 to 0.88 apart over the corners, where -10 dB in both needs 0.58 or less.
+     - binding row
+     - The match switches with the range (Design failures, No lossless match served both ranges). A 167 ohm load across the primary lowers and steadies the high range's output, the range block puts a 25 ohm rppd in series with the secondary in the low range and shorts it with an 80 um switch in the high range, and a 280 fF capacitor in the drawn core is the series match and rf_out's DC block.
+     - project rows s22_high and s22_low (sp bench) at every corner, and the output switch's voltages in switch_stress.
+   * - 30
+     - Finding 28: with only typ centred, the phase change fails at slow and hot, since the high range's tank is mostly Q4 and wiring and the retuned low range's about half MIM, so a MIM corner detunes the low range alone.
+     - binding row
+     - Lp is cut from 250 to 150 pH, so that the fixed 59 fF capacitor and the 68 fF tuning capacitor carry most of both tanks, and the tuning switch is 20 um (about 25 ohm), so that the low range's Q falls near the high range's and a MIM corner turns both phases alike (Design failures, A low-resistance tuning switch turned the phase with the MIM corner; Half the tank in fixed MIM did not hold the phase).
+     - project rows step_flatness and phase_change (sp bench) at every corner, and the planted fault tuning_switch_from_range, which fails phase_change.
+   * - 31
+     - Finding 29: the off tuning switch, with its capacitor's lower plate at vcc, would see about 1.74 V against its 0 V gate at fast and -20 dBm.
+     - reliability
+     - The plate sits at vcc/2 through two rhigh resistors of about 100 kohm and a 20 kohm rppd, and the tuning and coupling gates float behind 4.7 kohm so that they follow their drains.
+     - project row switch_stress (headroom bench) at fast, on the highest gate-drain, gate-source and drain-source voltage of each of the three switches in both ranges.
+   * - 32
+     - Finding 32: the input was matched on an ideal vss_in. In the package, 20 pH on each ground pin in series with Le raised S11 from -12.7 to -10.2 dB at fast.
+     - binding row
+     - Le is 78 pH, so that Le and the bump together keep S11 under -10 dB on both grounds (Design failures, The package's bump moved the input match). The datasheet gives S21, S11 and the noise figure with and without the bumps, and its return rules name the 20 pH that Le assumes.
+     - project row s11_package (ground bench) at every corner beside s11 on the ideal ground, and the noise bench with --at bump=20e-12, which make datasheet runs.
+   * - 33
+     - Finding 33: make compress refused the high range, where Q4 sets the safe input.
+     - function
+     - The compression bench takes a range_high parameter, and make compress MODE=high sets it. The locked gain_drop row stays on the low range.
+     - tests/test_make.py (the commands of make compress in both ranges).
+   * - 34
+     - Finding 34: the coupling bench tuned c2 with a tank of its own, which peaked at 28 GHz where the design's peaked near 30 GHz, and its coupling_step read 4.56 dB at slow where gain_step read 6.27 dB.
+     - coverage
+     - The bench drives a test current into c2 of the extracted core in each range, with the core's fixed capacitor, tuning branch, output network and wiring in place, and its k tests use the range block's switches (Design failures, The coupling bench judged a tank of its own).
+     - coupling_step (coupling bench) beside gain_step at every corner, in the README's results.
 
 The two sizing changes from the plan, Le2 of 150 pH rather than 0.2 to 0.4 nH and the 420 ohm load across L1, were found sound in the second round. Le2 has since returned to 200 pH, inside the plan's range, to hold Q4's headroom on the extraction. The reasons for each are in doc/failures.rst.

@@ -6,7 +6,7 @@
 xcc c1 vb2 cap_cmim w=12u l=12u
 
 * gain device, two nx=10 halves for half the base resistance
-* le2 at e2 sets the stage gain. 130 ph takes back the gain that the primary's load
+* le2 at e2 sets the stage gain. 110 ph takes back the gain that the primary's load
 * resistor and the matched output cost, and that resistor holds the c2 swing
 xq3 q3c vb2 e2 vss npn13G2 Nx=10
 xq3b q3c vb2 e2 vss npn13G2 Nx=10
@@ -22,7 +22,7 @@ xccb2 cb2 vss cap_cmim w=26u l=26u
 * branch beside it: the high range peaks at 28 ghz at typ
 xct c2 vss cap_cmim w=6.29u l=6.29u ; 59 ff
 * load across the primary. the tank alone would show the output about 150 ohm and swing
-* with the tuning over the corners; 200 ohm brings the high range's output to about 70 ohm
+* with the tuning over the corners; 167 ohm lowers and steadies it for the output match
 xrload c2 vcc vss rppd w=2.6u l=1.4u ; 167 ohm with its contacts
 
 * output dc block and series match: its 27 ohm of reactance cancels the secondary's
