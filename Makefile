@@ -35,8 +35,8 @@ endif
 
 # run times of the long targets
 TIME_compress := about 4 minutes
-TIME_compress-sweep := about 43 minutes
-TIME_twotone := about 12 minutes
+TIME_compress-sweep := about 75 minutes
+TIME_twotone := about 20 minutes
 TIME_datasheet := under 1 minute
 TIME_layout := about 5 minutes
 TIME_test := about 5 minutes

@@ -392,12 +392,12 @@ The plan asked for a primary small enough that the fixed MIM is at least half of
 No lossless match served both ranges
 ------------------------------------
 
-On the retuned primary with the 200 pH secondary, the output impedance at 28 GHz read 94-57j ohm in the high range and 19+11j ohm in the low range at typ, and the high range's moved from 56-44j (hot) to 178-31j ohm (fast) with the tank's tuning. The best two-element lossless match over the four corners, cascaded on those S-parameters, gave a highest S22 of -3.8 dB, and a lossless network with a resistive pad that reached -10 dB in both ranges cost 3.5 dB of S21 (9.8 dB at hot, against at least 12 dB). The output now has three parts. The secondary is 110 pH with k(p,s) = 0.88, so that the high range's output sits near 50 ohm. A 167 ohm rppd across the primary lowers the tank's Q, so that its output moves less with the tuning. A 25 ohm rppd lies in series with the secondary and is shorted by an 80 um switch in the high range, which raises the low range's output towards 50 ohm and takes part of the step. A 280 fF cap_cmim cancels the secondary's leakage inductance and blocks DC. Le2 fell from 200 to 110 pH to take back the gain that the load resistor costs.
+On the retuned primary with the 200 pH secondary, the output impedance at 28 GHz read 94-57j ohm in the high range and 19+11j ohm in the low range at typ, and the high range's moved from 56-44j (hot) to 178-31j ohm (fast) with the tank's tuning. The best two-element lossless match over the four corners, cascaded on those S-parameters, gave a highest S22 of -3.8 dB, and a lossless network with a resistive pad that reached -10 dB in both ranges cost 3.5 dB of S21 (9.8 dB at hot, against at least 12 dB). The output now has three parts. The secondary is 110 pH with k(p,s) = 0.88 (0.91 since, see The secondary's strap diluted the coupling), so that the high range's output sits near 50 ohm. A 167 ohm rppd across the primary lowers the tank's Q, so that its output moves less with the tuning. A 25 ohm rppd lies in series with the secondary and is shorted by an 80 um switch in the high range, which raises the low range's output towards 50 ohm and takes part of the step. A 280 fF cap_cmim cancels the secondary's leakage inductance and blocks DC. Le2 fell from 200 to 110 pH to take back the gain that the load resistor costs.
 
 The drawn output network raised the high range's output
 -------------------------------------------------------
 
-The first drawing of the output network (200 pH secondary, 210 fF DC block, 200 ohm primary load) read S22 of -6.4 dB in the high range at typ on its extraction, with an output impedance of 126-17j ohm once the high range was retuned to 28 GHz, and S21 of 12.5 dB at hot (scratch sp decks on that extraction). The switch's interleaved fingers put about 20 fF on each of sec and mo, and the primary saw more capacitance than the sizing decks had assumed. The secondary was cut to 110 pH with k(p,s) raised to 0.88 to keep the effective coupling near 0.66, the DC block grown to 280 fF, the load to 167 ohm and Le2 cut to 110 pH. The next extraction read S22 of -11.4 dB at worst and S21 of 13.9 dB at hot (sp bench, every corner).
+The first drawing of the output network (200 pH secondary, 210 fF DC block, 200 ohm primary load) read S22 of -6.4 dB in the high range at typ on its extraction, with an output impedance of 126-17j ohm once the high range was retuned to 28 GHz, and S21 of 12.5 dB at hot (scratch sp decks on that extraction). The switch's interleaved fingers put about 20 fF on each of sec and mo, and the primary saw more capacitance than the sizing decks had assumed. The secondary was cut to 110 pH with k(p,s) raised to 0.88 to keep the effective coupling near 0.66, the DC block grown to 280 fF, the load to 167 ohm and Le2 cut to 110 pH. The next extraction read S22 of -11.4 dB at worst and S21 of 13.9 dB at hot (sp bench, every corner). With the secondary's strap counted and k(p,s) at 0.91, the sign-off run reads -11.2 dB and 13.9 dB.
 
 The package's bump moved the input match
 ----------------------------------------
@@ -413,3 +413,8 @@ The coupling bench judged a tank of its own
 -------------------------------------------
 
 bench/coupling.sp tuned c2 with its own 8.19 um capacitor and a 30 fF stand-in for Q4, which peaked at 28 GHz at typ, while the design's c2 peaked near 30 GHz. Its coupling_step read 4.56 dB at slow where the whole circuit's gain_step read 6.27 dB (design review, sixth round). The bench now drives a test current into c2 of the drawn core itself, biased and joined to its coils, so that Q4, the fixed and switched tuning capacitors, the primary's load, the output network and c2's wiring are those of the extraction. The two steps now agree within 0.05 dB at every corner.
+
+The secondary's strap diluted the coupling
+------------------------------------------
+
+The coil netlist first gave the secondary a 10 um wire at 5 um from sec to Ls, but the drawn sec pin reaches the output switch's fingers along a 1 um strap, about 10 um to their middle. Counted as 20 um at 3 um, that wire lowered the effective coupling with the third coil open from 0.662 to 0.637 at typ (0.636 at fast), below the coupling_open row's 0.65 (coupling bench on the schematic, k(p,s) = 0.88, rerun at 4fcf094 with the wire changed alone). k(p,s) between the coils is now 0.91, as in a broadside pair, and the sign-off run reads 0.657 at every corner.

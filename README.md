@@ -1,57 +1,91 @@
 # lepstep
 
-lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2. Two cascode npn13G2 stages give about 16.5 dB of gain in the high range. A third coil lies under the output transformer, and an sg13_lv switch shorts it in the low range, which lowers the effective coupling and detunes the primary, so the 28 GHz gain steps down by about 6.7 dB. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure.
+lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2, built to stand in for the element's variable-gain amplifier. Two cascode npn13G2 stages give about 15.8 dB of gain in the high range. A third coil lies under the output transformer, and in the low range an sg13_lv switch shorts it, which lowers the coupling to the secondary, while a second switch returns a 68 fF capacitor at c2 to ground, which holds the primary's resonance at 28 GHz. The gain steps down by about 5.8 dB, flat within 0.3 dB across 26.5 to 29.5 GHz, and S21's phase moves by less than 4 degrees between the ranges, so an element needs no per-range calibration. The output is matched to 50 ohm in both ranges, by a load across the primary, a 25 ohm resistor in series with the secondary that a third switch shorts in the high range, and a 280 fF series capacitor that is also rf_out's DC block. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure.
 
 ```
-                          vcc                              vcc
-                           |                                |
-                           L1 || rc1                        Lp ::: Ls ---- rf_out
-                           |                                |   :::
- rf_in -- Lg --| lepstep_input |--- c1 ---| lepstep_output  |   L3 --- tert --| lepstep_switch |--- range
-               |  Q1 + Q2      |          |  Q3 + Q4        |
-                     |   ^                    |   ^
-                     Le  | vb1                Le2 | vb2
-                     |   +----| lepstep_bias |----+
-                  vss_in             |
-                                   iref
+                                 vcc                        vcc
+                                 |                          |
+                                 L1 || rc1       rload || Lp ::: Ls -- sec --+-- xrout 25 ohm --+-- xcout 280 fF -- rf_out
+                                 |                          |   :::           +---- xoutsw ------+
+ rf_in -- Lg --| lepstep_input |-- c1 --| lepstep_output |--+ c2 L3 -- tert -- xswitch -- vss
+               |   Q1 + Q2     |        |   Q3 + Q4      |  |
+                    |   ^                   |   ^           +-- xct 59 fF -- vss
+                    Le  | vb1              Le2  | vb2       +-- xctune 68 fF -- xtune -- vss
+                    |   +---| lepstep_bias |----+
+                 vss_in             |                        range -- lepstep_switch inverters -- the three gates
+                                  iref
 ```
 
-The coils are lumped coupled inductors with a Q of 15 at 28 GHz. Each has the DC resistance of its top-metal spiral, and a skin-loss ladder makes up the rest of its loss at 28 GHz without a DC drop. They lie outside the core, which holds both stages, the switch, the bias and their resistors and capacitors. The core is drawn in Magic from the kit's PCells, and every figure below is simulated on its extraction joined to the coils, with the wire from each device to its coil as an uncoupled inductor in netlist/lepstep_coils.spice.
+The coils are lumped coupled inductors with a Q of 15 at 28 GHz. Each has the DC resistance of its top-metal spiral, and a skin-loss ladder makes up the rest of its loss at 28 GHz without a DC drop. They lie outside the core, which holds both stages, the range block, the output network, the bias and their resistors and capacitors. The core is drawn in Magic from the kit's PCells, and every figure below is simulated on its extraction joined to the coils, with the wire from each device to its coil as an uncoupled inductor in netlist/lepstep_coils.spice.
 
 ## Results
 
-All figures are from `signoff run signoff/lepstep.toml` on this tree at 413ac0a, whose verdict was SIGNOFF PASS. It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner, and the goals of the fourth design review stand beside their rows.
+All figures are from `signoff run signoff/lepstep.toml` on this tree at @RUN@, whose verdict was SIGNOFF @VERDICT@. It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner. The goals of the fourth design review and of the phase-held ranges stand beside their rows.
 
 | figure | typ | worst over corners | limit |
 | --- | --- | --- | --- |
-| S21 at 28 GHz, high range | 16.5 dB | 15.1 dB (hot) | at least 12 dB |
-| gain step at 28 GHz | 6.7 dB | 6.0 to 7.1 dB | 4 to 8 dB |
-| gain step, 30 mismatch samples at typ | 6.3 to 7.0 dB | | 4 to 8 dB |
-| noise figure at 28 GHz, high range | 2.39 dB (goal 2.4 dB) | 3.47 dB (hot, goal 3.5 dB) | at most 4.5 dB |
-| noise figure change between ranges | 0.12 dB | 0.14 dB (hot) | at most 0.5 dB (stretch) |
-| highest S11, 26.5 to 29.5 GHz, both ranges | -15.5 dB | -12.5 dB (hot) | at most -8 dB |
-| lowest Rollett K, 1 to 60 GHz | 55 | 40 (fast) | above 1 |
-| highest abs(delta), 1 to 60 GHz | 0.943 | 0.943 (typ) | below 1 |
-| lowest Rollett K in the package, 20 pH on each ground pin (ground bench) | 97 | 75 (fast) | above 1 |
-| largest shared ground inductance that keeps K above 1 (ground bench, figure) | 6 pH | 5 pH (fast) | |
-| highest ripple transfer from vcc to rf_out, 0.05 to 5 GHz (ripple bench) | -16.0 dB | -15.3 dB (fast) | at most -13 dB |
-| gain drop at -20 dBm, low range | 0.13 dB | 0.17 dB (hot) | at most 1 dB |
-| peak collector-emitter voltage, -20 dBm | | 1.23 V (fast) | below 1.5 V at fast |
-| lowest collector-emitter voltage, -20 dBm | | 0.418 V (slow, goal 0.45 V) | at least 0.4 V at slow |
+| S21 at 28 GHz, high range | 15.8 dB | 13.9 dB (hot) | at least 12 dB |
+| gain step at 28 GHz | 5.81 dB | 5.40 (fast) to 6.32 dB (hot) | 4 to 8 dB |
+| gain step, 30 mismatch samples at typ | 5.77 to 5.88 dB | | 4 to 8 dB |
+| step flatness, greatest less least step over 26.5 to 29.5 GHz | 0.17 dB (goal 0.5 dB) | 0.28 dB (hot) | at most 1.0 dB |
+| abs of S21's phase change between the ranges at 28 GHz | 0.7 deg (goal 5 deg) | 1.8 deg (slow) | at most 10 deg |
+| highest abs phase change over 26.5 to 29.5 GHz (sp bench, figure) | 2.9 deg | 3.9 deg (slow) | |
+| noise figure at 28 GHz, high range | 2.36 dB (goal 2.4 dB) | 3.41 dB (hot, goal 3.5 dB) | at most 4.5 dB |
+| noise figure change between ranges | 0.17 dB | 0.29 dB (hot) | at most 0.5 dB at typ (stretch) |
+| highest S11, 26.5 to 29.5 GHz, both ranges | -15.1 dB | -11.7 dB (hot) | at most -8 dB |
+| highest S11 in the package, 20 pH on each ground pin (ground bench) | -14.3 dB | -12.2 dB (fast) | at most -10 dB |
+| highest S22, 26.5 to 29.5 GHz, high range | -14.8 dB | -11.2 dB (hot) | at most -10 dB |
+| highest S22, 26.5 to 29.5 GHz, low range | -12.1 dB | -11.3 dB (slow) | at most -10 dB |
+| lowest Rollett K, 1 to 60 GHz | 112 | 81 (fast) | above 1 |
+| highest abs(delta), 1 to 60 GHz | 0.957 | 0.957 (typ) | below 1 |
+| lowest Rollett K in the package (ground bench) | 3.8 | 2.9 (fast) | above 1 |
+| largest shared ground inductance that keeps K above 1 (ground bench, figure) | 15 pH | 10 pH (fast) | |
+| highest ripple transfer from vcc to rf_out, 0.05 to 5 GHz (ripple bench) | -31.1 dB | -30.1 dB (slow) | at most -13 dB |
+| gain drop at -20 dBm, low range | 0.31 dB | 0.38 dB (slow) | at most 1 dB |
+| peak collector-emitter voltage, -20 dBm | | 1.17 V (fast) | below 1.5 V at fast |
+| lowest collector-emitter voltage, -20 dBm | | 0.433 V (slow, goal 0.45 V) | at least 0.4 V at slow |
+| highest range switch voltage, -20 dBm, both ranges (headroom bench) | | 1.61 V (fast, the tuning switch) | at most 1.65 V at fast |
 | DC power | 16.8 mW | | at most 20 mW at typ |
-| whole-circuit tone gain, high range (transient) | 16.5 dB | | at least 12 dB at typ |
-| whole-circuit tone step after the range pin toggles | 6.7 dB | 6.0 to 7.0 dB | 4 to 8 dB |
-| bias reference impedance peak over its DC value (bias block, schematic) | | 0.996 (fast) | at most 1.15 |
-| model S21 against the transistors, both ranges | 0.17 dB | 0.22 dB (fast) | within 1 dB |
-| IIP3, low range (model) | -1.9 dBm | -3.0 dBm (hot) | at least -10 dBm (stretch) |
+| whole-circuit tone gain, high range (transient) | 15.8 dB | | at least 12 dB at typ |
+| whole-circuit tone step after the range pin toggles | 5.77 dB | 5.37 (fast) to 6.29 dB (hot) | 4 to 8 dB |
+| input stage current (power bench) | 5.04 mA | | 4.85 to 5.15 mA at typ |
+| iref pin below vcc (power bench) | 0.59 V | 0.55 (fast) to 0.64 V (slow) | 0.3 to 1.0 V |
+| bias multiplier's saturation margin (bias block, schematic) | 0.37 V | 0.34 V (slow) | at least 0.1 V |
+| bias reference impedance peak over its DC value (bias block, schematic) | 0.98 | 0.996 (fast) | at most 1.15 |
+| model S21 against the transistors, both ranges | 0.09 dB | 0.29 dB (fast) | within 1 dB |
+| IIP3, low range (model) | -4.8 dBm | -5.8 dBm (slow) | at least -10 dBm (stretch) |
+| effective coupling, third coil open (coupling bench) | 0.657 | 0.657 (fast) | 0.65 to 0.75 |
+| effective coupling, third coil shorted (coupling bench) | 0.588 | 0.589 (hot) | at most 0.35 (stretch, missed) |
 
-The sp bench also prints figures that hold no row, for a phased-array user. Over 26.5 to 29.5 GHz and the four corners the step runs from 4.74 dB (hot) to 7.13 dB (fast), 5.81 to 7.09 dB at typ. S21's phase turns by -27 (fast) to -37 degrees (slow) between the ranges at 28 GHz, -32 degrees at typ. The output is poorly matched: the highest S22 in the band is -1.9 (fast) to -4.4 dB (hot) in the high range and -2.5 to -3.8 dB in the low range. These are the subject of the phase-held ranges, still pending. The ripple bench reads -52.4, -22.6 and -16.0 dB from vcc to rf_out at 0.1, 1 and 2.5 GHz at typ in the high range, and 10 mV of ripple at 1 GHz moves the output stage's current by 0.82 mA.
+The step and the phase across the band, from the sp bench of the same run:
 
-The datasheet, doc/datasheet.md, is generated by `make datasheet` from the sign-off run and the records, and gives every figure with its least, typical and greatest value.
+| corner | least step, 26.5 to 29.5 GHz | greatest step | flatness | phase change at 28 GHz, high less low | highest abs phase change in the band |
+| --- | --- | --- | --- | --- | --- |
+| typ | 5.69 dB | 5.85 dB | 0.17 dB | 0.7 deg | 2.9 deg |
+| slow | 6.05 dB | 6.15 dB | 0.10 dB | 1.8 deg | 3.9 deg |
+| fast | 5.26 dB | 5.48 dB | 0.22 dB | 0.1 deg | 2.0 deg |
+| hot | 6.13 dB | 6.41 dB | 0.28 dB | -0.3 deg | 2.7 deg |
 
-The gain step over the 30 mismatch seeds at fast and at hot was run outside CI at 36f5ff7 (`signoff sim signoff/lepstep.toml sp --corner fast,hot --samples 30`): 6.89 to 7.14 dB at fast and 5.37 to 6.54 dB at hot, inside the 4 to 8 dB of the specification. Over the same 60 seeds S21 in the high range reads 14.25 to 17.62 dB, the highest S11 -11.13 dB, the lowest K 32.6 and the highest delta 0.942, each read from the seed's sp printout, since the run judges only the step on the seeds.
+Every corner meets both goals, 0.5 dB of flatness and 5 degrees of phase change, at 28 GHz and across the band.
 
-At slow the lowest collector-emitter voltage at -20 dBm is Q3's, 0.418 V, in the low range. At fast it is 0.49 V.
+The coupling bench drives a test current into c2 of the extracted core and reads the transimpedance to rf_out in each range (coupling_step). It lies within 0.05 dB of the whole circuit's step at every corner, against the 1 dB that the sixth design review asked for:
+
+| corner | coupling_step (coupling bench) | gain_step (sp bench) |
+| --- | --- | --- |
+| typ | 5.78 dB | 5.81 dB |
+| slow | 6.10 dB | 6.13 dB |
+| fast | 5.37 dB | 5.40 dB |
+| hot | 6.36 dB | 6.32 dB |
+
+The datasheet, doc/datasheet.md, is generated by `make datasheet` from the sign-off run and the records, and gives every figure with its least, typical and greatest value, the figures with and without the package's bumps, and the step and phase across the band at every corner.
+
+The gain step over the 30 mismatch seeds at fast and at hot was run outside CI at 6968675 (`signoff sim signoff/lepstep.toml sp --corner fast,hot --samples 30`, doc/records/mismatch_fast_hot.txt): 5.38 to 5.46 dB at fast and 6.25 to 6.42 dB at hot, inside the 4 to 8 dB of the specification. Over the same 60 seeds, read from the run's spread lines since it judges only the step on the seeds, S21 in the high range reads 13.20 to 17.73 dB, the highest S11 -10.49 dB, the highest S22 -10.13 dB in the high range and -11.05 dB in the low range, the step's flatness at most 0.36 dB, the phase change at 28 GHz at most 1.2 degrees and over the band at most 3.6 degrees, the lowest K 67 and the highest delta 0.955. The high range's S22 at hot thus keeps only 0.13 dB from -10 dB on its worst seed.
+
+In the package, with both ports returned off the die and 20 pH on each ground pin (ground bench of the same run), S21 in the high range reads 14.6 dB at typ and 13.2 dB at hot, 1.2 and 0.7 dB under the ideal ground, and the noise figure is in the datasheet's package table.
+
+The ripple bench reads -96.9, -48.2 and -33.9 dB from vcc to rf_out at 0.1, 1 and 2.5 GHz at typ in the high range, since rf_out is DC blocked, and 10 mV of ripple at 1 GHz moves the output stage's current by 0.84 mA.
+
+At slow the lowest collector-emitter voltage at -20 dBm is 0.433 V. At fast it is 0.52 V. The highest voltage on a range switch at -20 dBm at fast is 1.61 V, on the tuning switch; the coupling and output switches read 1.59 V each.
 
 ![S11 and S21 of both ranges at the typical corner](doc/sp_typ.png)
 
@@ -59,15 +93,17 @@ The plot is generated by `make plots` (scripts/plot_sp.py) from the sp bench on 
 
 ### Coupling reached
 
-The specification asks for an effective coupling of about 0.7 with the switch open and 0.3 with it shorted. The coupling bench (`signoff sim signoff/lepstep.toml coupling --corner typ`, on the schematic of the switch) reads 0.67 open and 0.52 shorted at every corner, with the wires in series. Three attempts raised k(p,3) and k(s,3) together from 0.64 to 0.70, 0.74 and 0.78 (doc/records/coupling_shorted). The shorted coupling fell only to 0.49, 0.46 and 0.42, because the uncoupled wires in series with each coil dilute it, while the whole circuit's step grew to 8.4, 9.7 and 11.1 dB at typ, past the binding 4 to 8 dB. L3 (200 pH) and its couplings (0.64 each) are therefore sized by the 28 GHz step. The shorted coupling is kept as a stretch row (coupling_shorted) that is printed as missed, gates nothing, and names the three attempts as out of reach.
+The specification asks for an effective coupling of about 0.7 with the switch open and 0.3 with it shorted. The coupling bench, with the coils and the range block's switches alone, reads 0.657 open and 0.588 shorted at typ, with the wires in series. With the low range retuned, the step comes from the change of coupling and inductance, so a lower shorted coupling is a larger step. Three attempts on the first design raised k(p,3) and k(s,3) together from 0.64 to 0.70, 0.74 and 0.78, and reached 0.49, 0.46 and 0.42 shorted, with steps of 8.4 to 11.1 dB at typ. One more on the retuned design raised them from 0.50 to 0.85 and reached 0.40 shorted, with a 16 dB step, past the binding 4 to 8 dB (doc/records/coupling_shorted, attempt 4). L3 (200 pH) and its couplings (0.50 each) are therefore sized by the 28 GHz step. The shorted coupling is kept as a stretch row (coupling_shorted) that is printed as missed, gates nothing, and names the four attempts as out of reach.
 
 ## Layout
 
 ![The drawn core](doc/lepstep_core.png)
 
-The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane.
+The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. The sizes that the netlists may still move stand as variables at the top of the script. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane.
 
-`signoff run signoff/lepstep_core.toml` at 413ac0a finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 1004 fF of wiring capacitance (lepstep_core.wiring_fF in its report). About 17 fF of it lies at c2, which the 4 um tuning capacitor allows for. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, with its 872 wiring capacitors, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+The range block and the output network lie along the east edge. The fixed and tuning capacitors hang under the east end of the c2 bar, with the tuning switch below them and the coupling switch on the same ground bus, and the two inverters beside them. The output switch sits at the sec pin, with the output resistor beside it and the 280 fF capacitor over it, whose top plate runs north to the out pin. The plate bias resistors lie between the c2 bar and the vcc rail.
+
+`signoff run signoff/lepstep_core.toml` at @RUN@ finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 1079 fF of wiring capacitance (lepstep_core.wiring_fF in its report). Of it, 28.5 fF lies at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
 | pin | drawn run to the devices | wire in the coil netlist |
 | --- | --- | --- |
@@ -76,41 +112,52 @@ The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayou
 | c1 | 54.5 um, 5 um wide | 64.5 um at 5 um, 35.9 pH |
 | e2 | 50 um, 5 um wide | 60 um at 5 um, 33.4 pH |
 | c2 | 24.5 um at 3 um, and a 62 um bar feeding the Q4 row at four points | 55 um at 3 um, 36.1 pH |
-| out | a 3 um pad at the edge | 10 um at 5 um, 5.6 pH |
+| sec | a 3 um pad at the edge and a 1 um strap along the output switch, about 10 um to the middle of its fingers | 20 um at 3 um, 13.1 pH |
 | tert | 7 um, 3 um wide | 17 um at 3 um, 11.2 pH |
 
-Each coil's return to vcc or its ground pin is a 15 um wire at 5 um (8.3 pH), and each coil is shortened by its wires so that each path keeps its inductance.
+Each coil's return to vcc or its ground pin is a 15 um wire at 5 um (8.3 pH), and each coil is shortened by its wires so that each path keeps its inductance. out is not a coil terminal: it is rf_out, the top plate of the 280 fF capacitor, and its wire to the next stage is the integrator's.
 
 ## Ports
 
 | port | direction | layer and edge | description |
 | --- | --- | --- | --- |
 | rf_in | input | | 50 ohm RF input, through Lg to the lg pin. DC blocked inside the core |
-| rf_out | output | | 50 ohm RF output, DC grounded through the secondary. The core's out pin is its hot end |
+| rf_out | output | TopMetal2, east (out) | 50 ohm RF output, matched in both ranges. DC blocked inside the core by the 280 fF series capacitor, so it carries no DC |
 | vcc | supply | TopMetal2, north | 1.425 to 1.575 V |
-| vss | supply | TopMetal2, south | ground and substrate of the core, and the returns of Le2 and L3 |
+| vss | supply | TopMetal2, south | ground and substrate of the core, the returns of Le2 and L3, and the range block |
 | vss_in | supply | | return of Le, the input stage's emitter coil |
 | vss_out | supply | | return of the secondary Ls, the output loop with its load |
 | range | input | TopMetal2, east | CMOS level. High selects the high range, low the low range |
 | iref | input | TopMetal2, west | bias reference. An external sink draws 100 uA out of the pin to ground, and the pin sits about one PMOS Vgs (0.55 to 0.64 V) below vcc |
 
-The core adds one TopMetal2 pin for each coil terminal: lg and e1 on the west edge, c1 on the north edge, e2 on the south edge, and c2, out and tert on the east edge. out connects to no device inside the core.
+The core adds one TopMetal2 pin for each coil terminal: lg and e1 on the west edge, c1 on the north edge, e2 on the south edge, and c2, sec and tert on the east edge. sec is the secondary's hot end, which feeds the output switch and resistor. The east edge holds, from south to north, range (y 25 to 27.1 um), tert (29.2 to 32.2), c2 (59 to 62), sec (64.2 to 67.2) and out (90.6 to 93.6).
 
 Note that iref must sink current. A source that pushes current into the pin holds it at vcc, the PMOS multiplier turns off and both stages lose their bias. The project row iref_pin holds the pin between 0.3 and 1.0 V below vcc at every corner.
 
 ### Ground returns
 
-The three ground pins must reach the package or board ground on their own bumps or vias and must not be joined on the die. vss carries the core's current, the supply decoupling's return and the local loops of the output stage (Le2) and the switch (L3). vss_in carries only the input stage's emitter current through Le, which closes through the source. vss_out carries only the secondary's current, which closes through the load. Where the output loop shares a bump with Le's return, its current feeds back into the input stage. The package bench (bench/ground.sp) returns both ports off-chip and puts 20 pH on each pin. There the lowest Rollett K stays above 60 at every corner (project rows ground_stability and ground_stability_delta). Joined on one shared bump, the pins keep K above 1 only up to 5 pH at fast, the figure shared_bump_max_ph.
+The three ground pins must reach the package or board ground on their own bumps or vias and must not be joined on the die. vss carries the core's current, the supply decoupling's return, the range block and the local loops of the output stage (Le2) and the third coil (L3). vss_in carries only the input stage's emitter current through Le, which closes through the source. vss_out carries only the secondary's current, which closes through the load. Where the output loop shares a bump with Le's return, its current feeds back into the input stage.
+
+The input match assumes 20 pH of bump on vss_in in series with Le's 78 pH: Le was cut from 85 to 78 pH so that S11 stays under -10 dB both on an ideal ground and on that bump. The package bench (bench/ground.sp) returns both ports off-chip and puts 20 pH on each pin. There the lowest Rollett K is 2.9 at fast (project rows ground_stability and ground_stability_delta) and the highest in-band S11 -12.2 dB at fast (s11_package). Joined on one shared bump, the pins keep K above 1 only up to 10 pH at fast, the figure shared_bump_max_ph, swept from 5 to 100 pH in 5 pH steps.
 
 ## Design
 
-**Input stage.** Q1 is two npn13G2 devices of Nx=10 in parallel at 2.5 mA each, which halves the base resistance of a single device, the largest noise source of the first cut. Le (85 pH) sets the input resistance and Lg (290 pH) with the 480 fF DC block resonates the input. An earlier 60 fF capacitor across Q1's base and emitter is gone: it cost about 0.85 dB of noise figure at hot for a linearity that Q1 no longer needs (doc/failures.rst). Q2 is one Nx=10 cascode with its base within 10 mV of vcc. It makes 8.1% of the output noise at typ and 11.8% at hot in the high range, mostly its base resistances and collector shot noise, which reach the output through the capacitance at Q1's collector. Q1 makes 14.5% and 17.6% there, and the source 58.6% and 50.3% (copies of the sign-off run's noise decks at 6695615, with each device's contribution printed). Q2 stays at Nx=10, whose Vbe at -40 C leaves Q1 its headroom, and the noise figure at hot is inside its budget of 3.5 dB, so the cascode was not changed. A smaller Q2 was not simulated. A 250 ohm rppd across L1 (185 pH) loads the first stage and, with the 12 um interstage capacitor that divides the c1 swing against Q3's input, holds Q3's collector-emitter headroom at slow.
+Each device below is in the netlist named with its block, with its reason beside it.
 
-**Output stage.** Q3 is two Nx=10 devices with 200 pH of emitter degeneration (Le2), which holds the c2 swing at -20 dBm, and Q4 is three Nx=10 devices. Q4 runs at a low current density so that its lower Vbe leaves Q3 its collector-emitter headroom at -40 C. The primary path (250 pH, coil and wires) is tuned by a 4 um cap_cmim (about 25 fF) at c2, the drawn wiring and the transistor capacitance, with its high-range peak near 30 GHz at typ (15.5 to 17.2 dB across 26.5 to 29.5 GHz). Tuning above the band halves the step's spread between the fast and hot corners. The 200 pH secondary drives rf_out with k(p,s) = 0.79 between the coils, 0.67 from c2 to rf_out once the wires are in series.
+**Input stage (netlist/lepstep_input.spice).** Q1 (xq1, xq1b) is two npn13G2 devices of Nx=10 in parallel at 2.5 mA each, which halves the base resistance of a single device, the largest noise source of the first cut. Le (78 pH with its wires) sets the input resistance, counting the package's 20 pH bump on vss_in, and Lg (290 pH) with the 18 um DC block xcin (about 480 fF) resonates the input. Q2 (xq2) is one Nx=10 cascode whose base sits within 10 mV of vcc through xrcb (rsil, 28 um) and is bypassed by xccb (26 um cap_cmim). Its Vbe at -40 C leaves Q1 its headroom. xrc1, a 250 ohm rppd across L1 (185 pH), loads the first stage and holds the c1 swing.
 
-**Coupling switch.** A 64 um sg13_lv_nmos shorts L3 to vss in the low range. Its gate is fed through a 4.7 kohm rppd from a minimum CMOS inverter on vcc, whose input is the range pin. The switch measures 7.7 ohm on and 31 fF off at typ.
+**Output stage (netlist/lepstep_output.spice).** xcc, a 12 um cap_cmim (0.22 pF), couples c1 to Q3's base and divides the c1 swing against Q3's input, which holds Q3's headroom at slow. Q3 (xq3, xq3b) is two Nx=10 devices with 110 pH of emitter degeneration (Le2). Q4 (xq4, xq4b, xq4c) is three Nx=10 devices at a low current density, so that its lower Vbe leaves Q3 its collector-emitter headroom at -40 C; its base is fed and bypassed as Q2's. The primary, Lp (150 pH with its wires), is tuned at c2 by xct, a 6.29 um cap_cmim (59 fF), with Q4, the drawn wiring (about 28 fF) and the off tuning branch beside it, so that the high range peaks at 28 GHz at typ. The fixed capacitor and the tuning capacitor carry most of both ranges' tanks, so a MIM corner moves both ranges' resonances alike. xrload, a 167 ohm rppd across the primary, lowers the tank's Q and steadies the output impedance over the corners for the match. xcout, a 13.66 um cap_cmim (280 fF), is the series match, whose reactance cancels the secondary's leakage inductance in both ranges, and rf_out's DC block.
 
-**Bias.** iref feeds a diode-connected sg13_lv_pmos that copies it 5.1 times into one reference leg for each stage. Each leg feeds a diode-connected npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the DC resistance of its stage's emitter path, coil and wires (2.4 and 4.5 ohm). The block draws 1.13 mA, and the input stage carries 5.04 mA at typ (power bench, on the e1 line).
+**Transformer (netlist/lepstep_coils.spice).** The secondary Ls is 110 pH with its wires and k(p,s) = 0.91 between the coils, 0.66 from c2 to rf_out once the wires are in series, which sets the high range's output near 50 ohm. L3 is 200 pH with k(p,3) = k(s,3) = 0.50, sized by the step.
+
+**Range block (netlist/lepstep_switch.spice).** Two minimum inverters on vcc make drive, the inverse of range, and drive_b, which follows it. Each switch gate is fed through a 4.7 kohm rppd, far above the gate's reactance at 28 GHz, so an off gate floats and follows its drain instead of loading it.
+- The coupling switch xswitch, a 64 um sg13_lv_nmos in 4 um fingers, shorts L3 to vss in the low range. It measures 7.7 ohm on and 31 fF off on the 200 pH coil.
+- The tuning branch is xctune, a 6.74 um cap_cmim (68 fF) from c2 to a plate node, and xtune, a 20 um switch (about 25 ohm) from the plate to vss, on in the low range. 68 fF holds c2's resonance at 28 GHz once the shorted L3 has lowered the primary's inductance. The 25 ohm switch lowers the low range's Q to near the high range's, so a MIM corner turns both phases alike; a 160 um (3 ohm) switch turned the phase by 11 degrees between the MIM corners. In the high range the plate sits near vcc/2 through two rhigh resistors of about 100 kohm (xrhalf1, xrhalf2, 4 uA) and a 20 kohm rppd (xrplate), so c2's swing through the capacitor leaves the off switch under 1.65 V.
+- The output switch xoutsw, an 80 um switch in 4 um fingers (about 6 ohm on, 38 fF off), shorts xrout in the high range. xrout, a 25 ohm rppd from sec to the capacitor, raises the shorted tertiary's low secondary impedance (about 20 ohm) towards 50 ohm in the low range and takes about 2.5 dB of the step.
+
+**Bias (netlist/lepstep_bias.spice).** iref feeds a diode-connected sg13_lv_pmos (xmdiode, 40 um) that copies it 5.1 times into one reference leg for each stage (xmleg1, xmleg2, 204 um each). Each leg feeds a diode-connected Nx=2 npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base bypassed by 0.49 pF, a 2.0 pF reference capacitor, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the DC resistance of its stage's emitter path, coil and wires (xreref1 2.3 ohm, xreref2 2.9 ohm). The block draws 1.13 mA, and the input stage carries 5.04 mA at typ (power bench, on the e1 line).
+
+**Core (netlist/lepstep_core.spice).** The core joins the four blocks and carries 9.6 pF of supply decoupling, four 2.4 pF MIM capacitors. The north pair reaches vcc through a 29 ohm rppd each, which damps the ring of the 0.5 nH bond wire against the decoupling near 2.4 GHz, and the south pair is undamped to hold vcc at 28 GHz.
 
 ## Use
 
@@ -118,13 +165,14 @@ The tools this project needs are ngspice 45 with OSDI, Magic, netgen and KLayout
 
 ```
 make sim MODE=high CORNER=typ     # S-parameters from 1 to 60 GHz and the 28 GHz noise figure
+make compress MODE=high           # the gain drop at -20 dBm in the high range (MODE=low in the low range)
 make layout                       # draw, DRC, LVS, extraction, every bench on it, the layout plot
 make test                         # draw, pytest, then signoff run on both configurations
 ```
 
 The Python packages are installed by `make sim`, `make test` and every other target that simulates, which run `python3 -m pip install -r requirements.txt` once and again whenever requirements.txt changes (build/python-packages.stamp). The benches run python3 from PATH, so where the system's python3 refuses to install packages, a virtual environment must be activated first.
 
-`make sim` takes MODE=high or low, CORNER=typ, slow, fast or hot, and TEMP to override the corner's temperature. TEMP is a number of degrees C from -40 to 85, the range of the models and the specification. make checks all three before it draws or simulates anything, and a bad value stops it with a one-line error that leaves build/ as it was. A TEMP in the environment is ignored, because it usually names a temporary folder. `make compress MODE=low` prints the gain drop at -20 dBm, and refuses MODE=high because the compression bench runs the low range only. `make model CORNER=typ` fits the model at that corner and prints its S21, noise figure and IIP3 in both ranges beside the transistors' S21 and noise figure. Every simulation target draws the core first, since the benches simulate its extraction, and each long target prints its run time as its first line.
+`make sim` takes MODE=high or low, CORNER=typ, slow, fast or hot, and TEMP to override the corner's temperature. TEMP is a number of degrees C from -40 to 85, the range of the models and the specification. make checks all three before it draws or simulates anything, and a bad value stops it with a one-line error that leaves build/ as it was. A TEMP in the environment is ignored, because it usually names a temporary folder. `make compress` runs the compression bench at the corner in the range that MODE names and prints the gain drop at -20 dBm. The locked gain_drop row judges the low range, which the sign-off run simulates. `make model CORNER=typ` fits the model at that corner and prints its S21, noise figure, IIP3 and phase change in both ranges beside the transistors'. Every simulation target draws the core first, since the benches simulate its extraction, and each long target prints its run time as its first line.
 
 `make sim` prints the S-parameters, Rollett K and abs(delta) of the chosen range and its noise figure at 28 GHz, and writes these folders. RUN is the corner, or the corner and the temperature when TEMP is given (slow_temp_-40.0).
 
@@ -140,54 +188,66 @@ Three records are too long for CI. Each writes a small CSV and PNG under doc/rec
 
 | target | what it runs | time on 8 shared cores |
 | --- | --- | --- |
-| make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 43 min |
-| make twotone | the model at the four corners (two-tone record, IIP3 and dynamic range), and one transistor two-tone run at typ in the low range at -30 and -25 dBm per tone as its check | about 12 min |
-| make datasheet | the noise figure from 24 to 32 GHz at the four corners, then doc/datasheet.md and its plots from the latest `signoff run signoff/lepstep.toml` and the records | under 1 min |
+| make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min at 6968675 with three jobs, while other runs shared the machine |
+| make twotone | the model at the four corners (two-tone record, IIP3 and dynamic range), and one transistor two-tone run at typ in the low range at -30 and -25 dBm per tone as its check | about 20 min (the model at four corners in under a minute, the transistor check 19 min while the compression sweep shared the machine, at 6968675) |
+| make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then doc/datasheet.md and its plots from the latest `signoff run signoff/lepstep.toml` and the records | @DATASHEETTIME@ |
 
-make datasheet refuses a sign-off run whose inputs differ from the tree.
+make datasheet refuses a sign-off run whose inputs differ from the tree, and noise runs older than the tree.
+
+The compression record (`make compress-sweep` at 6968675, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
 
 ## Model
 
-lepstep/model.py is a small-signal model written as its equations. Each HBT is a hybrid-pi (gm, r_pi, C_pi, C_mu, r_b, r_e, r_c and the substrate network) with r_b, r_e and r_c thermal noise and base and collector shot noise. Its values are the VBIC operating point that ngspice prints for every npn13G2 of the extracted core at the corner, with the resistances at the device's own temperature. The extraction renumbers HBTs that share their nets, so the model groups them by their base net. The coils come from the values, couplings and loss in netlist/lepstep_coils.spice, the switch is the on resistance or off capacitance measured at tert on the core, each kit capacitor and resistor between RF nets is measured alone at 28 GHz, and every wiring capacitor of the extraction that touches an RF net is placed. The input stage, the output stage and the transformer are each reduced to a noisy two-port and cascaded in scikit-rf, which gives S21, S11 and the noise figure from 1 to 60 GHz. vcc and the bias reference nodes are AC ground.
+lepstep/model.py is a small-signal model written as its equations. Each HBT is a hybrid-pi (gm, r_pi, C_pi, C_mu, r_b, r_e, r_c and the substrate network) with r_b, r_e and r_c thermal noise and base and collector shot noise. Its values are the VBIC operating point that ngspice prints for every npn13G2 of the extracted core at the corner, with the resistances at the device's own temperature. The extraction renumbers HBTs that share their nets, so the model groups them by their base net. The coils come from the values, couplings and loss in netlist/lepstep_coils.spice. Each switch of the range block is the impedance between its nets, measured on the core at 28 GHz in each range (lepstep/model_bench.py), so the tuning branch is the 68 fF capacitor in series with the tuning switch, on in the low range and off in the high range, and the output network is the 25 ohm resistor beside the output switch, then the 280 fF capacitor, with the shunt capacitance of sec and mo. Each kit capacitor and resistor between RF nets is measured alone at 28 GHz, and every wiring capacitor of the extraction that touches an RF net is placed. The input stage, the output stage and the transformer are each reduced to a noisy two-port and cascaded in scikit-rf, which gives S21, S11 and the noise figure from 1 to 60 GHz. vcc and the bias reference nodes are AC ground.
 
 The third-order terms of each HBT group (collector current, base current, base-emitter and base-collector charge) come from its transfer curves, a DC sweep of one device at its own collector-emitter voltage and temperature without self-heating. Each stage's IIP3 follows from the method of nonlinear currents on the whole linear network with the stage's HBTs nonlinear, so its degeneration and the impedances at 2f1 and f1-f2 are in it. The two stages combine as 1/IIP3 = 1/IIP3_in + 1/IIP3_out, referred to the input. The dynamic range is (2/3)(IIP3 - floor) with the floor -174 dBm/Hz + NF + 10 log10(100 MHz).
 
-At typ the model reads 16.41 and 9.58 dB against the transistors' 16.48 and 9.76 dB, and a noise figure of 2.22 and 2.34 dB against 2.39 and 2.50 dB, in the high and low range (the model bench of the sign-off run at 413ac0a). Its low-range IIP3 is -1.9 dBm. The transistor two-tone check (`make twotone` at 36f5ff7, doc/records/twotone.csv) reads -2.2 and -2.6 dBm at -30 and -25 dBm per tone, 0.3 to 0.7 dB below the model. The cascodes dominate it. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
+The model bench of the sign-off run at @RUN@ gives, beside the transistors:
 
-lepstep has no logic beyond the range inverter, which is a transistor block in the core, so there is no logic bench and no OpenROAD flow.
+| corner | S21 high, model / transistors | S21 low, model / transistors | noise figure high, model / transistors | phase change at 28 GHz, model / transistors |
+| --- | --- | --- | --- | --- |
+| typ | 15.73 / 15.82 dB | 9.99 / 10.01 dB | 2.19 / 2.36 dB | 0.65 / 0.73 deg |
+| slow | 16.43 / 16.42 dB | 10.40 / 10.29 dB | 1.89 / 2.14 dB | 1.72 / 1.79 deg |
+| fast | 16.78 / 17.08 dB | 11.41 / 11.68 dB | 1.46 / 1.56 dB | -0.42 / 0.14 deg |
+| hot | 14.09 / 13.93 dB | 7.81 / 7.61 dB | 3.16 / 3.41 dB | -0.11 / -0.35 deg |
+
+The model agrees with the transistors within 0.29 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.8 dBm at typ. The transistor two-tone check (`make twotone` at 6968675, doc/records/twotone.csv) reads -5.1 and -5.4 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model. The output stage dominates it (-3.7 dBm against the input stage's 2.0 dBm at typ in the low range). Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
+
+lepstep has no logic beyond the range block's inverters, which are transistors in the core, so there is no logic bench and no OpenROAD flow.
 
 ## Benches
 
-Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantiate lepstep_core and lepstep_coils themselves, so that signoff substitutes the extracted core and renames its labelled inner nets, and they read each stage's current on a zero-volt source in its emitter line. The bias and coupling block benches include their blocks' netlists and judge the schematic. Each deck feeds vcc from the corner's supply through a 0.5 nH, 0.5 ohm bond wire, draws 100 uA out of iref, and drives range through 1 kohm. The figures are computed from the written files by lepstep/post.py, which refuses a truncated or garbled file, a missing node, a NaN, and a log with a failed operating point or 'timestep too small'.
+Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantiate lepstep_core and lepstep_coils themselves, so that signoff substitutes the extracted core and renames its labelled inner nets, and they read each stage's current on a zero-volt source in its emitter line. The bias block bench includes its blocks' netlists and judges the schematic. Each deck feeds vcc from the corner's supply through a 0.5 nH, 0.5 ohm bond wire, draws 100 uA out of iref, and drives range through 1 kohm. The figures are computed from the written files by lepstep/post.py, which refuses a truncated or garbled file, a missing node, a NaN, and a log with a failed operating point or 'timestep too small'.
 
 | bench | analysis | figures |
 | --- | --- | --- |
-| sp | .sp from 1 to 60 GHz in 0.1 GHz steps, both ranges, written as Touchstone | S21 in both ranges, the step, the highest S11, lowest K, highest abs(delta), the least and greatest step and the highest S22 of each range over 26.5 to 29.5 GHz, the phase change between the ranges at 28 GHz |
-| noise | .noise at 28 GHz, both ranges | noise figure in both ranges and its change |
-| compress | transient, low range, tones at -40 and -20 dBm | gain drop, c1 and Q3 base swings, output stage current at both levels, input stage ac current ratio |
-| headroom | transient, both ranges, -20 dBm | highest and lowest Vce over every HBT, c2 swing, output and input stage ac current ratios |
+| sp | .sp from 1 to 60 GHz in 0.1 GHz steps, both ranges, written as Touchstone | S21 in both ranges, the step, the highest S11, lowest K, highest abs(delta), the least and greatest step and the step's flatness over 26.5 to 29.5 GHz, the phase change between the ranges at 28 GHz and its highest abs over the band, the highest S22 of each range over the band |
+| noise | .noise at 28 GHz, both ranges. Each ground pin sits on a bump parameter, next to nothing unless `--at bump=20e-12` gives the package | noise figure in both ranges and its change |
+| compress | transient, tones at -40 and -20 dBm, the low range unless range_high is set | gain drop, c1 and Q3 base swings, output stage current at both levels, input stage ac current ratio |
+| headroom | transient, both ranges, -20 dBm | highest and lowest Vce over every HBT, c2 swing, output and input stage ac current ratios, and each range switch's highest gate-drain, gate-source and drain-source voltage |
 | power | transient from the operating point, both ranges | DC power, each stage's current, the iref pin voltage |
 | function | transient, -40 dBm tone, range toggled at 5 ns | tone gain in both ranges and the step |
 | bias | operating point of the bias block with both stages and the coils as its load, and an ac test current into each reference node | stage currents, bias current, PMOS saturation margin, each reference node's impedance peak from 10 MHz to 5 GHz over its value at 1 kHz |
-| ground | .sp from 1 to 60 GHz, both ranges, in a package: both ports off-chip, each ground pin on its own 20 pH, then one shared inductance swept from 1 to 20 pH | lowest K and highest abs(delta), S21 in both ranges, highest S11, the largest shared inductance that keeps K above 1 |
+| ground | .sp from 1 to 60 GHz, both ranges, in a package: both ports off-chip, each ground pin on its own 20 pH, then one shared inductance swept from 5 to 100 pH | lowest K and highest abs(delta), S21 in both ranges, highest S11, the largest shared inductance that keeps K above 1 |
 | ripple | ac from 0.05 to 5 GHz, 1 V of ripple on the supply behind the bond wire, both ranges | transfer from vcc to rf_out at 0.1, 1 and 2.5 GHz and its highest, the output stage's current for 10 mV at 1 GHz |
-| coupling | ac analysis of the coils and the switch with a current into c2 | transimpedance in both ranges, the step, the effective coupling in both states, each coil's Q at 28 GHz, the c2 resonance |
-| model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21 and noise figure in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
+| coupling | ac analysis of the extracted core, biased, in each range, with a test current into c2, and of the coils with the range block's switches alone | transimpedance from c2 to rf_out in both ranges and the step, the c2 resonance in both ranges, the effective coupling in both states, each coil's Q at 28 GHz |
+| model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21, noise figure and phase change in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
 
-On the extraction, which simulates every MOS finger as its own device, one corner of a transient bench took 28 s (power) to 157 s (headroom), timed with `signoff sim` at typ while other runs shared the machine, and `bash .ci/run` on a fresh clone, with both sign-off runs, the model bench and the five planted faults, took 9 min 34 s on 8 cores at 3e74fb2.
+@CITIME@
 
-Five planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail.
+Six planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at @RUN@ each was caught:
 
-| fault | slip | must fail |
-| --- | --- | --- |
-| switch_gate_from_range | the switch gate tied to the range pin, past the inverter | gain_step (signoff/lepstep.toml) |
-| bias_bypass_missing | xcbypass1 left out of the input stage reference | bias_stability (signoff/lepstep.toml) |
-| interstage_cap_small | the interstage capacitor 5 um on a side instead of 12 um | s21_high (signoff/lepstep.toml) |
-| returns_on_core_ground | Le's and Ls's returns joined to the core's vss in the coil netlist | ground_stability (signoff/lepstep.toml) |
-| q1_emitter_off_strap | one Q1 half's emitter left off the emitter strap in the drawing | lvs (signoff/lepstep_core.toml) |
+| fault | slip | must fail | caught by |
+| --- | --- | --- | --- |
+| switch_gate_from_range | the coupling switch's gate tied to the range pin, past the inverter | gain_step (signoff/lepstep.toml) | gain_step 0.04 dB at fast |
+| tuning_switch_from_range | the tuning switch's gate tied to the range pin, so the tank is retuned in the wrong range | phase_change (signoff/lepstep.toml) | phase_change 52 deg at slow |
+| bias_bypass_missing | xcbypass1 left out of the input stage reference | bias_stability (signoff/lepstep.toml) | 3.14 at fast |
+| interstage_cap_small | the interstage capacitor 5 um on a side instead of 12 um | s21_high (signoff/lepstep.toml) | 6.7 dB at hot |
+| returns_on_core_ground | Le's and Ls's returns joined to the core's vss in the coil netlist | ground_stability (signoff/lepstep.toml) | 0.48 at fast |
+| q1_emitter_off_strap | one Q1 half's emitter left off the emitter strap in the drawing | lvs (signoff/lepstep_core.toml) | LVS: 7 npn13g2 in the layout against 6 in the schematic, and vb1 split |
 
 The noise figure follows the IEEE definition. The source is a plain 50 ohm resistor at the circuit temperature and the load is noiseless, so F = 1 + (vn² - 4kTR)/(4kT0R), with vn the input-referred noise density, T the circuit temperature and T0 = 290 K.
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and CI prints it. It holds four rows. coupling_shorted is the stretch row that three recorded attempts show out of reach. safe_input is the review's goal of -12 dBm of safe input in both ranges, not reached and not yet attempted: at fast every HBT stays under 1.5 V up to -15 dBm in the high range, where Q4 reads 1.50 V at -15 dBm and 1.57 V at -14 dBm, and up to -12 dBm in the low range (`make compress-sweep` at ef71a9f). The c2 swing that sets it follows the primary's impedance, which the phase-held ranges resize, so the attempts belong to that design. phase_held_ranges and standby are version 2's next two steps of the plan, not built yet. Both configurations end in SIGNOFF PASS on this tree. The crossed corners of the specification's ranges were run again at f6770ac and the gain step's 30 seeds at fast and hot at 36f5ff7 (doc/failures.rst and the results above). The --release runs were made on the design before the noise retune and have not been rerun; --release cannot pass while safe_input, phase_held_ranges and standby stand open. signoff runs no antenna rules on the drawn core. The design history is in doc/failures.rst and the review in doc/design_review.rst.
+signoff/pending lists what is not met or not built, and CI prints it. It holds three rows. coupling_shorted is the stretch row that four recorded attempts show out of reach (Coupling reached, above). safe_input is the fourth design review's goal of -12 dBm of safe input in both ranges: on this design every HBT stays under 1.5 V at fast up to -14 dBm in the high range and -13 dBm in the low range, with Q4's collector swing at c2 setting both, and no attempt to raise it has been made yet. standby is version 2's next step of the plan, not built yet. The crossed corners of the specification's ranges were last run at f6770ac, before the ranges were retuned and the output matched, and have not been run on this design. The --release runs were made on the design before the noise retune and have not been rerun; --release cannot pass while standby stands open. signoff runs no antenna rules on the drawn core. The design history is in Design failures (doc/failures.rst) and the review in Design review (doc/design_review.rst).
