@@ -125,7 +125,7 @@ The plan was reviewed before any design work by three independent passes that re
    * - 23
      - Finding 22: the datasheet's absolute maximum RF input printed the low range's figure, and the high range's Q4 reaches 1.5 V at -15 dBm at fast.
      - documents
-     - The generator takes the lower of both ranges. The goal of -12 dBm in both ranges is not reached: -15 dBm in the high range and -12 dBm in the low range at ef71a9f, and -14 and -13 dBm on the phase-held ranges at 6968675. It stands in signoff/pending with its best figure.
+     - The generator takes the lower of both ranges. The goal of -12 dBm in both ranges is not reached: -15 dBm in the high range and -12 dBm in the low range at ef71a9f, and -14 and -13 dBm on the phase-held ranges at d1fb170. It stands in signoff/pending with its best figure.
      - tests/test_datasheet.py (safe input in both orders of unequal values) and the compression record (make compress-sweep, doc/records/compress_sweep.csv).
    * - 24
      - Finding 23: the 60 fF capacitor across Q1's base and emitter cost about 0.85 dB of noise figure and 1.2 dB of S21 at hot for a linearity it no longer needed.

@@ -188,13 +188,13 @@ Three records are too long for CI. Each writes a small CSV and PNG under doc/rec
 
 | target | what it runs | time on 8 shared cores |
 | --- | --- | --- |
-| make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min at 6968675 with three jobs, while other runs shared the machine |
+| make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min on this design with three jobs, while other runs shared the machine |
 | make twotone | the model at the four corners (two-tone record, IIP3 and dynamic range), and one transistor two-tone run at typ in the low range at -30 and -25 dBm per tone as its check | about 20 min (the model at four corners in under a minute, the transistor check 19 min while the compression sweep shared the machine, at 6968675) |
 | make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then doc/datasheet.md and its plots from the latest `signoff run signoff/lepstep.toml` and the records | @DATASHEETTIME@ |
 
 make datasheet refuses a sign-off run whose inputs differ from the tree, and noise runs older than the tree.
 
-The compression record (`make compress-sweep` at 6968675, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
+The compression record (`make compress-sweep` recorded at d1fb170, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
 
 ## Model
 
@@ -211,7 +211,7 @@ The model bench of the sign-off run at @RUN@ gives, beside the transistors:
 | fast | 16.78 / 17.08 dB | 11.41 / 11.68 dB | 1.46 / 1.56 dB | -0.42 / 0.14 deg |
 | hot | 14.09 / 13.93 dB | 7.81 / 7.61 dB | 3.16 / 3.41 dB | -0.11 / -0.35 deg |
 
-The model agrees with the transistors within 0.29 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.8 dBm at typ. The transistor two-tone check (`make twotone` at 6968675, doc/records/twotone.csv) reads -5.1 and -5.4 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model. The output stage dominates it (-3.7 dBm against the input stage's 2.0 dBm at typ in the low range). Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
+The model agrees with the transistors within 0.29 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.8 dBm at typ. The transistor two-tone check (`make twotone` at 6968675, doc/records/twotone.csv) reads -5.05 and -5.38 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model. The output stage dominates it (-3.7 dBm against the input stage's 2.0 dBm at typ in the low range). Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
 
 lepstep has no logic beyond the range block's inverters, which are transistors in the core, so there is no logic bench and no OpenROAD flow.
 
