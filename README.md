@@ -20,7 +20,7 @@ The coils are lumped coupled inductors with a Q of 15 at 28 GHz. Each has the DC
 
 ## Results
 
-All figures are from `signoff run signoff/lepstep.toml` on this tree at @RUN@, whose verdict was SIGNOFF @VERDICT@. It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner. The goals of the fourth design review and of the phase-held ranges stand beside their rows.
+All figures are from `signoff run signoff/lepstep.toml` on this tree at 992b313, whose verdict was SIGNOFF PASS. It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner. The goals of the fourth design review and of the phase-held ranges stand beside their rows.
 
 | figure | typ | worst over corners | limit |
 | --- | --- | --- | --- |
@@ -103,7 +103,7 @@ The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayou
 
 The range block and the output network lie along the east edge. The fixed and tuning capacitors hang under the east end of the c2 bar, with the tuning switch below them and the coupling switch on the same ground bus, and the two inverters beside them. The output switch sits at the sec pin, with the output resistor beside it and the 280 fF capacitor over it, whose top plate runs north to the out pin. The plate bias resistors lie between the c2 bar and the vcc rail.
 
-`signoff run signoff/lepstep_core.toml` at @RUN@ finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 1079 fF of wiring capacitance (lepstep_core.wiring_fF in its report). Of it, 28.5 fF lies at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+`signoff run signoff/lepstep_core.toml` at 992b313 finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 1079 fF of wiring capacitance (lepstep_core.wiring_fF in its report). Of it, 28.5 fF lies at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
 | pin | drawn run to the devices | wire in the coil netlist |
 | --- | --- | --- |
@@ -190,11 +190,11 @@ Three records are too long for CI. Each writes a small CSV and PNG under doc/rec
 | --- | --- | --- |
 | make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min on this design with three jobs, while other runs shared the machine |
 | make twotone | the model at the four corners (two-tone record, IIP3 and dynamic range), and one transistor two-tone run at typ in the low range at -30 and -25 dBm per tone as its check | about 20 min (the model at four corners in under a minute, the transistor check 19 min while the compression sweep shared the machine, at 6968675) |
-| make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then doc/datasheet.md and its plots from the latest `signoff run signoff/lepstep.toml` and the records | @DATASHEETTIME@ |
+| make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then doc/datasheet.md and its plots from the latest `signoff run signoff/lepstep.toml` and the records | under 1 min (14 s at 992b313) |
 
 make datasheet refuses a sign-off run whose inputs differ from the tree, and noise runs older than the tree.
 
-The compression record (`make compress-sweep` recorded at d1fb170, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
+The compression record (`make compress-sweep`, recorded at d1fb170 on the design of this tree, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
 
 ## Model
 
@@ -202,7 +202,7 @@ lepstep/model.py is a small-signal model written as its equations. Each HBT is a
 
 The third-order terms of each HBT group (collector current, base current, base-emitter and base-collector charge) come from its transfer curves, a DC sweep of one device at its own collector-emitter voltage and temperature without self-heating. Each stage's IIP3 follows from the method of nonlinear currents on the whole linear network with the stage's HBTs nonlinear, so its degeneration and the impedances at 2f1 and f1-f2 are in it. The two stages combine as 1/IIP3 = 1/IIP3_in + 1/IIP3_out, referred to the input. The dynamic range is (2/3)(IIP3 - floor) with the floor -174 dBm/Hz + NF + 10 log10(100 MHz).
 
-The model bench of the sign-off run at @RUN@ gives, beside the transistors:
+The model bench of the sign-off run at 992b313 gives, beside the transistors:
 
 | corner | S21 high, model / transistors | S21 low, model / transistors | noise figure high, model / transistors | phase change at 28 GHz, model / transistors |
 | --- | --- | --- | --- | --- |
@@ -233,9 +233,9 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | coupling | ac analysis of the extracted core, biased, in each range, with a test current into c2, and of the coils with the range block's switches alone | transimpedance from c2 to rf_out in both ranges and the step, the c2 resonance in both ranges, the effective coupling in both states, each coil's Q at 28 GHz |
 | model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21, noise figure and phase change in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
 
-@CITIME@
+On the extraction, which simulates every MOS finger as its own device, `signoff run signoff/lepstep.toml` took 12 to 13 minutes at d1fb170 and 992b313 on 8 cores, with the six planted faults taking about 2 minutes of it.
 
-Six planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at @RUN@ each was caught:
+Six planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at 992b313 each was caught:
 
 | fault | slip | must fail | caught by |
 | --- | --- | --- | --- |
