@@ -233,7 +233,7 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | coupling | ac analysis of the extracted core, biased, in each range, with a test current into c2, and of the coils with the range block's switches alone | transimpedance from c2 to rf_out in both ranges and the step, the c2 resonance in both ranges, the effective coupling in both states, each coil's Q at 28 GHz |
 | model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21, noise figure and phase change in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
 
-On the extraction, which simulates every MOS finger as its own device, `signoff run signoff/lepstep.toml` took 12 to 13 minutes at d1fb170 and 992b313 on 8 cores, with the six planted faults taking about 2 minutes of it.
+On the extraction, which simulates every MOS finger as its own device, `signoff run signoff/lepstep.toml` took 12 to 13 minutes at d1fb170 and 992b313 on 8 cores while other runs shared the machine, with its five planted faults taking about 2 minutes of it. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the six planted faults, took 8 min 40 s on 8 cores at 37be300.
 
 Six planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at 992b313 each was caught:
 
