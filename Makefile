@@ -37,6 +37,7 @@ endif
 TIME_compress := about 4 minutes
 TIME_compress-sweep := about 75 minutes
 TIME_twotone := about 20 minutes
+TIME_turn-on := about 5 minutes
 TIME_datasheet := under 1 minute
 TIME_layout := about 5 minutes
 TIME_test := about 5 minutes
@@ -54,7 +55,7 @@ SWEEP_LEVELS := -40,-30,-20,-19,-18,-17,-16,-15,-14,-13,-12,-11,-10,-9,-8,-7,-6,
 SWEEP_JOBS ?= 3
 PACKAGES := build/python-packages.stamp
 
-.PHONY: sim compress compress-sweep layout draw layout-plot model twotone datasheet test plots
+.PHONY: sim compress compress-sweep layout draw layout-plot model twotone turn-on datasheet test plots
 
 sim: $(PACKAGES) draw
 	signoff sim $(CONFIG) sp --corner $(CORNER) --samples 0 $(AT)
@@ -115,6 +116,11 @@ twotone: $(PACKAGES) draw
 	-signoff sim $(CONFIG) model --corner typ,slow,fast,hot --samples 0 -j 2 --out build/records/model
 	-signoff sim bench/records.toml twotone --corner typ --samples 0 --out build/records/twotone
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/twotone_record.py build/records/model build/records/twotone
+
+# the gain and phase of a 28 GHz tone after en rises, at typ, outside CI
+turn-on: $(PACKAGES) draw
+	-signoff sim bench/records.toml turn_on --corner typ --samples 0 --out build/records/turn_on
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/en_record.py build/records/turn_on
 
 # doc/datasheet.md and its plots, generated from the latest signoff run of $(CONFIG) and the records.
 # the noise bench runs again with 20 pH on each ground pin, the ground bench's package

@@ -8,10 +8,12 @@ lepstep bias block with both stages as its load
 vsupply vcc 0 dc {vdd}
 vbias vccbias 0 dc {vdd}
 iref iref 0 dc 100u
-xbias iref vb1 vb2 vccbias 0 lepstep_bias
+ven endrive 0 dc {vdd}
+ren endrive en 1k
+xbias iref vb1 vb2 en en_b vccbias 0 lepstep_bias
 
 * both stages and the coils as loads, emitter currents on the e1 and e2 lines
-xinput lg e1_stage c1 vb1 vcc 0 lepstep_input
+xinput lg e1_stage c1 vb1 en_b vcc 0 lepstep_input
 xoutput c1 e2_stage c2 out rf_out vb2 vcc 0 lepstep_output
 vemitter1 e1_stage e1 dc 0
 vemitter2 e2_stage e2 dc 0

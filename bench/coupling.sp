@@ -6,6 +6,7 @@ lepstep coupling switch and load transformer
 vvcc vcc 0 {vdd}
 vrange_high range_high 0 {vdd}
 vrange_low range_low 0 0
+ven en_drive 0 {vdd}
 
 * the step is read on the design's own tank: the drawn core, biased, with a test current
 * into c2. q4, the fixed and switched tuning capacitors, the primary's load, the output
@@ -14,20 +15,22 @@ vrange_low range_low 0 0
 * loaded tank, high range
 ic2_high 0 c2_high dc 0 ac 1
 isink_high iref_high 0 100u
-xcore_high lg_high e1_high c1_high e2_high c2_high sec_high out_high tert_high vcc 0 range_pin_high iref_high lepstep_core
+xcore_high lg_high e1_high c1_high e2_high c2_high sec_high out_high tert_high vcc 0 range_pin_high en_pin_high iref_high lepstep_core
 xcoils_high in_high lg_high e1_high c1_high e2_high c2_high sec_high tert_high vcc 0 0 0 lepstep_coils
 rin_high in_high 0 50
 rload_high out_high 0 50
 rrange_high range_high range_pin_high 1k
+ren_high en_drive en_pin_high 1k
 
 * loaded tank, low range
 ic2_low 0 c2_low dc 0 ac 1
 isink_low iref_low 0 100u
-xcore_low lg_low e1_low c1_low e2_low c2_low sec_low out_low tert_low vcc 0 range_pin_low iref_low lepstep_core
+xcore_low lg_low e1_low c1_low e2_low c2_low sec_low out_low tert_low vcc 0 range_pin_low en_pin_low iref_low lepstep_core
 xcoils_low in_low lg_low e1_low c1_low e2_low c2_low sec_low tert_low vcc 0 0 0 lepstep_coils
 rin_low in_low 0 50
 rload_low out_low 0 50
 rrange_low range_low range_pin_low 1k
+ren_low en_drive en_pin_low 1k
 
 * the couplings and the swing test see the coils and the coupling switch alone: the
 * range block's tuning branch hangs on vcc and its output network on vss

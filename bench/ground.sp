@@ -13,9 +13,13 @@ isink iref 0 100u
 vrange rdrive 0 {vdd}
 rrange rdrive range 1k
 
+* en pin high through 1 kohm
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * core and coils, each ground pin on its own bump to the package ground. the
 * ports return off-chip, so every stage's return current crosses a bump
-xcore lg e1 c1 e2 c2 sec rf_out tert vcc vss range iref lepstep_core
+xcore lg e1 c1 e2 c2 sec rf_out tert vcc vss range en iref lepstep_core
 xcoils rf_in lg e1 c1 e2 c2 sec tert vcc vss vss_in vss_out lepstep_coils
 lbump vss shared 20p
 lbump_in vss_in shared 20p

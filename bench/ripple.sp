@@ -14,8 +14,12 @@ isink iref 0 100u
 vrange rdrive 0 {vdd}
 rrange rdrive range 1k
 
+* en pin high through 1 kohm
+ven endrive 0 {vdd}
+ren endrive en 1k
+
 * core and coils, with the stage currents read on the emitter lines
-xcore lg e1_core c1 e2_core c2 sec rf_out tert vcc 0 range iref lepstep_core
+xcore lg e1_core c1 e2_core c2 sec rf_out tert vcc 0 range en iref lepstep_core
 vemitter1 e1_core e1 dc 0
 vemitter2 e2_core e2 dc 0
 xcoils rf_in lg e1 c1 e2 c2 sec tert vcc 0 0 0 lepstep_coils

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three independent passes that read only the specification and the plan (cases 1 to 9). The landed schematic design was reviewed in a second round (cases 10 to 15), and the layout plan in a third (cases 16 to 20). Case 21 was found when the port table was checked against the bias block. Cases 22 to 28 are findings 21 to 26 and 30 of the fourth and fifth review rounds, on the signed-off design. Cases 29 to 34 are findings 27 to 29 of the fifth round and 32 to 34 of the sixth, taken with the phase-held ranges. Each case below held for the design as it then stood. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
+The plan was reviewed before any design work by three independent passes that read only the specification and the plan (cases 1 to 9). The landed schematic design was reviewed in a second round (cases 10 to 15), and the layout plan in a third (cases 16 to 20). Case 21 was found when the port table was checked against the bias block. Cases 22 to 28 are findings 21 to 26 and 30 of the fourth and fifth review rounds, on the signed-off design. Cases 29 to 34 are findings 27 to 29 of the fifth round and 32 to 34 of the sixth, taken with the phase-held ranges, and case 35 is finding 31, taken with standby. Each case below held for the design as it then stood. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
 
 .. list-table::
    :header-rows: 1
@@ -182,5 +182,10 @@ The plan was reviewed before any design work by three independent passes that re
      - coverage
      - The bench drives a test current into c2 of the extracted core in each range, with the core's fixed capacitor, tuning branch, output network and wiring in place, and its k tests use the range block's switches (Design failures, The coupling bench judged a tank of its own).
      - coupling_step (coupling bench) beside gain_step at every corner, in the README's results.
+   * - 35
+     - Finding 31: judging the turn-on with a 28 GHz tone at a 0.5 ps step would take about 45 minutes a corner on the extraction, past the CI budget.
+     - coverage
+     - The en bench was timed first. It judges turn_on and turn_off from a transient with no tone at a 10 ps step, by the stage currents and the reference nodes against a tolerance taken from ac runs at two stage currents, in about 2 minutes of CPU a corner on the extraction. The tone's settling is a record outside CI (make turn-on).
+     - project rows turn_on and turn_off (en bench) at every corner, the turn-on record at typ, and CI's wall time in the README.
 
 The two sizing changes from the plan, Le2 of 150 pH rather than 0.2 to 0.4 nH and the 420 ohm load across L1, were found sound in the second round. Le2 has since returned to 200 pH, inside the plan's range, to hold Q4's headroom on the extraction. The reasons for each are in doc/failures.rst.

@@ -418,3 +418,13 @@ The secondary's strap diluted the coupling
 ------------------------------------------
 
 The coil netlist first gave the secondary a 10 um wire at 5 um from sec to Ls, but the drawn sec pin reaches the output switch's fingers along a 1 um strap, about 10 um to their middle. Counted as 20 um at 3 um, that wire lowered the effective coupling with the third coil open from 0.662 to 0.637 at typ (0.636 at fast), below the coupling_open row's 0.65 (coupling bench on the schematic, k(p,s) = 0.88, rerun at 4fcf094 with the wire changed alone). k(p,s) between the coils is now 0.91, as in a broadside pair, and the sign-off run reads 0.657 at every corner.
+
+A narrow pass device slowed the turn-on at slow
+-----------------------------------------------
+
+The pass device between iref and the legs' gates was first 1 um wide. In standby the pull-up holds those gates, about 3 pF, at vcc, and at turn-on only the iref sink pulls them down to their working level through the pass device. At slow the input stage's current first reached 97% of its active value 133 ns after en rose, against 25 ns at typ (scratch deck of the bias block and both stages on the schematic, no tone). At 4 um it was 22 ns at slow, and at 10 um 16 to 21 ns at every corner, where the sink's current alone sets it, so the pass device is 10 um.
+
+The cascode node floated in standby
+-----------------------------------
+
+With every HBT off, the node between Q1's collectors and Q2's emitter had no DC path. Under -5 dBm at 28 GHz in standby at fast, Q2's base-emitter junction rectified the swing there and lifted the node, so Q1's peak collector-emitter voltage read 1.361 V after 6 ns on the schematic and still rose 0.21 mV/ns (standby overload bench), and a scratch run at a 1 ps step read 1.360, 1.375 and 1.389 V at 1, 100 and 300 ns. On the extraction it read 1.303 V and rose more slowly, since the wiring capacitance shrinks the swing, but it had not settled either. A 0.15 by 10 um NMOS from the node to vss, gated by en_b, now draws a few uA through Q2 in standby and holds the node one Vbe below vcc. Q1's peak then settles at 1.227 V on the schematic at fast, and the standby current rises by about 3 uA, to 9.8 uA at typ on the schematic.

@@ -569,30 +569,40 @@ mos pmos_l1_25x4 xmleg2a 52.91 22 25 1.38 1 4 1 nwell
 mos pmos_l1_26x4 xmleg2b 8 16 26 1.38 1 4 -1 nwell
 mos pmos_l1_5x4 xmdiodeb 44.98 16 5 1.38 1 4 -1 nwell
 mos pmos_l1_25x4 xmleg1b 52.91 16 25 1.38 1 4 -1 nwell
-rect poly 43.8 26.18 45.4 26.48
-rect poly 51.8 26.18 53.3 26.48
-rect poly 43.8 11.52 45.4 11.82
-rect poly 51.8 11.52 53.3 11.82
-gate 8 26.18 1
-gate 8 11.82 -1
 rect metal1 7.8 16.7 88.7 21.3
 rect nwell 6.5 9.4 88.2 28.6
 
-# iref: gate contacts and diode drains, out to the west edge
-stack 1 2 7.1 26 7.7 26.7
+# leg gates bridged over the diode's bar, contacted at the west end
+rect poly 43.54 26.18 43.84 27
+rect poly 43.54 26.7 53.55 27
+rect poly 53.25 26.18 53.55 27
+rect poly 43.54 11 43.84 11.82
+rect poly 43.54 11 53.55 11.3
+rect poly 53.25 11 53.55 11.82
+gate 8 26.18 1
+gate 8 11.82 -1
+
+# diode gates onto their own drains
+rect pc 47.81 26.25 47.97 26.41
+rect metal1 46.43 26.2 49.35 26.46
+rect pc 47.81 11.59 47.97 11.75
+rect metal1 46.43 11.54 49.35 11.8
+
+# iref: diode drains, joined over the diode, out to the west edge
 stack 1 2 47.5 26.93 50 27.43
-rect metal2 6 28 50.5 28.5
-rect metal2 7.1 26 7.7 28.5
-rect metal2 47.5 26.93 50 28.5
-stack 1 2 7.1 11.4 7.7 12.1
 stack 1 2 47.5 10.57 50 11.07
+rect metal2 47.5 9.5 50 27.43
 rect metal2 6 9.5 50.5 10
-rect metal2 7.1 9.5 7.7 12.1
-rect metal2 47.5 9.5 50 11.07
 rect metal2 6 9.5 6.6 49
 rect metal2 0.5 48 6.6 49
 stack 2 7 0.5 48 3.5 51
 pin iref metal7 0 48 3.5 51
+
+# mirror: leg gate contacts up the west side to the standby devices
+stack 1 2 7.1 26 7.7 26.7
+stack 1 2 7.1 11.4 7.7 12.1
+rect metal2 7.1 11.4 7.7 48.2
+name xbias_mirror metal2 7.1 33 7.7 35
 
 # ref1: leg drains up the west side to the input stage reference
 stack 1 3 20 26.93 24 27.43
@@ -608,6 +618,87 @@ rect metal4 75 26.93 79 45.8
 stack 1 4 30 10.57 32 11.07
 rect metal4 30 10.57 31 45.8
 rect metal4 30 45.2 149.8 45.8
+
+# standby devices between the multiplier's decoupling and xcin: the nmos row over the
+# ground plane's top row, the pmos row and the pass device in one n-well above it
+place pmos_10 xpass 8.6 47.6
+place pmos_1 xoff 10.4 47.6
+place pmos_1 xenp 12 47.6
+place nmos_0p5 xenn 12 43.6
+place nmos_1 xpd1 9.6 43.6
+place nmos_1 xpd2 31.6 43.6
+rect nwell 8.2 47 13.3 58
+foreach x {9.6 12 31.6} {
+    rect metal1 [expr {$x + 0.07}] 43 [expr {$x + 0.23}] 43.7
+}
+
+# pmos sources to a supply bus, fed up between the decoupling capacitors
+rect metal1 10.98 48.5 11.14 49.3
+rect metal1 12.07 48.5 12.23 49.3
+rect metal1 9.8 49.2 44.3 50.2
+rect nsd 9.9 49.45 13 49.95
+rect nsc 10.07 49.62 12.83 49.78
+stack 1 3 43.3 49.2 44.3 50.2
+rect metal3 43.3 20.8 44.3 50.2
+
+# pass device: iref on its west strip, mirror on its east strip with xoff's drain
+rect metal1 6 48.5 8.83 48.9
+stack 1 2 6 48.4 6.6 49
+rect metal1 9.18 47.7 10.63 48.2
+stack 1 2 9.5 47.7 10.1 48.2
+rect metal2 7.1 47.7 10.1 48.2
+
+# en on xoff's and the inverter's gates
+rect poly 10.74 46.85 10.87 47.5
+rect poly 12.34 44.2 12.47 47.5
+rect poly 10.74 46.85 12.47 47.15
+rect poly 11.33 46.8 11.83 47.3
+rect pc 11.5 46.97 11.66 47.13
+stack 1 2 11.33 46.8 11.83 47.3
+rect metal2 11.33 46.8 11.83 54.6
+rect metal2 0.5 54 11.83 54.6
+stack 2 7 0.5 54 3.5 57
+pin en metal7 0 54 3.5 57
+
+# en_b from the inverter's drains to the pass and pull-down gates
+rect metal1 12.58 44 12.74 47.7
+stack 1 2 12.58 45.95 13.08 46.45
+rect poly 8.94 46.2 9.07 47.5
+rect poly 9.94 44.7 10.07 46.2
+rect poly 31.94 44.7 32.07 46.2
+foreach x {8.6 9.6 31.6} {
+    rect poly [expr {$x + 0.15}] 45.95 [expr {$x + 0.65}] 46.45
+    rect pc [expr {$x + 0.32}] 46.12 [expr {$x + 0.48}] 46.28
+    stack 1 2 [expr {$x + 0.15}] 45.95 [expr {$x + 0.65}] 46.45
+}
+rect metal2 8.75 45.95 32.25 46.45
+name xbias_en_b metal2 20 45.95 22 46.45
+
+# pull-down drains onto the ref1 riser and the ref2 run
+stack 1 3 10.18 43.9 10.7 44.4
+rect metal3 4.6 43.9 10.7 44.4
+rect metal1 32.18 44.5 32.34 45.7
+stack 1 4 32.18 45.2 32.7 45.7
+
+# standby sink north of q2, its drain in the gap between the q1 and q2 rings
+# the channel sits as low as the source contact's Metal1 space to the cascode base bar
+# allows, and the drain 1.21 um from q1's TRANS, to keep the q1c stub short
+place nmos_l10_0p15 xsink 68.35 92.16
+stack 1 2 68.35 92.06 68.85 92.56
+rect metal2 68.35 87.7 68.85 92.56
+
+# source and its tap onto q2's ring tie
+rect metal1 78.8 92.18 92.3 92.68
+ptap 80 92.18 82 92.68
+rect metal1 91.5 89.5 92.3 92.68
+
+# en_b from the bias block's run, up between the rings to the gate
+rect metal2 32.25 45.95 70.75 46.45
+stack 2 3 70.25 45.95 70.75 46.45
+rect metal3 70.25 45.95 70.75 93.05
+rect poly 70.25 92.5 70.75 93.05
+rect pc 70.42 92.72 70.58 92.88
+stack 1 3 70.25 92.55 70.75 93.05
 
 # south side: cascode base capacitor over the vb2 isolation resistor
 place cmim_26 xccb2 88 5.5

@@ -48,6 +48,9 @@ cells = {
                            "ng": round(float(sized["xtune", "w"][:-1]) / 4)}),
     "nmos_0p5": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": 1}),
     "pmos_1": ("pmos", {"w": "1u", "l": "0.13u", "ng": 1}),
+    "nmos_1": ("nmos", {"w": "1u", "l": "0.13u", "ng": 1}),
+    "pmos_10": ("pmos", {"w": "10u", "l": "0.13u", "ng": 1}),
+    "nmos_l10_0p15": ("nmos", {"w": "0.15u", "l": "10u", "ng": 1}),
 
     # multiplier halves: the diode in two of 5 fingers, each leg in 26 and 25, which lvs merges
     "pmos_l1_5x4": ("pmos", {"w": "20u", "l": "1u", "ng": 5}),

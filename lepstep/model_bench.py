@@ -326,7 +326,7 @@ def range_block(simulator, core, passive):
     probe = simulator.folder / "probe.spice"
     probe.write_text(probe_core(simulator.netlist, core))
     pins = {"lg": "0", "e1": "0", "c1": "vcc", "e2": "0", "c2": "c2", "sec": "sec", "out": "out", "tert": "tert",
-            "vcc": "vcc", "vss": "0", "range": "range", "iref": "iref"}
+            "vcc": "vcc", "vss": "0", "range": "range", "en": "en", "iref": "iref"}
     missing = [port for port in core["ports"] if port not in pins]
     if missing:
         raise MeasurementError(f"{CORE}: no probe pin for {', '.join(missing)}")
@@ -341,6 +341,8 @@ vsupply vcc 0 {{vdd}}
 isink iref 0 100u
 vrange rdrive 0 {{vdd}}
 rrange rdrive range 1k
+ven endrive 0 {{vdd}}
+ren endrive en 1k
 xcore {" ".join(pins[port] for port in core["ports"])} {" ".join(BEYOND)} {CORE}_probe
 vc2 c2 0 {{vdd}}
 vout out 0 0

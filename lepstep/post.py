@@ -65,6 +65,29 @@ SWITCHES = {
 INPUT_CURRENT = "i(vemitter1)"
 OUTPUT_CURRENT = "i(vemitter2)"
 
+# en bench, with its 28 ghz ac runs at the nominal reference and one 5% lower
+REFERENCES = ("v(xcore.xbias.ref1)", "v(xcore.xbias.ref2)")
+SINK = 100e-6
+REFERENCE_RUNS = ("nominal", "reduced")
+GAIN_BAND_DB = 0.5
+PHASE_BAND_DEG = 5.0
+EN_STOP = 141e-9
+EN_EDGE = 0.1e-9
+EN_FINAL = 10e-9
+EN_HOLD = 20e-9
+OFF_FRACTION = 0.01
+STANDBY_WINDOW = 5e-9
+STANDBY_DRIFT = 0.2e-6
+STANDBY_LOW_STOP = 12e-9
+# the active state after turn-on must match the one before standby to a tenth of the tolerance
+RETURN_FRACTION = 0.1
+
+# standby overload bench. a peak that still rises 0.05 mV/ns gains 50 mV over a
+# microsecond of standby, so it is refused as unsettled. a falling peak is kept, since
+# its last window bounds it from above
+OVERLOAD_STOP = 6e-9
+OVERLOAD_DRIFT = 0.05e-3 / 1e-9
+
 # supply ripple bench, 1 V of ripple behind the bond wire
 RIPPLE_POINTS = {"0p1ghz": 0.1e9, "1ghz": 1e9, "2p5ghz": 2.5e9}
 RIPPLE_BAND = (0.05e9, 5e9)
@@ -287,6 +310,210 @@ def twotone(run):
     report("product_slope", product_slope(pins, products))
 
 
+def window_mean(time, values, start, stop, points=1001):
+    if start < time[0] or stop > time[-1] or not stop > start:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    return float(np.mean(np.interp(np.linspace(start, stop, points), time, values)))
+
+
+def en_edges(time, en):
+    """Mid-edge times of en's one fall and one rise."""
+    if not en[0] > 0:
+        raise MeasurementError("en does not start high")
+    above = en > en[0] / 2
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if len(changes) != 2 or not above[changes[0]] or above[changes[1]]:
+        raise MeasurementError(f"en crosses its mid level {len(changes)} times, not once down and once up")
+    edges = []
+    for i in changes:
+        fraction = (en[0] / 2 - en[i]) / (en[i + 1] - en[i])
+        edges.append(float(time[i] + fraction * (time[i + 1] - time[i])))
+    return edges
+
+
+def settle_time(time, values, final, band, start, stop):
+    """Time from which values stay within band of final, from start until stop."""
+    keep = np.flatnonzero((time >= start) & (time <= stop))
+    outside = keep[np.abs(values[keep] - final) > band]
+    if outside.size == 0:
+        return start
+    i = outside[-1]
+    if i == keep[-1]:
+        raise MeasurementError(f"still outside {band:g} of {final:g} at {time[i]:g} s")
+    bound = final + np.sign(values[i] - final) * band
+    fraction = (bound - values[i]) / (values[i + 1] - values[i])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+def at_tone(path):
+    table = read_table(path, ["s21_db", "s21_deg"], end=TONE, min_rows=1)
+    if len(table["frequency"]) != 1 or abs(table["frequency"][0] - TONE) > 1e-6 * TONE:
+        raise MeasurementError(f"{path}: holds no single point at {TONE:g} Hz")
+    return float(table["s21_db"][0]), float(table["s21_deg"][0])
+
+
+def en_tolerance(run):
+    """Percent of stage current, and volts on each reference node, that move the 28 GHz gain
+    by GAIN_BAND_DB or its phase by PHASE_BAND_DEG, whichever is fewer."""
+    bias = read_table(run / "en_bias.txt", [INPUT_CURRENT, OUTPUT_CURRENT, *REFERENCES])
+    if len(bias["i-sweep"]) != 2 or not bias["i-sweep"][0] < bias["i-sweep"][1]:
+        raise MeasurementError(f"{run / 'en_bias.txt'}: not the reduced and the nominal reference, in that order")
+
+    # both stages move together, so one tolerance covers both
+    shares = [100 * (1 - bias[name][0] / bias[name][1]) for name in (INPUT_CURRENT, OUTPUT_CURRENT)]
+    if min(shares) < 1:
+        raise MeasurementError(f"the stage currents move {min(shares):.3g}% with the reference, so they do not follow it")
+    share = float(np.mean(shares))
+    report("current_change_pct", share)
+
+    limits = []
+    for mode in ("high", "low"):
+        (gain, phase), (gain_reduced, phase_reduced) = (at_tone(run / f"en_{mode}_{label}.txt") for label in REFERENCE_RUNS)
+        gain_slope = (gain - gain_reduced) / share
+        phase_slope = ((phase - phase_reduced + 180) % 360 - 180) / share
+        report(f"active_s21_{mode}_db", gain)
+        report(f"gain_per_pct_{mode}_db", gain_slope)
+        report(f"phase_per_pct_{mode}_deg", phase_slope)
+        limits += [GAIN_BAND_DB / abs(gain_slope) if gain_slope else np.inf,
+                   PHASE_BAND_DEG / abs(phase_slope) if phase_slope else np.inf]
+    tolerance = min(limits)
+    if not np.isfinite(tolerance):
+        raise MeasurementError("neither gain nor phase moves with the stage current")
+
+    bands = []
+    for name in REFERENCES:
+        slope = abs(bias[name][1] - bias[name][0]) / share
+        if not slope > 0:
+            raise MeasurementError(f"{name} does not move with the reference")
+        bands.append(tolerance * slope)
+    return tolerance, bands
+
+
+def en(run):
+    tolerance, reference_bands = en_tolerance(run)
+    report("tolerance_pct", tolerance)
+    for name, band in zip(("ref1", "ref2"), reference_bands):
+        report(f"{name}_tolerance_mv", 1e3 * band)
+
+    table = read_table(run / "en_tran.txt", ["v(en)", "i(vsupply)", INPUT_CURRENT, OUTPUT_CURRENT, *REFERENCES], end=EN_STOP)
+    time = table["time"]
+    fall, rise = en_edges(time, table["v(en)"])
+    end = time[-1]
+
+    # active state before en falls
+    if fall - EN_EDGE < time[0] + 1e-12:
+        raise MeasurementError("en falls before the active state is recorded")
+    stages = (INPUT_CURRENT, OUTPUT_CURRENT)
+    active = {name: window_mean(time, table[name], time[0], fall - EN_EDGE) for name in (*stages, *REFERENCES)}
+    for name in stages:
+        if not active[name] > 0:
+            raise MeasurementError(f"{name} is {active[name]:g} A before en falls")
+    report("input_stage_ma", 1e3 * active[INPUT_CURRENT])
+    report("output_stage_ma", 1e3 * active[OUTPUT_CURRENT])
+
+    # turn-off, each stage below 1% of its active current until en rises
+    offs = []
+    for name in stages:
+        try:
+            settled = settle_time(time, table[name], 0.0, OFF_FRACTION * active[name], fall, rise - EN_EDGE)
+        except MeasurementError as error:
+            raise MeasurementError(f"{name} never turns off: {error}") from None
+        if rise - EN_EDGE - settled < EN_HOLD:
+            raise MeasurementError(f"{name} turns off only {1e9 * (rise - settled):.3g} ns before en rises")
+        offs.append(settled - fall)
+    report("turn_off_ns", 1e9 * max(offs))
+
+    # standby current over the last window before en rises, once it has stopped moving
+    supply = -table["i(vsupply)"]
+    stop = rise - EN_EDGE
+    if stop - 2 * STANDBY_WINDOW < fall + max(offs):
+        raise MeasurementError("standby is too short to read its current after turn-off")
+    last = window_mean(time, supply, stop - STANDBY_WINDOW, stop)
+    before = window_mean(time, supply, stop - 2 * STANDBY_WINDOW, stop - STANDBY_WINDOW)
+    if abs(last - before) > STANDBY_DRIFT:
+        raise MeasurementError(f"standby current still moves {1e6 * (last - before):.3g} uA in {1e9 * STANDBY_WINDOW:g} ns")
+    high = last - SINK
+
+    # the low range's standby, held from its operating point
+    low_table = read_table(run / "en_standby_low_tran.txt", ["i(vsupply)"], end=STANDBY_LOW_STOP)
+    low_time, low_supply = low_table["time"], -low_table["i(vsupply)"]
+    low_stop = low_time[-1]
+    low_last = window_mean(low_time, low_supply, low_stop - STANDBY_WINDOW, low_stop)
+    low_before = window_mean(low_time, low_supply, low_stop - 2 * STANDBY_WINDOW, low_stop - STANDBY_WINDOW)
+    if abs(low_last - low_before) > STANDBY_DRIFT:
+        raise MeasurementError(f"low range standby current still moves {1e6 * (low_last - low_before):.3g} uA in {1e9 * STANDBY_WINDOW:g} ns")
+    report("standby_current_high_ua", 1e6 * high)
+    report("standby_current_low_ua", 1e6 * (low_last - SINK))
+    report("standby_current_ua", 1e6 * max(high, low_last - SINK))
+
+    # turn-on, both stages and both reference nodes within their tolerance of the final state
+    ons = {}
+    bands = {name: tolerance / 100 * active[name] for name in stages}
+    bands.update(zip(REFERENCES, reference_bands))
+    for name, band in bands.items():
+        final = window_mean(time, table[name], end - EN_FINAL, end)
+        if abs(final - active[name]) > RETURN_FRACTION * band:
+            raise MeasurementError(f"{name} settles at {final:g}, not at its active {active[name]:g}")
+        try:
+            settled = settle_time(time, table[name], final, band, rise, end)
+        except MeasurementError as error:
+            raise MeasurementError(f"{name} never settles after en rises: {error}") from None
+        if end - settled < EN_HOLD:
+            raise MeasurementError(f"{name} settles only {1e9 * (end - settled):.3g} ns before the run ends")
+        ons[name] = settled - rise
+    for label, name in zip(("input", "output", "ref1", "ref2"), bands):
+        report(f"turn_on_{label}_ns", 1e9 * ons[name])
+    report("turn_on_ns", 1e9 * max(ons.values()))
+
+    # 28 ghz isolation in standby
+    standby = [at_tone(run / f"en_standby_{mode}.txt")[0] for mode in ("high", "low")]
+    report("standby_s21_high_db", standby[0])
+    report("standby_s21_low_db", standby[1])
+    report("standby_s21_db", highest(standby))
+
+
+def standby_overload(run):
+    switch_nets = [net for nets in SWITCHES.values() for net in nets if net]
+    nets = sorted({net for pair in HBTS.values() for net in pair} | set(switch_nets))
+    span = PERIODS / TONE
+    peaks, stresses = {}, {}
+    for mode in ("high", "low"):
+        table = read_table(run / f"standby_overload_{mode}.txt", nets, end=OVERLOAD_STOP)
+        time = table["time"]
+        if time[-1] - 2 * span < time[0]:
+            raise MeasurementError(f"standby_overload_{mode}.txt: shorter than two windows of {PERIODS} periods")
+        last = time >= time[-1] - span
+        before = (time >= time[-1] - 2 * span) & ~last
+
+        # every peak settled, from one window to the next
+        windows = {}
+        for name, (collector, emitter) in HBTS.items():
+            vce = table[collector] - table[emitter]
+            windows[name] = (vce[before].max(), vce[last].max())
+        stress_before, stress_last = switch_stress(table, before), switch_stress(table, last)
+        for name in SWITCHES:
+            windows[f"{name} switch"] = (stress_before[name], stress_last[name])
+        for name, (early, late) in windows.items():
+            drift = (late - early) / span
+            if drift > OVERLOAD_DRIFT:
+                raise MeasurementError(
+                    f"{name} peak of {late:.4g} V in the {mode} range still rises {1e-6 * drift:.3g} mV/ns, so it has not settled"
+                )
+
+        for name in HBTS:
+            peaks[name] = max(peaks.get(name, -np.inf), windows[name][1])
+        for name in SWITCHES:
+            stresses[name] = max(stresses.get(name, 0.0), windows[f"{name} switch"][1])
+        report(f"vce_peak_{mode}_v", highest([windows[name][1] for name in HBTS]))
+
+    for name, value in peaks.items():
+        report(f"{name}_vce_peak_v", value)
+    report("vce_peak_v", highest(list(peaks.values())))
+    for name, value in stresses.items():
+        report(f"{name}_switch_stress_v", value)
+    report("switch_stress_v", highest(list(stresses.values())))
+
+
 BENCHES = {
     "sp": sp,
     "ground": ground,
@@ -298,6 +525,8 @@ BENCHES = {
     "function": function,
     "ripple": ripple,
     "twotone": twotone,
+    "en": en,
+    "standby_overload": standby_overload,
 }
 
 

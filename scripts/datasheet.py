@@ -103,6 +103,17 @@ PACKAGE = [
 ]
 
 
+# standby figures: label, bench, printed figure, unit, format, the rows that bind it
+STANDBY = [
+    ("supply current in standby, iref sink excluded, both ranges", "en", "standby_current_ua", "uA", "{:.2f}", ("standby_current", "standby_current_hot")),
+    ("turn-on time from en rising", "en", "turn_on_ns", "ns", "{:.1f}", ("turn_on",)),
+    ("turn-off time from en falling", "en", "turn_off_ns", "ns", "{:.1f}", ("turn_off",)),
+    ("S21 at 28 GHz in standby, both ranges", "en", "standby_s21_db", "dB", "{:.1f}", ("standby_isolation",)),
+    ("highest HBT collector-emitter voltage, -5 dBm at rf_in in standby", "standby_overload", "vce_peak_v", "V", "{:.2f}", ("standby_overload",)),
+    ("highest range switch voltage, -5 dBm at rf_in in standby", "standby_overload", "switch_stress_v", "V", "{:.2f}", ("standby_overload_switches",)),
+]
+SINK_A = 100e-6
+
 def fail(message):
     raise MeasurementError(message)
 
@@ -461,6 +472,9 @@ def main():
     twotone, twotone_title = read_records("twotone.csv", "twotone")
     ranges, ranges_title = read_records("dynamic_range.csv", "twotone")
     package = package_table()
+    standby, standby_power = standby_table(bounds, corners)
+    turn_on, turn_on_title = read_records("turn_on.csv", "turn-on")
+    tone_settle = tone_settling(turn_on)
     band_worst = band_noise_worst()
 
     gain_step = bounds["gain_step"]["row"]
@@ -525,6 +539,9 @@ def main():
         nf_band=nf_band, nf_band_ghz=nf_frequency / 1e9, nf_band_corner=nf_corner, nf_band_mode=nf_mode,
         nf_at_28=printed("noise", nf_corner)[f"nf_{nf_mode}_db"], nf_bound=bounds["nf_high"]["row"]["max"],
         corners=corner_table(corners),
+        standby=standby, standby_power_typ=standby_power.get("typ", float("nan")),
+        tone_settle=tone_settle, turn_on_commit=title_commit(turn_on_title),
+        turn_on_vintage=vintage([title_commit(turn_on_title)]),
         pending="\n".join(f"| {key} | {reason.strip()} |" for key, reason in pending) or "| none | |",
     )
     (ROOT / "doc/datasheet.md").write_text(text)
@@ -661,6 +678,55 @@ def twotone_table(records):
     return "\n".join(lines)
 
 
+def tone_settling(records):
+    """The time after en rises from which the tone's gain and phase stay within 0.5 dB and 5 degrees."""
+    failed = [row["status"] for row in records if row["status"] != "ok"]
+    if failed or not records:
+        fail(f"the turn-on record holds no settled run: {failed[0] if failed else 'no rows'}")
+    outside = [float(row["time_ns"]) for row in records
+               if abs(float(row["gain_db"])) > 0.5 or abs(float(row["phase_deg"])) > 5.0]
+    later = [float(row["time_ns"]) for row in records if not outside or float(row["time_ns"]) > max(outside)]
+    if not later:
+        fail("the tone of the turn-on record never settles within 0.5 dB and 5 degrees")
+    return min(later)
+
+
+def bench_corners(bench):
+    """The corners at which the sign-off run simulated a bench."""
+    corners = [corner for corner in CORNERS if (RUN / "spec" / bench / corner).is_dir()]
+    if not corners:
+        fail(f"the sign-off run holds no {bench} bench")
+    return corners
+
+
+def standby_table(bounds, corners):
+    """The standby figures over the corners that ran them, with the bounds of their rows, and the standby power."""
+    supply = {corner["name"]: corner["vdd"] for corner in corners}
+    lines = ["| parameter | min | typ | max | limit | unit |", "| --- | --- | --- | --- | --- | --- |"]
+    current = {}
+    for label, bench, name, unit, style, row_names in STANDBY:
+        by_corner = {corner: figure(printed(bench, corner), name, f"the {bench} bench at {corner}") for corner in bench_corners(bench)}
+        if bench == "en" and name == "standby_current_ua":
+            current = by_corner
+        for row_name in row_names:
+            if row_name not in bounds:
+                fail(f"no row {row_name} in the limits or the project's rows")
+        limit = "; ".join(bounds[row_name]["limit"] for row_name in row_names)
+        if len(by_corner) == 1:
+            corner, value = next(iter(by_corner.items()))
+            cells = ["", "", f"{style.format(value)} ({corner})"]
+        else:
+            cells = spread(by_corner, style)
+        lines.append(f"| {label} | {' | '.join(cells)} | {limit} | {unit} |")
+    if set(current) - set(supply):
+        fail(f"no supply for the corners {', '.join(sorted(set(current) - set(supply)))}")
+    power = {corner: value * supply[corner] for corner, value in current.items()}
+    lines.append(f"| power in standby, iref sink excluded | {' | '.join(spread(power, '{:.1f}'))} | figure | uW |")
+    sink = {corner: SINK_A * 1e6 * supply[corner] for corner in current}
+    lines.append(f"| power of the iref sink's current from vcc, if it is left on | {' | '.join(spread(sink, '{:.0f}'))} | figure | uW |")
+    return "\n".join(lines), power
+
+
 TEMPLATE = """# lepstep datasheet
 
 Generated by `make datasheet` (scripts/datasheet.py) from the sign-off run of signoff/lepstep.toml at {commit}, whose verdict was SIGNOFF {verdict}, from the package noise run and the noise sweep that `make datasheet` runs, and from the records in doc/records. Do not edit by hand.
@@ -693,7 +759,7 @@ The core holds both stages, the range block (the coupling, tuning and output swi
 - noise figure of {nf_typ:.2f} dB at 28 GHz in the high range (typ)
 - input and output matched to 50 ohm in both ranges, with S11 at most {s11_worst:.1f} dB ({s11_package_worst:.1f} dB in a package) and S22 at most {s22_worst:.1f} dB from 26.5 to 29.5 GHz at every corner
 - rf_in and rf_out DC blocked inside the core
-- {dc_power:.1f} mW from 1.5 V (typ), one CMOS pin for the range
+- {dc_power:.1f} mW from 1.5 V (typ), one CMOS pin for the range and one for standby, {standby_power_typ:.1f} uW in standby (typ, iref sink excluded)
 
 ## Pins
 
@@ -705,6 +771,7 @@ The core holds both stages, the range block (the coupling, tuning and output swi
 | vss_out | at Ls | supply | return of the secondary Ls, on its own bump |
 | iref | TopMetal2, west | input | bias reference, 100 uA drawn out of the pin to ground |
 | range | TopMetal2, east | input | CMOS level, high selects the high range |
+| en | TopMetal2, west | input | CMOS level, high is active and low is standby |
 | lg | TopMetal2, west | RF | cold end of Lg, the RF input through the core's DC block |
 | e1 | TopMetal2, west | RF | Q1 emitters, to Le |
 | c1 | TopMetal2, north | RF | first stage output, to L1 |
@@ -721,6 +788,7 @@ rf_in is the outer end of Lg and rf_out is the core's out pin, in a 50 ohm syste
 - vss, vss_in and vss_out must each reach the package or board ground on their own bump or via, and must not be joined on the die. vss carries the core's current, the decoupling's return and the local loops of Le2 and L3. vss_in carries only the input stage's emitter current through Le, and vss_out only the secondary's current, which closes through the load. The input match assumes {bump_ph:.0f} pH of bump on vss_in in series with Le's {le_ph:.0f} pH, and the package table below gives S11 with and without it. With both ports returned off the die and {bump_ph:.0f} pH on each pin, the lowest Rollett K is {package_k:.1f} ({package_k_corner}). Joined on one shared bump, the pins keep K above 1 only up to {shared:.0f} pH at {shared_corner} (ground.shared_bump_max_ph), because the output loop's current then crosses Le's return and feeds back into the input stage.
 - iref must sink 100 uA to ground. The pin sits one PMOS gate voltage below vcc (0.3 to 1.0 V, the iref_pin row). A source that pushes current into the pin holds it at vcc and leaves both stages unbiased.
 - range is a CMOS input on the vcc domain. At vcc the high range is selected, with the coupling and tuning switches off and the output switch shorting the 25 ohm resistor. At 0 V the coupling switch shorts L3, the tuning switch returns the 68 fF capacitor to vss and the output switch opens. Two minimum inverters drive the three gates, each through about 4.7 kohm of rppd, and the benches drive the pin through 1 kohm with 100 ps edges.
+- en is a CMOS input on the vcc domain, the gate of a minimum inverter. At vcc the amplifier is active. At 0 V the PMOS multiplier's legs are off and both bias reference nodes are pulled to vss, so every HBT is off (Standby, below). The benches drive the pin through 1 kohm with 100 ps edges.
 - The core carries 9.6 pF of supply decoupling (four 2.4 pF MIM capacitors). Two of them reach vcc through 29 ohm of rppd each, which damps the ring of the bond wire against the decoupling near 2.5 GHz, and two are undamped to hold vcc at 28 GHz. The integrator adds the bond wire or bump to the supply and its off-chip decoupling. Every figure here was simulated with 0.5 nH and 0.5 ohm of bond wire to an ideal supply. The supply ripple rows give the transfer from ripple behind that bond wire to rf_out.
 - The coils are lumped in netlist/lepstep_coils.spice with a Q of 15 at 28 GHz and top-metal DC resistance. Each path's inductance includes the wire from the core pin, and the transformer's coupling is {k_ps:.2f} between the primary and the secondary ({coupling_open:.2f} from c2 to rf_out with the wires, typ). A drawn coil set must be extracted and checked against these values.
 
@@ -739,6 +807,16 @@ The gain step over {mismatch_count} fixed-seed mismatch samples at typ runs from
 The sp and noise benches return every ground pin to an ideal ground. In a package, with both ports returned off the die and {bump_ph:.0f} pH on each ground pin, S21 and S11 come from the ground bench of the same sign-off run, and the noise figure from `make datasheet`'s package noise run, the noise bench at the four corners with `--at bump={bump_ph:.0f}e-12`. The ideal rows are the sp and noise benches of the sign-off run.
 
 {package}
+
+## Standby
+
+A time-division duplex array turns its receivers off while it transmits. With en at 0 V the pass device parts the legs' gates from iref and a pull-up takes them to vcc, so both legs of the PMOS multiplier are off, and two NMOS pull-downs take the reference nodes to vss, with vb1 and vb2 following through the 1.5 kohm isolation resistors. Every HBT is then off. The diode device keeps its gate and drain on iref, so the pin stays one PMOS gate voltage below vcc and the external sink's 100 uA still flows from vcc, which the integrator may turn off as well. The range block has no enable. It follows range in both states, so en and range may change together, and the amplifier settles in the new range once it has turned on. With en low while the supply comes up, the pull-up holds the legs' gates at vcc and the pull-downs hold the reference nodes at vss, so no HBT conducts. The figures come from the en bench of the sign-off run at {commit} (a transient with no tone, en driven through 1 kohm with 100 ps edges, and an ac run at 28 GHz) and from the standby overload bench at fast.
+
+{standby}
+
+A 28 GHz tone at -40 dBm stays within 0.5 dB and 5 degrees of its active gain and phase from {tone_settle:.1f} ns after en rises, in the high range at typ (`make turn-on` at {turn_on_commit}, on the extracted core).{turn_on_vintage}
+
+![Tone after en rises](records/turn_on.png)
 
 ## Compression and safe input
 
@@ -786,6 +864,7 @@ The drawn core:
 | --- | --- | --- |
 | supply vcc | 1.575 V | the highest supply simulated; no stress or ageing simulation was run beyond it |
 | range pin | 0 V to vcc | the gate of a 1.5 V sg13_lv inverter; levels outside the supply were not simulated |
+| en pin | 0 V to vcc | the gate of a 1.5 V sg13_lv inverter; levels outside the supply were not simulated |
 | RF input at 28 GHz | {safe_input:.0f} dBm available | the lower of both ranges' highest inputs at which every HBT stays under 1.5 V at fast, from the compression sweep |
 
 ## Known limits

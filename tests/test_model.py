@@ -184,7 +184,7 @@ def test_garbled_operating_point_value_fails():
 
 def test_core_without_hbts_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt lepstep_core lg e1 c1 e2 c2 sec out tert vcc vss range iref\n"
+    netlist.write_text(".subckt lepstep_core lg e1 c1 e2 c2 sec out tert vcc vss range en iref\n"
                        "xinput lg e1 c1 vb1 vcc vss lepstep_input\n.ends lepstep_core\n")
     with pytest.raises(MeasurementError):
         read_core(netlist)
@@ -199,7 +199,7 @@ def test_unlabelled_plate_is_named_by_its_capacitor():
 def test_probe_core_brings_out_the_drawn_nets():
     core = read_core(CASES / "model_core.spice")
     first, *_ = probe_core(CASES / "model_core.spice", core).splitlines()
-    assert first == ".subckt lepstep_core_probe lg e1 c1 e2 c2 sec out tert vcc vss range iref net_61_3 mo"
+    assert first == ".subckt lepstep_core_probe lg e1 c1 e2 c2 sec out tert vcc vss range en iref net_61_3 mo"
 
 
 def test_core_with_two_tuning_plates_fails(tmp_path):

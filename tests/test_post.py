@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +8,7 @@ from lepstep import MeasurementError
 from lepstep import post
 
 TONE = 28e9
+CASES = Path(__file__).parent / "cases"
 
 
 def write_table(path, columns):
@@ -111,3 +115,175 @@ def test_power_takes_the_higher_range(tmp_path, capsys, monkeypatch):
     assert float(printed["iref_pin_v"]) == pytest.approx(0.6, rel=1e-6)
     assert float(printed["input_stage_high_ma"]) == pytest.approx(5.0, rel=1e-6)
     assert float(printed["output_stage_high_ma"]) == pytest.approx(4.8, rel=1e-6)
+
+
+def case_run(tmp_path, bench):
+    run = tmp_path / bench
+    shutil.copytree(CASES / bench, run)
+    return run
+
+
+def edit_table(path, edit):
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    columns = {name: rows[:, number] for number, name in enumerate(names)}
+    edit(columns)
+    write_table(path, columns)
+
+
+def set_values(path, name, value, start=-np.inf, stop=np.inf):
+    def edit(columns):
+        columns[name][(columns["time"] > start) & (columns["time"] < stop)] = value
+    edit_table(path, edit)
+
+
+def test_en_reads_the_case_tables(tmp_path, capsys):
+    post.en(case_run(tmp_path, "en"))
+    printed = printed_figures(capsys)
+
+    # 0.05 dB per percent in the high range sets 10%, and 0.5 mV per percent on each reference
+    assert float(printed["tolerance_pct"]) == pytest.approx(10.0, rel=1e-6)
+    assert float(printed["ref1_tolerance_mv"]) == pytest.approx(5.0, rel=1e-6)
+    assert float(printed["gain_per_pct_low_db"]) == pytest.approx(0.03, rel=1e-6)
+    assert float(printed["phase_per_pct_high_deg"]) == pytest.approx(0.2, rel=1e-6)
+    assert float(printed["input_stage_ma"]) == pytest.approx(5.0, rel=1e-6)
+
+    # the input stage crosses 1% last, ref1 enters its 5 mV last
+    assert float(printed["turn_off_ns"]) == pytest.approx(1.98, abs=1e-6)
+    assert float(printed["turn_on_input_ns"]) == pytest.approx(36.0, abs=1e-6)
+    assert float(printed["turn_on_output_ns"]) == pytest.approx(13.5, abs=1e-6)
+    assert float(printed["turn_on_ns"]) == pytest.approx(45.0, abs=1e-6)
+    assert float(printed["standby_current_high_ua"]) == pytest.approx(5.0, abs=1e-6)
+    assert float(printed["standby_current_low_ua"]) == pytest.approx(12.0, abs=1e-6)
+    assert float(printed["standby_current_ua"]) == pytest.approx(12.0, abs=1e-6)
+    assert float(printed["standby_s21_db"]) == pytest.approx(-55.0, abs=1e-6)
+    assert float(printed["standby_s21_high_db"]) == pytest.approx(-60.0, abs=1e-6)
+
+
+def test_en_refuses_a_missing_reference_node(tmp_path):
+    run = case_run(tmp_path, "en")
+    edit_table(run / "en_tran.txt", lambda columns: columns.pop("v(xcore.xbias.ref2)"))
+    with pytest.raises(MeasurementError, match="missing"):
+        post.en(run)
+
+
+def test_en_refuses_nan(tmp_path):
+    run = case_run(tmp_path, "en")
+    set_values(run / "en_tran.txt", "i(vemitter1)", np.nan, 30e-9, 31e-9)
+    with pytest.raises(MeasurementError, match="NaN"):
+        post.en(run)
+
+
+def test_en_refuses_a_truncated_transient(tmp_path):
+    run = case_run(tmp_path, "en")
+    lines = (run / "en_tran.txt").read_text().splitlines()
+    (run / "en_tran.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasurementError, match="truncated"):
+        post.en(run)
+
+
+def test_en_refuses_a_missing_standby_run(tmp_path):
+    run = case_run(tmp_path, "en")
+    (run / "en_standby_low.txt").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        post.en(run)
+
+
+def test_en_refuses_a_gain_that_ignores_the_current(tmp_path):
+    run = case_run(tmp_path, "en")
+    for mode in ("high", "low"):
+        shutil.copy(run / f"en_{mode}_nominal.txt", run / f"en_{mode}_reduced.txt")
+    with pytest.raises(MeasurementError, match="neither gain nor phase"):
+        post.en(run)
+
+
+def test_en_refuses_a_stage_that_stays_on(tmp_path):
+    run = case_run(tmp_path, "en")
+    set_values(run / "en_tran.txt", "i(vemitter2)", 1e-3, 5e-9, 41e-9)
+    with pytest.raises(MeasurementError, match="never turns off"):
+        post.en(run)
+
+
+def test_en_refuses_a_standby_current_still_moving(tmp_path):
+    run = case_run(tmp_path, "en")
+    set_values(run / "en_tran.txt", "i(vsupply)", -110e-6, 35e-9, 41.02e-9)
+    with pytest.raises(MeasurementError, match="standby current still moves"):
+        post.en(run)
+
+
+def test_en_refuses_a_low_range_standby_current_still_moving(tmp_path):
+    run = case_run(tmp_path, "en")
+    set_values(run / "en_standby_low_tran.txt", "i(vsupply)", -113e-6, start=7e-9)
+    with pytest.raises(MeasurementError, match="low range standby current still moves"):
+        post.en(run)
+
+
+def test_en_refuses_a_missing_low_range_standby_run(tmp_path):
+    run = case_run(tmp_path, "en")
+    (run / "en_standby_low_tran.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.en(run)
+
+
+def test_en_refuses_a_turn_on_that_never_settles(tmp_path):
+    run = case_run(tmp_path, "en")
+
+    # the output stage rings 20% about its active current until 15 ns before the end
+    shutil.copy(run / "en_tran_ringing.txt", run / "en_tran.txt")
+    with pytest.raises(MeasurementError, match="i\\(vemitter2\\) settles only"):
+        post.en(run)
+
+
+def test_en_refuses_a_return_to_another_state(tmp_path):
+    run = case_run(tmp_path, "en")
+    set_values(run / "en_tran.txt", "i(vemitter1)", 5.3e-3, 85e-9)
+    with pytest.raises(MeasurementError, match="not at its active"):
+        post.en(run)
+
+
+def test_en_refuses_en_that_never_rises(tmp_path):
+    run = case_run(tmp_path, "en")
+    set_values(run / "en_tran.txt", "v(en)", 0.0, 41e-9)
+    with pytest.raises(MeasurementError, match="not once down and once up"):
+        post.en(run)
+
+
+def test_standby_overload_takes_the_worst_device_switch_and_range(tmp_path, capsys):
+    post.standby_overload(case_run(tmp_path, "standby_overload"))
+    printed = printed_figures(capsys)
+    assert float(printed["vce_peak_high_v"]) == pytest.approx(1.36, abs=1e-6)
+    assert float(printed["vce_peak_low_v"]) == pytest.approx(1.40, abs=1e-6)
+    assert float(printed["q1_vce_peak_v"]) == pytest.approx(1.40, abs=1e-6)
+    assert float(printed["q2_vce_peak_v"]) == pytest.approx(1.5 - 0.88, abs=1e-6)
+    assert float(printed["vce_peak_v"]) == pytest.approx(1.40, abs=1e-6)
+    assert float(printed["coupling_switch_stress_v"]) == pytest.approx(1.5, abs=1e-6)
+    assert float(printed["tuning_switch_stress_v"]) == pytest.approx(1.57, abs=1e-6)
+    assert float(printed["output_switch_stress_v"]) == pytest.approx(1.55, abs=1e-6)
+    assert float(printed["switch_stress_v"]) == pytest.approx(1.57, abs=1e-6)
+
+
+def test_standby_overload_refuses_a_missing_switch_gate(tmp_path):
+    run = case_run(tmp_path, "standby_overload")
+    edit_table(run / "standby_overload_low.txt", lambda columns: columns.pop("v(xcore.xswitch.ogate)"))
+    with pytest.raises(MeasurementError, match="missing"):
+        post.standby_overload(run)
+
+
+def test_standby_overload_refuses_a_truncated_run(tmp_path):
+    run = case_run(tmp_path, "standby_overload")
+    lines = (run / "standby_overload_high.txt").read_text().splitlines()
+    (run / "standby_overload_high.txt").write_text("\n".join(lines[:-2]) + "\n")
+    with pytest.raises(MeasurementError, match="truncated"):
+        post.standby_overload(run)
+
+
+def test_standby_overload_refuses_a_peak_still_rising(tmp_path):
+    run = case_run(tmp_path, "standby_overload")
+
+    # q1's collector creeps up 1 mV/ns
+    def creep(columns):
+        columns["v(xcore.xinput.q1c)"] += 1e-3 * columns["time"] / 1e-9
+    edit_table(run / "standby_overload_high.txt", creep)
+    with pytest.raises(MeasurementError, match="q1 peak .* has not settled"):
+        post.standby_overload(run)

@@ -1,4 +1,4 @@
-.subckt lepstep_core lg e1 c1 e2 c2 sec out tert vcc vss range iref
+.subckt lepstep_core lg e1 c1 e2 c2 sec out tert vcc vss range en iref
 X238 c2 xoutput_cb2 xoutput_q3c vss npn13g2 nx=10
 X239 c2 xoutput_cb2 xoutput_q3c vss npn13g2 nx=10
 X240 c2 xoutput_cb2 xoutput_q3c vss npn13g2 nx=10

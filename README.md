@@ -1,6 +1,6 @@
 # lepstep
 
-lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2, built to stand in for the element's variable-gain amplifier. Two cascode npn13G2 stages give about 15.8 dB of gain in the high range. A third coil lies under the output transformer, and in the low range an sg13_lv switch shorts it, which lowers the coupling to the secondary, while a second switch returns a 68 fF capacitor at c2 to ground, which holds the primary's resonance at 28 GHz. The gain steps down by about 5.8 dB, flat within 0.3 dB across 26.5 to 29.5 GHz, and S21's phase moves by less than 4 degrees between the ranges, so an element needs no per-range calibration. The output is matched to 50 ohm in both ranges, by a load across the primary, a 25 ohm resistor in series with the secondary that a third switch shorts in the high range, and a 280 fF series capacitor that is also rf_out's DC block. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure.
+lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2, built to stand in for the element's variable-gain amplifier. Two cascode npn13G2 stages give about 15.8 dB of gain in the high range. A third coil lies under the output transformer, and in the low range an sg13_lv switch shorts it, which lowers the coupling to the secondary, while a second switch returns a 68 fF capacitor at c2 to ground, which holds the primary's resonance at 28 GHz. The gain steps down by about 5.8 dB, flat within 0.3 dB across 26.5 to 29.5 GHz, and S21's phase moves by less than 4 degrees between the ranges, so an element needs no per-range calibration. The output is matched to 50 ohm in both ranges, by a load across the primary, a 25 ohm resistor in series with the secondary that a third switch shorts in the high range, and a 280 fF series capacitor that is also rf_out's DC block. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure. A CMOS pin en puts the amplifier in standby for time-division duplex, with every HBT off.
 
 ```
                                  vcc                        vcc
@@ -56,6 +56,7 @@ All figures are from `signoff run signoff/lepstep.toml` on this tree at 992b313,
 | IIP3, low range (model) | -4.8 dBm | -5.8 dBm (slow) | at least -10 dBm (stretch) |
 | effective coupling, third coil open (coupling bench) | 0.657 | 0.657 (fast) | 0.65 to 0.75 |
 | effective coupling, third coil shorted (coupling bench) | 0.588 | 0.589 (hot) | at most 0.35 (stretch, missed) |
+@STANDBYROWS@
 
 The step and the phase across the band, from the sp bench of the same run:
 
@@ -99,11 +100,11 @@ The specification asks for an effective coupling of about 0.7 with the switch op
 
 ![The drawn core](doc/lepstep_core.png)
 
-The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. The sizes that the netlists may still move stand as variables at the top of the script. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane.
+The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. The sizes that the netlists may still move stand as variables at the top of the script. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane. The enable devices sit at the west edge between the south decoupling capacitors and the input DC block, beside the en pin. The legs' gates are split from the diode's: each row's leg gates are joined by a poly bridge over the diode's gate and rise on Metal2 to the pass device, while the diode's gate is strapped to its own drain, iref.
 
 The range block and the output network lie along the east edge. The fixed and tuning capacitors hang under the east end of the c2 bar, with the tuning switch below them and the coupling switch on the same ground bus, and the two inverters beside them. The output switch sits at the sec pin, with the output resistor beside it and the 280 fF capacitor over it, whose top plate runs north to the out pin. The plate bias resistors lie between the c2 bar and the vcc rail.
 
-`signoff run signoff/lepstep_core.toml` at 992b313 finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS, and extracts 1079 fF of wiring capacitance (lepstep_core.wiring_fF in its report). Of it, 28.5 fF lies at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+`signoff run signoff/lepstep_core.toml` at 992b313 finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS (60 devices and 13 ports), and extracts 1104 fF of wiring capacitance (lepstep_core.wiring_fF in its report). Of it, 28.5 fF lies at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
 | pin | drawn run to the devices | wire in the coil netlist |
 | --- | --- | --- |
@@ -128,11 +129,18 @@ Each coil's return to vcc or its ground pin is a 15 um wire at 5 um (8.3 pH), an
 | vss_in | supply | | return of Le, the input stage's emitter coil |
 | vss_out | supply | | return of the secondary Ls, the output loop with its load |
 | range | input | TopMetal2, east | CMOS level. High selects the high range, low the low range |
+| en | input | TopMetal2, west | CMOS level. High is active, low is standby, in which every HBT is off |
 | iref | input | TopMetal2, west | bias reference. An external sink draws 100 uA out of the pin to ground, and the pin sits about one PMOS Vgs (0.55 to 0.64 V) below vcc |
 
-The core adds one TopMetal2 pin for each coil terminal: lg and e1 on the west edge, c1 on the north edge, e2 on the south edge, and c2, sec and tert on the east edge. sec is the secondary's hot end, which feeds the output switch and resistor. The east edge holds, from south to north, range (y 25 to 27.1 um), tert (29.2 to 32.2), c2 (59 to 62), sec (64.2 to 67.2) and out (90.6 to 93.6).
+The core adds one TopMetal2 pin for each coil terminal: lg and e1 on the west edge, c1 on the north edge, e2 on the south edge, and c2, sec and tert on the east edge. en sits on the west edge at y 54 to 57 um, 3 um above iref. sec is the secondary's hot end, which feeds the output switch and resistor. The east edge holds, from south to north, range (y 25 to 27.1 um), tert (29.2 to 32.2), c2 (59 to 62), sec (64.2 to 67.2) and out (90.6 to 93.6).
 
 Note that iref must sink current. A source that pushes current into the pin holds it at vcc, the PMOS multiplier turns off and both stages lose their bias. The project row iref_pin holds the pin between 0.3 and 1.0 V below vcc at every corner.
+
+### Standby
+
+en is a CMOS input on the vcc domain, the gate of a minimum inverter. High is active and low is standby, in which the PMOS multiplier's legs are off, both bias reference nodes are pulled to vss (vb1 and vb2 follow through the isolation resistors), and every HBT is off. The benches drive en through 1 kohm with 100 ps edges, and hold it high where they judge the active state.
+
+In standby the diode device keeps its gate and drain on iref, so the pin stays about one PMOS Vgs below vcc and the external sink's 100 uA still flows from vcc (150 uW at typ), which the standby rows leave out. An integrator who turns the sink off as well saves that, and the amplifier then turns on no faster than the sink restarts. The range block has no enable and follows range in both states, so en and range may change together. In a scratch run on the schematic at typ, with a -40 dBm tone and both pins rising together from the low range in standby, the output tone overshot by 1.3 dB as the bias turned on and was within 0.25 dB of its level 54 ns after the edge from 35 ns after it. When the supply comes up with en low, the pull-up holds the legs' gates at vcc and the pull-downs hold the reference nodes at vss. A scratch run on the schematic with a 200 ns supply ramp and en low read under 1 uA on either stage's emitter line at typ, fast and hot. Both scratch runs were made before the cascode node's standby sink was added (Design failures, The cascode node floated in standby).
 
 ### Ground returns
 
@@ -155,7 +163,7 @@ Each device below is in the netlist named with its block, with its reason beside
 - The tuning branch is xctune, a 6.74 um cap_cmim (68 fF) from c2 to a plate node, and xtune, a 20 um switch (about 25 ohm) from the plate to vss, on in the low range. 68 fF holds c2's resonance at 28 GHz once the shorted L3 has lowered the primary's inductance. The 25 ohm switch lowers the low range's Q to near the high range's, so a MIM corner turns both phases alike; a 160 um (3 ohm) switch turned the phase by 11 degrees between the MIM corners. In the high range the plate sits near vcc/2 through two rhigh resistors of about 100 kohm (xrhalf1, xrhalf2, 4 uA) and a 20 kohm rppd (xrplate), so c2's swing through the capacitor leaves the off switch under 1.65 V.
 - The output switch xoutsw, an 80 um switch in 4 um fingers (about 6 ohm on, 38 fF off), shorts xrout in the high range. xrout, a 25 ohm rppd from sec to the capacitor, raises the shorted tertiary's low secondary impedance (about 20 ohm) towards 50 ohm in the low range and takes about 2.5 dB of the step.
 
-**Bias (netlist/lepstep_bias.spice).** iref feeds a diode-connected sg13_lv_pmos (xmdiode, 40 um) that copies it 5.1 times into one reference leg for each stage (xmleg1, xmleg2, 204 um each). Each leg feeds a diode-connected Nx=2 npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base bypassed by 0.49 pF, a 2.0 pF reference capacitor, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the DC resistance of its stage's emitter path, coil and wires (xreref1 2.3 ohm, xreref2 2.9 ohm). The block draws 1.13 mA, and the input stage carries 5.04 mA at typ (power bench, on the e1 line).
+**Bias (netlist/lepstep_bias.spice).** iref feeds a diode-connected sg13_lv_pmos (xmdiode, 40 um) that copies it 5.1 times into one reference leg for each stage (xmleg1, xmleg2, 204 um each). Each leg feeds a diode-connected Nx=2 npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base bypassed by 0.49 pF, a 2.0 pF reference capacitor, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the DC resistance of its stage's emitter path, coil and wires (xreref1 2.3 ohm, xreref2 2.9 ohm). The block draws 1.13 mA, and the input stage carries 5.04 mA at typ (power bench, on the e1 line). The legs' gates (mirror) reach iref through xpass, a 10 um sg13_lv_pmos whose gate is en_b, the output of a minimum inverter on en. In standby xpass opens, xoff (1 um) pulls mirror to vcc so that both legs are off, and xpd1 and xpd2 (1 um NMOS, gates on en_b) pull the two reference nodes to vss, with vb1 and vb2 following through the isolation resistors. The diode keeps its gate and drain on iref, so iref holds its level and the sink's current in standby. At turn-on only the sink discharges the legs' 3 pF of gate from vcc, and xpass is wide enough to add nothing to that.
 
 **Core (netlist/lepstep_core.spice).** The core joins the four blocks and carries 9.6 pF of supply decoupling, four 2.4 pF MIM capacitors. The north pair reaches vcc through a 29 ohm rppd each, which damps the ring of the 0.5 nH bond wire against the decoupling near 2.4 GHz, and the south pair is undamped to hold vcc at 28 GHz.
 
@@ -184,12 +192,13 @@ The Python packages are installed by `make sim`, `make test` and every other tar
 
 signoff empties build/signoff/lepstep.sim.sp/ and build/signoff/lepstep.sim.noise/ at the start of each `make sim`, so only the last run stays there.
 
-Three records are too long for CI. Each writes a small CSV and PNG under doc/records/ that name the commit and corner they ran on, and each writes a failed run into its CSV with the reason. bench/records.toml holds their benches, outside signoff/, since CI runs every configuration there whole.
+Four records are too long for CI. Each writes a small CSV and PNG under doc/records/ that name the commit and corner they ran on, and each writes a failed run into its CSV with the reason. bench/records.toml holds their benches, outside signoff/, since CI runs every configuration there whole.
 
 | target | what it runs | time on 8 shared cores |
 | --- | --- | --- |
 | make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min on this design with three jobs, while other runs shared the machine |
 | make twotone | the model at the four corners (two-tone record, IIP3 and dynamic range), and one transistor two-tone run at typ in the low range at -30 and -25 dBm per tone as its check | about 20 min (the model at four corners in under a minute, the transistor check 19 min while the compression sweep shared the machine, at 6968675) |
+| make turn-on | the extracted core at typ in the high range with a -40 dBm tone, en rising from standby, 40 ns at a 2 ps step, against a run with en held high | @TURNONTIME@ |
 | make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then doc/datasheet.md and its plots from the latest `signoff run signoff/lepstep.toml` and the records | under 1 min (14 s at 992b313) |
 
 make datasheet refuses a sign-off run whose inputs differ from the tree, and noise runs older than the tree.
@@ -231,6 +240,8 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | ground | .sp from 1 to 60 GHz, both ranges, in a package: both ports off-chip, each ground pin on its own 20 pH, then one shared inductance swept from 5 to 100 pH | lowest K and highest abs(delta), S21 in both ranges, highest S11, the largest shared inductance that keeps K above 1 |
 | ripple | ac from 0.05 to 5 GHz, 1 V of ripple on the supply behind the bond wire, both ranges | transfer from vcc to rf_out at 0.1, 1 and 2.5 GHz and its highest, the output stage's current for 10 mV at 1 GHz |
 | coupling | ac analysis of the extracted core, biased, in each range, with a test current into c2, and of the coils with the range block's switches alone | transimpedance from c2 to rf_out in both ranges and the step, the c2 resonance in both ranges, the effective coupling in both states, each coil's Q at 28 GHz |
+| en | transient with no tone at a 10 ps step, en falling and rising again, a DC run at iref 100 and 95 uA, and ac runs at 28 GHz at both currents and in standby, both ranges | the tolerance on the stage currents that 0.5 dB of gain and 5 degrees of phase allow, turn-on and turn-off times, supply current in standby less the iref sink's, S21 in standby |
+| standby_overload | transient in standby, both ranges, -5 dBm at 28 GHz | highest Vce over every HBT and each range switch's highest gate-drain, gate-source and drain-source voltage, each refused while it still rises |
 | model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21, noise figure and phase change in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
 
 On the extraction, which simulates every MOS finger as its own device, `signoff run signoff/lepstep.toml` took 12 to 13 minutes at d1fb170 and 992b313 on 8 cores while other runs shared the machine, with its five planted faults taking about 2 minutes of it. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the six planted faults, took 8 min 40 s on 8 cores at 37be300.
