@@ -100,11 +100,11 @@ The specification asks for an effective coupling of about 0.7 with the switch op
 
 ![The drawn core](doc/lepstep_core.png)
 
-The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. The sizes that the netlists may still move stand as variables at the top of the script. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane. The enable devices sit at the west edge between the south decoupling capacitors and the input DC block, beside the en pin. The legs' gates are split from the diode's: each row's leg gates are joined by a poly bridge over the diode's gate and rise on Metal2 to the pass device, while the diode's gate is strapped to its own drain, iref.
+The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. The sizes that the netlists may still move stand as variables at the top of the script. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane. The enable devices sit at the west edge between the south decoupling capacitors and the input DC block, beside the en pin. The legs' gates are split from the diode's: each row's leg gates are joined by a poly bridge over the diode's gate and rise on Metal2 to the pass device, while the diode's gate is strapped to its own drain, iref. The cascode node's standby sink lies just north of Q2, its drain on a 4.8 um Metal2 stub from the q1c join, with en_b brought to its gate on Metal3 between the Q1 and Q2 rings.
 
 The range block and the output network lie along the east edge. The fixed and tuning capacitors hang under the east end of the c2 bar, with the tuning switch below them and the coupling switch on the same ground bus, and the two inverters beside them. The output switch sits at the sec pin, with the output resistor beside it and the 280 fF capacitor over it, whose top plate runs north to the out pin. The plate bias resistors lie between the c2 bar and the vcc rail.
 
-`signoff run signoff/lepstep_core.toml` at 992b313 finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS (60 devices and 13 ports), and extracts 1104 fF of wiring capacitance (lepstep_core.wiring_fF in its report). Of it, 28.5 fF lies at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+`signoff run signoff/lepstep_core.toml` at 992b313 finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS (61 devices and 13 ports), and extracts 1116 fF of wiring capacitance (lepstep_core.wiring_fF in its report). Of it, 28.5 fF lies at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
 | pin | drawn run to the devices | wire in the coil netlist |
 | --- | --- | --- |
@@ -152,7 +152,7 @@ The input match assumes 20 pH of bump on vss_in in series with Le's 78 pH: Le wa
 
 Each device below is in the netlist named with its block, with its reason beside it.
 
-**Input stage (netlist/lepstep_input.spice).** Q1 (xq1, xq1b) is two npn13G2 devices of Nx=10 in parallel at 2.5 mA each, which halves the base resistance of a single device, the largest noise source of the first cut. Le (78 pH with its wires) sets the input resistance, counting the package's 20 pH bump on vss_in, and Lg (290 pH) with the 18 um DC block xcin (about 480 fF) resonates the input. Q2 (xq2) is one Nx=10 cascode whose base sits within 10 mV of vcc through xrcb (rsil, 28 um) and is bypassed by xccb (26 um cap_cmim). Its Vbe at -40 C leaves Q1 its headroom. xrc1, a 250 ohm rppd across L1 (185 pH), loads the first stage and holds the c1 swing.
+**Input stage (netlist/lepstep_input.spice).** Q1 (xq1, xq1b) is two npn13G2 devices of Nx=10 in parallel at 2.5 mA each, which halves the base resistance of a single device, the largest noise source of the first cut. Le (78 pH with its wires) sets the input resistance, counting the package's 20 pH bump on vss_in, and Lg (290 pH) with the 18 um DC block xcin (about 480 fF) resonates the input. Q2 (xq2) is one Nx=10 cascode whose base sits within 10 mV of vcc through xrcb (rsil, 28 um) and is bypassed by xccb (26 um cap_cmim). Its Vbe at -40 C leaves Q1 its headroom. xrc1, a 250 ohm rppd across L1 (185 pH), loads the first stage and holds the c1 swing. xsink, a 0.15 by 10 um NMOS gated by en_b, draws a few uA from the cascode node q1c through Q2 in standby and holds it one Vbe below vcc, since an input tone rectified by Q2's base-emitter junction would otherwise lift the floating node until Q1 neared 1.5 V. When active it is off and adds about 1 fF to q1c.
 
 **Output stage (netlist/lepstep_output.spice).** xcc, a 12 um cap_cmim (0.22 pF), couples c1 to Q3's base and divides the c1 swing against Q3's input, which holds Q3's headroom at slow. Q3 (xq3, xq3b) is two Nx=10 devices with 110 pH of emitter degeneration (Le2). Q4 (xq4, xq4b, xq4c) is three Nx=10 devices at a low current density, so that its lower Vbe leaves Q3 its collector-emitter headroom at -40 C; its base is fed and bypassed as Q2's. The primary, Lp (150 pH with its wires), is tuned at c2 by xct, a 6.29 um cap_cmim (59 fF), with Q4, the drawn wiring (about 28 fF) and the off tuning branch beside it, so that the high range peaks at 28 GHz at typ. The fixed capacitor and the tuning capacitor carry most of both ranges' tanks, so a MIM corner moves both ranges' resonances alike. xrload, a 167 ohm rppd across the primary, lowers the tank's Q and steadies the output impedance over the corners for the match. xcout, a 13.66 um cap_cmim (280 fF), is the series match, whose reactance cancels the secondary's leakage inductance in both ranges, and rf_out's DC block.
 
@@ -207,7 +207,7 @@ The compression record (`make compress-sweep`, recorded at d1fb170 on the design
 
 ## Model
 
-lepstep/model.py is a small-signal model written as its equations. Each HBT is a hybrid-pi (gm, r_pi, C_pi, C_mu, r_b, r_e, r_c and the substrate network) with r_b, r_e and r_c thermal noise and base and collector shot noise. Its values are the VBIC operating point that ngspice prints for every npn13G2 of the extracted core at the corner, with the resistances at the device's own temperature. The extraction renumbers HBTs that share their nets, so the model groups them by their base net. The coils come from the values, couplings and loss in netlist/lepstep_coils.spice. Each switch of the range block is the impedance between its nets, measured on the core at 28 GHz in each range (lepstep/model_bench.py), so the tuning branch is the 68 fF capacitor in series with the tuning switch, on in the low range and off in the high range, and the output network is the 25 ohm resistor beside the output switch, then the 280 fF capacitor, with the shunt capacitance of sec and mo. Each kit capacitor and resistor between RF nets is measured alone at 28 GHz, and every wiring capacitor of the extraction that touches an RF net is placed. The input stage, the output stage and the transformer are each reduced to a noisy two-port and cascaded in scikit-rf, which gives S21, S11 and the noise figure from 1 to 60 GHz. vcc and the bias reference nodes are AC ground.
+lepstep/model.py is a small-signal model written as its equations. Each HBT is a hybrid-pi (gm, r_pi, C_pi, C_mu, r_b, r_e, r_c and the substrate network) with r_b, r_e and r_c thermal noise and base and collector shot noise. Its values are the VBIC operating point that ngspice prints for every npn13G2 of the extracted core at the corner, with the resistances at the device's own temperature. The extraction renumbers HBTs that share their nets, so the model groups them by their base net. The coils come from the values, couplings and loss in netlist/lepstep_coils.spice. Each switch of the range block is the impedance between its nets, measured on the core at 28 GHz in each range (lepstep/model_bench.py), so the tuning branch is the 68 fF capacitor in series with the tuning switch, on in the low range and off in the high range, and the output network is the 25 ohm resistor beside the output switch, then the 280 fF capacitor, with the shunt capacitance of sec and mo. Each kit capacitor and resistor between RF nets is measured alone at 28 GHz, and every wiring capacitor of the extraction that touches an RF net is placed. The input stage, the output stage and the transformer are each reduced to a noisy two-port and cascaded in scikit-rf, which gives S21, S11 and the noise figure from 1 to 60 GHz. vcc and the bias reference nodes are AC ground. The standby devices are off when en is high, and the model leaves them out.
 
 The third-order terms of each HBT group (collector current, base current, base-emitter and base-collector charge) come from its transfer curves, a DC sweep of one device at its own collector-emitter voltage and temperature without self-heating. Each stage's IIP3 follows from the method of nonlinear currents on the whole linear network with the stage's HBTs nonlinear, so its degeneration and the impedances at 2f1 and f1-f2 are in it. The two stages combine as 1/IIP3 = 1/IIP3_in + 1/IIP3_out, referred to the input. The dynamic range is (2/3)(IIP3 - floor) with the floor -174 dBm/Hz + NF + 10 log10(100 MHz).
 
@@ -215,10 +215,10 @@ The model bench of the sign-off run at 992b313 gives, beside the transistors:
 
 | corner | S21 high, model / transistors | S21 low, model / transistors | noise figure high, model / transistors | phase change at 28 GHz, model / transistors |
 | --- | --- | --- | --- | --- |
-| typ | 15.73 / 15.82 dB | 9.99 / 10.01 dB | 2.19 / 2.36 dB | 0.65 / 0.73 deg |
+| typ | 15.73 / 15.82 dB | 9.99 / 10.01 dB | 2.19 / 2.36 dB | 0.66 / 0.73 deg |
 | slow | 16.43 / 16.42 dB | 10.40 / 10.29 dB | 1.89 / 2.14 dB | 1.72 / 1.79 deg |
 | fast | 16.78 / 17.08 dB | 11.41 / 11.68 dB | 1.46 / 1.56 dB | -0.42 / 0.14 deg |
-| hot | 14.09 / 13.93 dB | 7.81 / 7.61 dB | 3.16 / 3.41 dB | -0.11 / -0.35 deg |
+| hot | 14.09 / 13.93 dB | 7.81 / 7.61 dB | 3.16 / 3.41 dB | -0.19 / -0.35 deg |
 
 The model agrees with the transistors within 0.29 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.8 dBm at typ. The transistor two-tone check (`make twotone` at 6968675, doc/records/twotone.csv) reads -5.05 and -5.38 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model. The output stage dominates it (-3.7 dBm against the input stage's 2.0 dBm at typ in the low range). Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
 
@@ -246,7 +246,7 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 
 On the extraction, which simulates every MOS finger as its own device, `signoff run signoff/lepstep.toml` took 12 to 13 minutes at d1fb170 and 992b313 on 8 cores while other runs shared the machine, with its five planted faults taking about 2 minutes of it. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the six planted faults, took 8 min 40 s on 8 cores at 37be300.
 
-Six planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at 992b313 each was caught:
+Seven planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at 992b313 each was caught:
 
 | fault | slip | must fail | caught by |
 | --- | --- | --- | --- |
@@ -255,6 +255,7 @@ Six planted faults are patches in tests/faults/, each a slip that a designer cou
 | bias_bypass_missing | xcbypass1 left out of the input stage reference | bias_stability (signoff/lepstep.toml) | 3.14 at fast |
 | interstage_cap_small | the interstage capacitor 5 um on a side instead of 12 um | s21_high (signoff/lepstep.toml) | 6.7 dB at hot |
 | returns_on_core_ground | Le's and Ls's returns joined to the core's vss in the coil netlist | ground_stability (signoff/lepstep.toml) | 0.48 at fast |
+| base_pulldown_missing | xpd1, the input stage reference's pull-down, left out | standby_current (signoff/lepstep.toml) | @PDFAULT@ |
 | q1_emitter_off_strap | one Q1 half's emitter left off the emitter strap in the drawing | lvs (signoff/lepstep_core.toml) | LVS: 7 npn13g2 in the layout against 6 in the schematic, and vb1 split |
 
 The noise figure follows the IEEE definition. The source is a plain 50 ohm resistor at the circuit temperature and the load is noiseless, so F = 1 + (vn² - 4kTR)/(4kT0R), with vn the input-referred noise density, T the circuit temperature and T0 = 290 K.
