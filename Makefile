@@ -36,8 +36,8 @@ endif
 # run times of the long targets
 TIME_compress := about 4 minutes
 TIME_compress-sweep := about 75 minutes
-TIME_twotone := about 20 minutes
-TIME_turn-on := about 5 minutes
+TIME_twotone := about 25 minutes
+TIME_turn-on := about 8 minutes
 TIME_datasheet := under 1 minute
 TIME_layout := about 5 minutes
 TIME_test := about 5 minutes
