@@ -35,7 +35,7 @@ endif
 
 # run times of the long targets
 TIME_compress := about 4 minutes
-TIME_compress-sweep := about 75 minutes
+TIME_compress-sweep := about 60 minutes
 TIME_twotone := about 25 minutes
 TIME_turn-on := about 8 minutes
 TIME_datasheet := under 1 minute

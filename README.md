@@ -201,14 +201,14 @@ Four records are too long for CI. Each writes a small CSV and PNG under doc/reco
 
 | target | what it runs | time on 8 shared cores |
 | --- | --- | --- |
-| make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min on this design with three jobs, while other runs shared the machine |
+| make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min at d1fb170 with three jobs and 55 min at 77f1082 with four, while other runs shared the machine |
 | make twotone | the model at the four corners (two-tone record, IIP3 and dynamic range), and one transistor two-tone run at typ in the low range at -30 and -25 dBm per tone as its check | about 20 to 25 min (the model at four corners in under a minute, the transistor check 19 min at 6968675 and 23 min at 49ffcd5, while other runs shared the machine) |
 | make turn-on | the extracted core at typ in the high range with a -40 dBm tone, en rising from standby, 40 ns at a 2 ps step, against a run with en held high | 8 min at f09edb5, while other runs shared the machine |
 | make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then doc/datasheet.md and its plots from the latest `signoff run signoff/lepstep.toml` and the records | under 1 min (14 s at 992b313) |
 
 make datasheet refuses a sign-off run whose inputs differ from the tree, and noise runs older than the tree.
 
-The compression record (`make compress-sweep`, recorded at d1fb170 on the design of this tree, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
+The compression record (`make compress-sweep`, recorded at 77f1082, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
 
 ## Model
 
