@@ -249,7 +249,7 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | standby_overload | transient in standby, both ranges, -5 dBm at 28 GHz | highest Vce over every HBT and each range switch's highest gate-drain, gate-source and drain-source voltage, each refused while it still rises |
 | model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21, noise figure and phase change in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
 
-On the extraction, which simulates every MOS finger as its own device, `signoff run signoff/lepstep.toml` took 12 to 13 minutes at d1fb170 and 992b313 on 8 cores while other runs shared the machine, with its five planted faults taking about 2 minutes of it. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the six planted faults, took 8 min 40 s on 8 cores at 37be300.
+On the extraction, which simulates every MOS finger as its own device, the en bench takes about 105 s of CPU a corner and the standby overload bench about 180 s at fast, each timed with `signoff sim` before it joined the sign-off run. `signoff run signoff/lepstep.toml` took 15 min at 49ffcd5 on 8 cores while the compression sweep shared the machine, with its six planted faults taking about 2.5 min of it. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the seven planted faults, took 12 min 3 s on 8 cores at d2be09a.
 
 Seven planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at 49ffcd5 six were caught:
 
