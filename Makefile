@@ -39,8 +39,8 @@ TIME_compress-sweep := about 60 minutes
 TIME_twotone := about 25 minutes
 TIME_turn-on := about 8 minutes
 TIME_datasheet := under 1 minute
-TIME_layout := about 5 minutes
-TIME_test := about 5 minutes
+TIME_layout := about 15 minutes
+TIME_test := about 15 minutes
 $(foreach goal,$(MAKECMDGOALS),$(if $(TIME_$(goal)),$(info make $(goal) takes $(TIME_$(goal)) on 8 shared cores)))
 
 # signoff names a run folder by corner, and by temperature when it is overridden
