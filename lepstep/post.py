@@ -389,6 +389,15 @@ def en_tolerance(run):
     return tolerance, bands
 
 
+def standby_current(time, supply, stop, label):
+    """Supply current less the iref sink's over the window before stop, refused while it still moves."""
+    last = window_mean(time, supply, stop - STANDBY_WINDOW, stop)
+    before = window_mean(time, supply, stop - 2 * STANDBY_WINDOW, stop - STANDBY_WINDOW)
+    if abs(last - before) > STANDBY_DRIFT:
+        raise MeasurementError(f"{label} still moves {1e6 * (last - before):.3g} uA in {1e9 * STANDBY_WINDOW:g} ns")
+    return last - SINK
+
+
 def en(run):
     tolerance, reference_bands = en_tolerance(run)
     report("tolerance_pct", tolerance)
@@ -424,27 +433,17 @@ def en(run):
     report("turn_off_ns", 1e9 * max(offs))
 
     # standby current over the last window before en rises, once it has stopped moving
-    supply = -table["i(vsupply)"]
     stop = rise - EN_EDGE
     if stop - 2 * STANDBY_WINDOW < fall + max(offs):
         raise MeasurementError("standby is too short to read its current after turn-off")
-    last = window_mean(time, supply, stop - STANDBY_WINDOW, stop)
-    before = window_mean(time, supply, stop - 2 * STANDBY_WINDOW, stop - STANDBY_WINDOW)
-    if abs(last - before) > STANDBY_DRIFT:
-        raise MeasurementError(f"standby current still moves {1e6 * (last - before):.3g} uA in {1e9 * STANDBY_WINDOW:g} ns")
-    high = last - SINK
+    high = standby_current(time, -table["i(vsupply)"], stop, "standby current")
 
     # the low range's standby, held from its operating point
     low_table = read_table(run / "en_standby_low_tran.txt", ["i(vsupply)"], end=STANDBY_LOW_STOP)
-    low_time, low_supply = low_table["time"], -low_table["i(vsupply)"]
-    low_stop = low_time[-1]
-    low_last = window_mean(low_time, low_supply, low_stop - STANDBY_WINDOW, low_stop)
-    low_before = window_mean(low_time, low_supply, low_stop - 2 * STANDBY_WINDOW, low_stop - STANDBY_WINDOW)
-    if abs(low_last - low_before) > STANDBY_DRIFT:
-        raise MeasurementError(f"low range standby current still moves {1e6 * (low_last - low_before):.3g} uA in {1e9 * STANDBY_WINDOW:g} ns")
+    low = standby_current(low_table["time"], -low_table["i(vsupply)"], low_table["time"][-1], "low range standby current")
     report("standby_current_high_ua", 1e6 * high)
-    report("standby_current_low_ua", 1e6 * (low_last - SINK))
-    report("standby_current_ua", 1e6 * max(high, low_last - SINK))
+    report("standby_current_low_ua", 1e6 * low)
+    report("standby_current_ua", 1e6 * max(high, low))
 
     # turn-on, both stages and both reference nodes within their tolerance of the final state
     ons = {}
