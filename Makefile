@@ -38,6 +38,8 @@ TIME_compress := about 4 minutes
 TIME_compress-sweep := about 60 minutes
 TIME_twotone := about 25 minutes
 TIME_turn-on := about 8 minutes
+TIME_gate-sweep := about 2 minutes
+TIME_pin-step := about 10 minutes
 TIME_datasheet := under 1 minute
 TIME_layout := about 15 minutes
 TIME_test := about 15 minutes
@@ -55,7 +57,7 @@ SWEEP_LEVELS := -40,-30,-20,-19,-18,-17,-16,-15,-14,-13,-12,-11,-10,-9,-8,-7,-6,
 SWEEP_JOBS ?= 3
 PACKAGES := build/python-packages.stamp
 
-.PHONY: sim compress compress-sweep layout draw layout-plot model twotone turn-on datasheet test plots
+.PHONY: sim compress compress-sweep layout draw layout-plot model twotone turn-on gate-sweep pin-step datasheet test plots
 
 sim: $(PACKAGES) draw
 	signoff sim $(CONFIG) sp --corner $(CORNER) --samples 0 $(AT)
@@ -121,6 +123,16 @@ twotone: $(PACKAGES) draw
 turn-on: $(PACKAGES) draw
 	-signoff sim bench/records.toml turn_on --corner typ --samples 0 --out build/records/turn_on
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/en_record.py build/records/turn_on
+
+# the three range gates swept one at a time at every corner, outside CI
+gate-sweep: $(PACKAGES) draw
+	signoff sim bench/records.toml gate_sweep --corner typ,slow,fast,hot --samples 0 -j 4 --out build/records/gate_sweep
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/gate_sweep_record.py build/records/gate_sweep
+
+# the range gates' settling after steps of the pin across the control window, outside CI
+pin-step: $(PACKAGES) draw
+	signoff sim bench/records.toml pin_step --corner typ,slow,fast,hot --samples 0 -j 4 --out build/records/pin_step
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/pin_step_record.py build/records/pin_step
 
 # doc/datasheet.md and its plots, generated from the latest signoff run of $(CONFIG) and the records.
 # the noise bench runs again with 20 pH on each ground pin, the ground bench's package

@@ -10,7 +10,7 @@ vbias vccbias 0 dc {vdd}
 iref iref 0 dc 100u
 ven endrive 0 dc {vdd}
 ren endrive en 1k
-xbias iref vb1 vb2 en en_b vccbias 0 lepstep_bias
+xbias iref vb1 vb2 en en_b mirror vccbias 0 lepstep_bias
 
 * both stages and the coils as loads, emitter currents on the e1 and e2 lines
 xinput lg e1_stage c1 vb1 en_b vcc 0 lepstep_input

@@ -1,6 +1,7 @@
 lepstep coupling switch and load transformer
 .include netlist/lepstep_switch.spice
 .include netlist/lepstep_coils.spice
+.include netlist/lepstep_bias.spice
 
 * supply and range levels
 vvcc vcc 0 {vdd}
@@ -11,6 +12,10 @@ ven en_drive 0 {vdd}
 * the step is read on the design's own tank: the drawn core, biased, with a test current
 * into c2. q4, the fixed and switched tuning capacitors, the primary's load, the output
 * network and c2's wiring are then the extraction's, and the input stage carries no signal
+
+* bias block, active, for the range drivers of the lone switches
+ibias iref 0 100u
+xbias iref vb1 vb2 en_drive en_b mirror vcc 0 lepstep_bias
 
 * loaded tank, high range
 ic2_high 0 c2_high dc 0 ac 1
@@ -38,28 +43,28 @@ ren_low en_drive en_pin_low 1k
 ic2_p1_high 0 c2_p1_high dc 0 ac 1
 xcoils_p1_high in_p1_high 0 0 vcc 0 c2_p1_high out_p1_high tert_p1_high vcc 0 0 0 lepstep_coils
 rin_p1_high in_p1_high 0 50
-xswitch_p1_high tert_p1_high vcc 0 0 range_pin_p1_high vcc 0 lepstep_switch
+xswitch_p1_high tert_p1_high vcc 0 0 range_pin_p1_high en_b mirror vcc 0 lepstep_switch
 rrange_p1_high range_high range_pin_p1_high 1k
 
 * open-circuit z22 and z12, high range
 iout_p2_high 0 out_p2_high dc 0 ac 1
 xcoils_p2_high in_p2_high 0 0 vcc 0 c2_p2_high out_p2_high tert_p2_high vcc 0 0 0 lepstep_coils
 rin_p2_high in_p2_high 0 50
-xswitch_p2_high tert_p2_high vcc 0 0 range_pin_p2_high vcc 0 lepstep_switch
+xswitch_p2_high tert_p2_high vcc 0 0 range_pin_p2_high en_b mirror vcc 0 lepstep_switch
 rrange_p2_high range_high range_pin_p2_high 1k
 
 * open-circuit z11 and z21, low range
 ic2_p1_low 0 c2_p1_low dc 0 ac 1
 xcoils_p1_low in_p1_low 0 0 vcc 0 c2_p1_low out_p1_low tert_p1_low vcc 0 0 0 lepstep_coils
 rin_p1_low in_p1_low 0 50
-xswitch_p1_low tert_p1_low vcc 0 0 range_pin_p1_low vcc 0 lepstep_switch
+xswitch_p1_low tert_p1_low vcc 0 0 range_pin_p1_low en_b mirror vcc 0 lepstep_switch
 rrange_p1_low range_low range_pin_p1_low 1k
 
 * open-circuit z22 and z12, low range
 iout_p2_low 0 out_p2_low dc 0 ac 1
 xcoils_p2_low in_p2_low 0 0 vcc 0 c2_p2_low out_p2_low tert_p2_low vcc 0 0 0 lepstep_coils
 rin_p2_low in_p2_low 0 50
-xswitch_p2_low tert_p2_low vcc 0 0 range_pin_p2_low vcc 0 lepstep_switch
+xswitch_p2_low tert_p2_low vcc 0 0 range_pin_p2_low en_b mirror vcc 0 lepstep_switch
 rrange_p2_low range_low range_pin_p2_low 1k
 
 * off switch under a large swing, high range
@@ -70,7 +75,7 @@ cswing c2_swing 0 150f
 xcoils_swing in_swing 0 0 vcc 0 c2_swing out_swing tert_swing vcc 0 0 0 lepstep_coils
 rin_swing in_swing 0 50
 rload_swing out_swing 0 50
-xswitch_swing tert_swing vcc 0 0 range_pin_swing vcc 0 lepstep_switch
+xswitch_swing tert_swing vcc 0 0 range_pin_swing en_b mirror vcc 0 lepstep_switch
 rrange_swing range_high range_pin_swing 1k
 
 * coil q, one coil of the transformer driven at a time with the others open

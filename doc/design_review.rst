@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three independent passes that read only the specification and the plan (cases 1 to 9). The landed schematic design was reviewed in a second round (cases 10 to 15), and the layout plan in a third (cases 16 to 20). Case 21 was found when the port table was checked against the bias block. Cases 22 to 28 are findings 21 to 26 and 30 of the fourth and fifth review rounds, on the signed-off design. Cases 29 to 34 are findings 27 to 29 of the fifth round and 32 to 34 of the sixth, taken with the phase-held ranges, and case 35 is finding 31, taken with standby. Each case below held for the design as it then stood. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
+The plan was reviewed before any design work by three independent passes that read only the specification and the plan (cases 1 to 9). The landed schematic design was reviewed in a second round (cases 10 to 15), and the layout plan in a third (cases 16 to 20). Case 21 was found when the port table was checked against the bias block. Cases 22 to 28 are findings 21 to 26 and 30 of the fourth and fifth review rounds, on the signed-off design. Cases 29 to 34 are findings 27 to 29 of the fifth round and 32 to 34 of the sixth, taken with the phase-held ranges, case 35 is finding 31, taken with standby, and cases 36 to 40 are findings 36 to 40 of the seventh round, taken with the gain control. Each case below held for the design as it then stood. The table gives the failing case, its severity, the fix taken here and the test or run that covers it in this tree.
 
 .. list-table::
    :header-rows: 1
@@ -187,5 +187,30 @@ The plan was reviewed before any design work by three independent passes that re
      - coverage
      - The en bench was timed first. It judges turn_on and turn_off from a transient with no tone at a 10 ps step, by the stage currents and the reference nodes against a tolerance taken from ac runs at two stage currents, in about 2 minutes of CPU a corner on the extraction. The tone's settling is a record outside CI (make turn-on).
      - project rows turn_on and turn_off (en bench) at every corner, the turn-on record at typ, and CI's wall time in the README.
+   * - 36
+     - Finding 36: with the pin specified as a CMOS input (low below 0.3·vcc, high above 0.7·vcc), the step must fit in 0.57 V at hot, and a 6 dB/V law would leave 3.43 dB between the logic levels, which fails gain_step. The benches drove the pin only at the rails.
+     - binding row
+     - The driver holds every gate at its range state below 0.15·vcc and above 0.85·vcc, and the control sweep judges the gain and phase there against the rails.
+     - project rows control_flat and control_flat_phase, and control_slope, at every corner (control_sp bench).
+   * - 37
+     - Finding 37: with the gates tied to the pin, the gain at 0.6·vcc was 0.68 dB below the high range at slow and 3.21 dB at fast, because the switches follow their gate voltage less threshold.
+     - function
+     - Each gate is a diode-connected replica of its switch plus a resistive overdrive, fed by a current that a degenerated pair sets from the pin against a vcc divider, so the law follows each switch's threshold and is ratiometric to vcc. The law is judged against each corner's own ends.
+     - project row control_law_error at every corner (control_sp bench).
+   * - 38
+     - Finding 38: the half-on coupling and tuning switches absorb the most power near the tertiary's 35 ohm and the capacitor's 84 ohm, so the gain dipped 0.5 to 1.0 dB below the low range before ending there, and the two branches turned the phase by +26 and -24 degrees at fast.
+     - binding row
+     - A 30 ohm resistor in series with the coupling switch and 60 ohm with the tuning switch keep each branch on the monotonic side of its loss peak, and both gates share one law so their phases cancel (Design failures, The half-on switches dipped the gain). The laws were designed from single-gate sweeps at every corner, kept as a record.
+     - project rows control_monotonic and control_phase at every corner, and the record make gate-sweep (doc/records/gate_sweep.csv).
+   * - 39
+     - Finding 39: turn_on read the stage currents and bias nodes with range at vdd, where the gate barely moves the gain, so a driver that settles in 150 ns would pass.
+     - coverage
+     - The three gate nets are labelled in the core's top cell. The en bench finds the steepest pin voltage itself, takes a gate tolerance from ac runs there, and also runs en falling and rising at that voltage and with en and range rising together from the low range in standby. The driver's bias comes from the bias block's multiplier, so it starts with the stages.
+     - project row turn_on at every corner (en bench), with turn_on_steepest_ns and turn_on_together_ns.
+   * - 40
+     - Finding 40 (minor): the gain drop at -20 dBm is worst where the switches start to conduct, not at the steepest voltage alone, and the inverters drew 70 to 117 uA at their trip point, not at vdd/2 where standby was to be measured.
+     - coverage
+     - The compression bench finds both voltages itself, the one where the gain first falls 0.5 dB below the high range and the steepest one, and the standby bench ramps the pin slowly from vss to vdd with en low.
+     - project rows control_gain_drop (control_compress bench) and standby_current_control (control_standby bench).
 
 The two sizing changes from the plan, Le2 of 150 pH rather than 0.2 to 0.4 nH and the 420 ohm load across L1, were found sound in the second round. Le2 has since returned to 200 pH, inside the plan's range, to hold Q4's headroom on the extraction. The reasons for each are in doc/failures.rst.

@@ -428,3 +428,23 @@ The cascode node floated in standby
 -----------------------------------
 
 With every HBT off, the node between Q1's collectors and Q2's emitter had no DC path. Under -5 dBm at 28 GHz in standby at fast, Q2's base-emitter junction rectified the swing there and lifted the node, so Q1's peak collector-emitter voltage read 1.361 V after 6 ns on the schematic and still rose 0.21 mV/ns (standby overload bench), and a scratch run at a 1 ps step read 1.360, 1.375 and 1.389 V at 1, 100 and 300 ns. On the extraction it read 1.303 V and rose more slowly, since the wiring capacitance shrinks the swing, but it had not settled either. A 0.15 by 10 um NMOS from the node to vss, gated by en_b, now draws a few uA through Q2 in standby and holds the node one Vbe below vcc. Q1's peak then settles at 1.227 V on the schematic at fast, and the standby current rises by about 3 uA, to 9.8 uA at typ on the schematic.
+
+The half-on switches dipped the gain
+------------------------------------
+
+With the coupling and tuning gates driven together from vss to vdd and the output gate the other way, the gain at 28 GHz fell below the low range's before ending there: 9.50 against 10.02 dB at typ, and by about 1 dB at slow (extracted core of version 2, the three gates forced by ideal sources, 31 levels). Swept one at a time at every corner, both branches passed through a loss peak, the coupling switch near the tertiary's 35 ohm and the tuning switch near the 84 ohm of its 68 fF, and the gain recovered by 0.2 to 0.9 dB as each switch turned fully on. A search over a 14-level grid of all three gates found no path from the high range to the fully-on low range along which the gain only fell while S22 stayed under -10.5 dB at typ. A 30 ohm resistor now sits in series with the coupling switch and 60 ohm with the tuning switch, so that each branch with its switch fully on is already past its loss peak. Swept alone, every gate then moves the gain one way only at every corner. The resistors cost the high range about 0.4 dB at typ through the off coupling switch's capacitance, and the step at the rails reads 6.0 to 6.6 dB over the corners.
+
+The driver's pair ran out of headroom at low supply
+---------------------------------------------------
+
+The driver's first pair had a 5 uA tail on each side and a resistor between the sources, with the pin divided to 0.4 of itself. At slow and hot, at 1.425 V, the tail whose side carried the current left saturation near the window's ends, so neither side was ever fully steered, and the gates never reached their range states: the coupling gate still read 0.44 V with the pin at vdd at typ (driver alone on the schematic). One 10 uA tail now feeds both sides through a resistor each, which hands the whole tail to one side outside the window, and the pin is divided to 0.35 of itself so the pair keeps the tail's 0.3 V of saturation at slow.
+
+A sink the size of its source never turned the gate off
+-------------------------------------------------------
+
+Each gate node takes 10 uA from the multiplier and loses a copy of one side of the pair. With the copy at 1.0 and then 1.1 times that side, the sink and the source nearly balanced at full steer, and channel-length modulation between the 1 um devices left the node at 0.32 to 0.43 V, so the coupling switch stayed partly on in the high range at hot. At 1.3 times the node is pulled to vss once its side carries 77% of the tail, which gives each range a hard end.
+
+The law's ends moved with temperature
+-------------------------------------
+
+The pair's steering spreads with the thermal voltage, so the window's soft edges lie further out at hot than at fast. A wide window met the law error at fast but let the coupling gate's on level drift in the low range's flat zone at hot (0.12 to 0.41 dB against 0.1 dB), and a narrow one did the reverse. Taking 1 uA from the reference side ahead of its mirror, to square the on end, moved the coupling switch's off point so far that it no longer turned off at 0.85·vdd at hot (0.63 dB). Degeneration in rppd rather than rhigh, whose sheet resistance spreads 25% over the resistor corners against 10%, changed the balance by under 0.01 dB. The driver keeps the rppd degeneration, a 70 kohm overdrive resistor on the coupling and tuning gates, and the window centred at half of vdd, the setting that met control_flat at every corner in the sizing runs, where the law error at fast read 1.05 dB. Its figures on the extraction are in the README's results.

@@ -14,6 +14,19 @@ set xrload_l 1.4
 set xrout_w 10
 set xrout_l 0.69
 set xtune_w 20
+set xrcouple_w 10
+set xrcouple_l 0.885
+set xrtune_w 10
+set xrtune_l 2.04
+set xrsense1_l 59.74
+set xrsense2_l 32.17
+set xrref1_l 75.83
+set xrref2_l 16.08
+set xrdeg1_l 25.25
+set xrdeg2_l 25.25
+set xrdrivec_l 33.7
+set xrdrivet_l 33.7
+set xrdriveo_l 64
 
 gds readonly true
 gds read build/layout/lepstep_pcells.gds
@@ -105,19 +118,9 @@ proc gate {x bar dir} {
     rect metal1 [expr {$x - 0.8}] [expr {$bar - $dir * 0.05}] [expr {$x - 0.4}] [expr {$bar + $dir * 0.35}]
 }
 
-# minimum inverter, nmos over pmos: input on the west and output on the east, 0.7 um
-# below the nmos, its sources to a ground bus above and a supply bus below
-proc inverter {nmos pmos x y} {
-    place nmos_0p5 $nmos $x $y
-    place pmos_1 $pmos $x [expr {$y - 2.4}]
-    rect poly [expr {$x + 0.34}] [expr {$y - 1.22}] [expr {$x + 0.47}] [expr {$y - 0.18}]
-    rect poly [expr {$x - 0.8}] [expr {$y - 0.95}] [expr {$x + 0.47}] [expr {$y - 0.45}]
-    rect pc [expr {$x - 0.58}] [expr {$y - 0.78}] [expr {$x - 0.42}] [expr {$y - 0.62}]
-    rect metal1 [expr {$x - 0.7}] [expr {$y - 0.9}] [expr {$x - 0.3}] [expr {$y - 0.5}]
-    rect metal1 [expr {$x + 0.58}] [expr {$y - 1.4}] [expr {$x + 0.74}] $y
-    rect metal1 [expr {$x + 0.58}] [expr {$y - 0.9}] [expr {$x + 1.7}] [expr {$y - 0.5}]
-    rect metal1 [expr {$x + 0.07}] [expr {$y + 0.5}] [expr {$x + 0.23}] [expr {$y + 1.4}]
-    rect metal1 [expr {$x + 0.07}] [expr {$y - 3.4}] [expr {$x + 0.23}] [expr {$y - 2.4}]
+# segments of a folded driver resistor, counted as layout/pcells.py counts them
+proc folds {length} {
+    return [expr {2 * int(ceil($length / 32.2))}]
 }
 
 # substrate tie along a ring or row, contacts 0.12 um inside its edges
@@ -340,7 +343,6 @@ stack 6 7 [expr {181 - $xct_w / 2}] 59.3 [expr {184 - $xct_w / 2}] 61.7
 
 # tuning and coupling switches on one ground bus
 set tune_fingers [expr {round($xtune_w / 4)}]
-set tune_drains [expr {162.53 + ($tune_fingers - 1 + $tune_fingers % 2) * 0.51}]
 mos nmos_tune xtune 162.3 39.2 $tune_fingers 0.51 0.13 4 1 none
 gate 162.3 43.38 1
 mos nmos_16x4 xswitch 174.5 36.6 16 0.51 0.13 4 -1 none
@@ -353,43 +355,47 @@ stack 1 5 163.5 37.5 183.4 38.5
 # the tuning switch
 rect metal5 162 37.5 163.5 38.5
 
-# tuning drains up to the bottom plate
-rect metal1 162.88 44.13 $tune_drains 45.8
-stack 1 5 163.4 44.2 [expr {max(165, $tune_drains)}] 45.8
-rect metal5 163.4 44.2 [expr {max(165, $tune_drains)}] [expr {57.3 - $xctune_l}]
-name xswitch_plate metal5 164 44.5 166 45.5
+# tuning series resistor from the drains up into the capacitor's bottom plate, the
+# drain pad widened under its whole foot
+place rppd_tune xrtune 162.3 45.93
+rect metal1 162.88 44.13 [expr {162.3 + $xrtune_w}] 45.8
+stack 1 2 162.9 44.2 [expr {162.2 + $xrtune_w}] 45.75
+name xswitch_plate_switch metal2 166 44.2 168 45.75
+set tune_head [expr {46.06 + $xrtune_l}]
+rect metal1 162.32 $tune_head [expr {162.28 + $xrtune_w}] [expr {$tune_head + 1.8}]
+stack 1 5 163.3 [expr {$tune_head + 0.1}] [expr {161.2 + $xrtune_w}] [expr {$tune_head + 1.8}]
+rect metal5 163.3 [expr {$tune_head + 0.1}] [expr {161.2 + $xrtune_w}] [expr {57.3 - $xctune_l}]
+name xswitch_plate metal5 164 [expr {$tune_head + 0.4}] 166 [expr {$tune_head + 1.4}]
 
-# coupling drains to tert
-rect metal1 175.08 29.3 182.38 31.67
-stack 1 7 175.5 29.4 182.3 31.6
-rect metal7 180 29.2 185 32.2
+# coupling series resistor, its top head on the drain bus and its foot on tert
+place rppd_couple xrcouple [expr {178.73 - $xrcouple_w / 2}] [expr {31.07 - $xrcouple_l}]
+rect metal1 [expr {178.75 - $xrcouple_w / 2}] 27.4 [expr {178.71 + $xrcouple_w / 2}] [expr {30.94 - $xrcouple_l}]
+name xswitch_tert_switch metal1 176 31.2 178 31.5
+stack 1 7 174.5 27.4 182.6 29.6
+rect metal7 174.5 27.4 185 29.6
+rect metal7 180 27.4 185 32.2
 pin tert metal7 182 29.2 185 32.2
 
-# range driver
-inverter xinvn xinvp 164.6 36.1
-inverter xinv2n xinv2p 166.6 36.1
-rect nwell 163.7 31.7 167.91 35.01
-rect nsd 164 32.1 167.4 32.6
-rect nsc 164.17 32.27 167.23 32.43
-rect metal1 161.9 32 167.5 32.7
-stack 1 4 161.9 32 162.6 32.7
-rect metal4 162 32 162.4 66
+# range pin on the east edge, its run west to the driver on Metal4 just north of the
+# ground bus
+rect metal7 180 40 185 42.1
+stack 4 7 180.2 40 182.6 42.1
+pin range metal7 182 40 185 42.1
+rect metal4 180.2 38.76 180.6 40
+rect metal4 123.2 38.76 180.6 39.16
 
-# range pin on the east edge
-rect metal7 180 25 185 27.1
-stack 3 7 180.2 25 182.5 27.1
-pin range metal7 182 25 185 27.1
-rect metal3 163.6 25 182.5 25.8
-rect metal3 163.6 25 164 35.7
-stack 1 3 163.6 35.1 164.3 35.7
-
-# drive to both gate resistors
-stack 1 2 165.3 35.15 165.75 35.65
-rect metal2 165.3 32.95 165.75 35.65
-rect metal2 161 32.95 165.75 33.35
-rect metal2 161 28.5 161.45 33.35
-rect metal2 161 28.5 163.1 28.98
-name xswitch_drive metal2 163.8 32.95 165 33.35
+# drive lines in from the driver on Metal2; drive_o climbs to the output gate resistor
+# on Metal3 west of the ground bus
+rect metal2 158 28.55 163.1 28.95
+rect metal2 158 28.55 158.4 30.31
+rect metal2 159 30.63 159.4 33.35
+rect metal2 159 32.95 161.5 33.35
+stack 2 3 155 29.29 155.5 29.79
+rect metal3 155 29.29 155.4 35.6
+rect metal3 155 35.2 162 35.6
+rect metal3 161.6 35.2 162 60.4
+rect metal3 161.6 59.7 167.1 60.4
+stack 1 3 166.6 59.7 167.1 60.3
 
 # tuning gate resistor, its far head on the gate contact
 place rppd_0p5x9 xrtgate 161 33.4
@@ -403,16 +409,6 @@ stack 1 2 162.6 28.55 163.1 28.95
 rect metal1 172.33 28.52 172.63 32.47
 rect metal1 172.33 32.07 174.1 32.47
 name xswitch_gate metal1 172.33 29.5 172.63 31
-
-# drive_b past the bar to the output gate resistor
-stack 1 2 167.85 35.15 168.3 35.65
-rect metal2 167.85 35.15 168.3 37
-rect metal2 161.6 36.6 168.3 37
-stack 2 3 161.6 36.6 162 37
-rect metal3 161.6 36.6 162 60.4
-rect metal3 161.6 59.7 167.1 60.4
-stack 1 3 166.6 59.7 167.1 60.3
-name xswitch_drive_b metal3 161.6 45 162 47
 
 # output switch at the sec pin
 # its source is mo, so its tap row stands apart from the sec bus
@@ -604,6 +600,13 @@ stack 1 2 7.1 11.4 7.7 12.1
 rect metal2 7.1 11.4 7.7 48.2
 name xbias_mirror metal2 7.1 33 7.7 35
 
+# mirror also leaves the east end of the upper row's bar, on Metal4 to the range driver
+rect poly 87.37 26.18 88.6 26.48
+rect poly 88.1 26.1 88.6 26.6
+rect pc 88.27 26.27 88.43 26.43
+stack 1 4 88.1 26.1 88.6 26.6
+rect metal4 88.1 26.1 110.95 26.6
+
 # ref1: leg drains up the west side to the input stage reference
 stack 1 3 20 26.93 24 27.43
 rect metal3 4.6 26.9 24 27.5
@@ -733,6 +736,187 @@ stack 1 3 126.5 5.8 127.48 6.6
 rect metal1 127.02 5.8 127.48 8.93
 stack 3 5 164 5.8 166 7.8
 stack 3 4 149 45.2 149.8 45.8
+
+# range driver under xccb2, between the output stage's south capacitors: the dividers
+# hang from y 22.4 with their terminals on top, the nmos row stands over them with its
+# drains up and the pmos row over that with its drains down, so each drain link is one
+# Metal1 strap across the channel; the rppd resistors lie in the free band to the north
+origin 0 0
+
+# dividers at 0.8 um within a resistor and 1.4 um between resistors, since a shorter
+# resistor's far head must not sit beside a longer one's salicide block
+set x 98.2
+foreach {resistor cell} {xrref1 rhigh_ref1 xrref2 rhigh_ref2 xrsense2 rhigh_sense2 xrsense1 rhigh_sense1} {
+    place $cell $resistor $x 22.4 v
+    set first($resistor) $x
+    set x [expr {$x + ([folds [set ${resistor}_l]] - 1) * 0.8}]
+    set last($resistor) $x
+    set x [expr {$x + 1.4}]
+}
+
+# gate generators by the sink's x, each replica 1.53 um west of its sink
+set sinks {113.4 117.2 121}
+lassign $sinks sinko sinkc sinkt
+foreach {replica sink source} {xreplicao xsinko xsourceo xreplicac xsinkc xsourcec xreplicat xsinkt xsourcet} x $sinks {
+    mos nmos_0p5 $replica [expr {$x - 1.53}] 25.2 1 0.51 0.13 0.5 1
+    mos nmos_l1_1p3 $sink $x 25.2 1 1.38 1 1.3 1
+    mos pmos_l1_4 $source $x 37 1 1.38 1 4 -1 nwell
+}
+
+# rest of the nmos row: the pair's diodes, and one bus with its tap under the whole row
+mos nmos_l1_1 xnref 101.5 25.2 1 1.38 1 1 1
+mos nmos_l1_1 xnsense 106.1 25.2 1 1.38 1 1 1
+rect metal1 101.3 23.5 [expr {$sinkt + 1.81}] 24.5
+ptap 101.5 23.65 [expr {$sinkt + 1.6}] 24.15
+
+# rest of the pmos row: the reference switch, the pair and the tail, whose gate shares
+# the sources' bar on mirror
+mos pmos_1 xrefsw 100.2 37 1 0.51 0.13 1 -1 nwell
+gate 100.2 35.82 -1
+mos pmos_l0p5_5x4 xpref 101.8 37 4 0.88 0.5 5 -1 none
+mos pmos_l0p5_5x4 xpsense 106.4 37 4 0.88 0.5 5 -1 none
+mos pmos_l1_4 xtail 111 37 1 1.38 1 4 -1 nwell
+set row_end [expr {$sinkt + 1.68}]
+rect metal1 110.8 37.7 [expr {$row_end + 0.2}] 38.7
+rect nsd 111 38.05 $row_end 38.55
+rect nsc 111.17 38.22 [expr {$row_end - 0.17}] 38.38
+rect nwell 99.85 31.6 [expr {$row_end + 0.42}] 38.9
+
+# mirror onto the shared bar west of the tail
+rect poly 110.45 32.52 [expr {$row_end - 0.34}] 32.82
+rect pc 110.62 32.59 110.78 32.75
+stack 1 4 110.45 32.3 110.95 32.8
+rect metal4 110.45 26.1 110.95 32.8
+
+# pair diodes: each gate contact in its bar, onto its drain, and the drain strapped up
+# to its pmos drain bus
+foreach x {101.5 106.1} {
+    rect pc [expr {$x + 1}] 26.45 [expr {$x + 1.16}] 26.61
+    rect metal1 [expr {$x + 0.95}] 26.4 [expr {$x + 1.61}] 26.66
+    rect metal1 [expr {$x + 1.45}] 27.63 [expr {$x + 1.61}] 30.57
+}
+
+# each generator: the replica's gate on a poly pad over its bar, joined to its drain; the
+# sink's gate contact in its bar, and its drain strapped up to its source's drain
+foreach x $sinks {
+    set replica [expr {$x - 1.53}]
+    rect poly [expr {$replica + 0.24}] 25.88 [expr {$replica + 0.54}] 26.18
+    rect pc [expr {$replica + 0.31}] 25.95 [expr {$replica + 0.47}] 26.11
+    rect metal1 [expr {$replica + 0.26}] 25.9 [expr {$replica + 0.74}] 26.16
+    rect pc [expr {$x + 0.67}] 26.75 [expr {$x + 0.83}] 26.91
+    stack 1 2 [expr {$x + 0.5}] 26.6 [expr {$x + 1}] 27.1
+    rect metal1 [expr {$x + 1.45}] 27.93 [expr {$x + 1.61}] 31.57
+}
+
+# xrdriveo hangs from the replica's drain to the sink's drain
+place rhigh_driveo xrdriveo [expr {$sinko - 1.12}] 22.4 v
+foreach x [list [expr {$sinko - 1.12}] [expr {$sinko + 1.28}]] top {27.13 27.93} {
+    stack 1 2 $x 22.55 [expr {$x + 0.5}] 23.05
+    rect metal2 $x 22.55 [expr {$x + 0.5}] $top
+    stack 1 2 $x [expr {$top - 0.5}] [expr {$x + 0.5}] $top
+}
+
+# channel on Metal2: sense_drain to the output sink, ref_drain to the coupling and
+# tuning sinks, then the three drive lines east
+stack 1 2 107.38 28.05 107.88 28.55
+rect metal2 107.38 28.15 [expr {$sinko + 1}] 28.45
+rect metal2 [expr {$sinko + 0.5}] 26.6 [expr {$sinko + 1}] 28.45
+stack 1 2 102.78 28.67 103.28 29.17
+rect metal2 102.78 28.77 [expr {$sinkt + 1}] 29.07
+foreach x [list $sinkc $sinkt] {
+    rect metal2 [expr {$x + 0.5}] 26.6 [expr {$x + 1}] 29.07
+}
+foreach {line x y end} [list drive_o $sinko 29.39 155.5 drive_c $sinkc 30.01 158.4 drive_t $sinkt 30.63 159.4] {
+    stack 1 3 [expr {$x + 1.28}] [expr {$y - 0.1}] [expr {$x + 1.78}] [expr {$y + 0.4}]
+    rect metal2 [expr {$x + 1.28}] $y $end [expr {$y + 0.3}]
+    name xswitch_$line metal2 140 $y 142 [expr {$y + 0.3}]
+}
+
+# reftop, ref and sense up on Metal3 to the pmos row, clear of xccb2's Metal3 stub, and
+# the grounded ends onto the nmos bus
+stack 1 3 $first(xrref1) 22.55 [expr {$first(xrref1) + 0.5}] 23.05
+rect metal3 $first(xrref1) 22.55 100.1 23.05
+rect metal3 99.6 22.55 100.1 35
+rect metal3 99.6 34.5 101.1 35
+stack 1 3 100.6 34.5 101.1 35
+rect metal1 $last(xrref1) 22.55 [expr {$first(xrref2) + 0.48}] 22.81
+stack 1 3 $last(xrref1) 22.55 [expr {$last(xrref1) + 0.5}] 23.05
+rect metal3 $last(xrref1) 22.55 [expr {$last(xrref1) + 0.5}] 31.8
+rect metal3 [expr {min($last(xrref1), 103.35)}] 31.3 [expr {max($last(xrref1) + 0.5, 103.85)}] 31.8
+name xswitch_ref metal3 $last(xrref1) 26 [expr {$last(xrref1) + 0.5}] 27
+rect metal1 [expr {$last(xrref2) + 0.02}] 22.55 [expr {$first(xrsense2) + 0.48}] 23.6
+stack 1 5 $last(xrref2) 23.5 [expr {$first(xrsense2) + 0.5}] 24.5
+rect metal1 $last(xrsense2) 22.55 [expr {$first(xrsense1) + 0.48}] 22.81
+stack 1 3 $first(xrsense1) 22.55 [expr {$first(xrsense1) + 0.5}] 23.05
+rect metal3 $first(xrsense1) 22.55 [expr {$first(xrsense1) + 0.5}] 31.8
+rect metal3 [expr {min($first(xrsense1), 107.95)}] 31.3 [expr {max($first(xrsense1) + 0.5, 108.45)}] 31.8
+name xswitch_sense metal3 $first(xrsense1) 26 [expr {$first(xrsense1) + 0.5}] 27
+
+# pair gates, contacted in their bars between the drain strips
+foreach x {103.35 107.95} {
+    rect pc [expr {$x + 0.17}] 31.59 [expr {$x + 0.33}] 31.75
+    stack 1 3 $x 31.3 [expr {$x + 0.5}] 31.8
+}
+
+# range from the east run down past the rows on Metal4 and back along the array's top
+set drop [expr {$row_end + 0.8}]
+rect metal4 $drop 22.6 [expr {$drop + 0.4}] 39.16
+rect metal4 $last(xrsense1) 22.6 [expr {$drop + 0.4}] 23
+stack 1 4 $last(xrsense1) 22.55 [expr {$last(xrsense1) + 0.5}] 23.05
+
+# degeneration resistors over the pmos row: sense_source and ref_source from their west
+# heads down to the pair's source buses on Metal3, tail from the joined east heads. the
+# two share one 0.8 um pitch, so they must keep one length
+place rppd_deg2 xrdeg2 99.9 45.3 90
+place rppd_deg1 xrdeg1 99.9 46.1 90
+stack 1 3 99.27 44.8 99.77 45.3
+rect metal3 99.37 39.3 99.67 45.3
+rect metal3 99.37 39.3 102.1 39.6
+rect metal3 101.6 38.2 102.1 39.6
+stack 1 3 101.6 38.2 102.1 38.7
+stack 1 3 99.27 45.6 99.77 46.1
+rect metal3 99.27 45.6 100.29 46.1
+rect metal3 99.99 40 100.29 46.1
+rect metal3 99.99 40 107.1 40.3
+rect metal3 106.6 38.2 107.1 40.3
+stack 1 3 106.6 38.2 107.1 38.7
+set deg_end [expr {99.9 + $xrdeg1_l}]
+rect metal1 [expr {$deg_end + 0.13}] 44.82 [expr {$deg_end + 0.43}] 46.08
+stack 1 3 [expr {$deg_end + 0.13}] 45.2 [expr {$deg_end + 0.63}] 45.7
+rect metal3 112.28 45.3 [expr {$deg_end + 0.63}] 45.6
+rect metal3 112.28 31.57 112.78 45.6
+stack 1 3 112.28 31.57 112.78 32.07
+
+# drive resistors of the coupling and tuning gates, lying east of the pmos row with both
+# terminals at their west heads and, like the degeneration pair, one length for both;
+# replicac and drive_c, replicat and drive_t climb to them on Metal3
+place rppd_drivet_s4 xrdrivet 126 40.52 90
+place rppd_drivec_s4 xrdrivec 126 43.72 90
+foreach {x from to} [list [expr {$sinkc - 1.12}] 26.63 43.72 [expr {$sinkc + 1.28}] 29.91 41.32 \
+        [expr {$sinkt - 1.12}] 26.63 40.52 [expr {$sinkt + 1.28}] 30.53 38.12] {
+    rect metal3 [expr {$x + 0.1}] $from [expr {$x + 0.4}] [expr {$to - 0.1}]
+    rect metal3 [expr {$x + 0.1}] [expr {$to - 0.4}] 125.87 [expr {$to - 0.1}]
+    stack 1 3 125.37 [expr {$to - 0.5}] 125.87 $to
+}
+foreach x [list $sinkc $sinkt] {
+    stack 1 3 [expr {$x - 1.12}] 26.63 [expr {$x - 0.62}] 27.13
+}
+
+# supply: a TopMetal2 branch from the spine, down to both pmos buses
+rect metal7 92 41.8 103.5 44.6
+stack 1 7 100.7 41.8 103.5 44.6
+rect metal1 100.7 38.6 101.14 41.8
+rect metal2 100.7 41.8 $row_end 42.2
+foreach x {115.3 120.1} {
+    rect metal2 $x 37.8 [expr {$x + 0.5}] 42.2
+    stack 1 2 $x 37.8 [expr {$x + 0.5}] 38.6
+}
+
+# en_b from the bias block's run to the reference switch's gate
+rect metal2 70.25 46.45 98.4 46.85
+rect metal2 98 35.42 98.4 46.85
+rect metal2 98 35.42 99.8 35.92
+stack 1 2 99.3 35.42 99.8 35.92
 
 # vss pin on the south edge
 stack 5 7 170 0 178 3.5

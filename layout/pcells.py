@@ -1,3 +1,4 @@
+import math
 import re
 
 import pya
@@ -9,6 +10,20 @@ with open("layout/lepstep_core.tcl") as script:
         match = re.match(r"set (x\w+)_([wl]) ([0-9.]+)", line)
         if match:
             sized[match.group(1), match.group(2)] = match.group(3) + "u"
+
+
+# a straight rhigh of the driver folds into an even number of equal segments of at most
+# 16.1 um, as the magic script's folds proc counts them, each on the 5 nm grid. the
+# divider segments sit at 0.8 um; xrdriveo spreads its segments over the 2.4 um from its
+# replica to its sink, so it folds in two or four
+def folded(name, span=None):
+    length = float(sized[name, "l"][:-1])
+    count = 2 * math.ceil(length / 32.2)
+    segment = round(length / count / 0.005) * 0.005
+    spacing = 0.8 if span is None else span / (count - 1)
+    return ("rhigh", {"w": "0.5u", "l": f"{segment:.3f}u", "NumberOfSegments": count,
+                      "SegmentConnection": "Serial", "SegmentSpacing": f"{spacing:.3f}u"})
+
 
 cells = {
     "npn13G2_nx10": ("npn13G2", {"Nx": 10}),
@@ -29,7 +44,16 @@ cells = {
     "rppd_0p5x38": ("rppd", {"w": "0.5u", "l": "38u"}),
     "rppd_load": ("rppd", {"w": sized["xrload", "w"], "l": sized["xrload", "l"]}),
     "rppd_out": ("rppd", {"w": sized["xrout", "w"], "l": sized["xrout", "l"]}),
+    "rppd_couple": ("rppd", {"w": sized["xrcouple", "w"], "l": sized["xrcouple", "l"]}),
+    "rppd_tune": ("rppd", {"w": sized["xrtune", "w"], "l": sized["xrtune", "l"]}),
+    "rppd_deg1": ("rppd", {"w": "0.5u", "l": sized["xrdeg1", "l"]}),
+    "rppd_deg2": ("rppd", {"w": "0.5u", "l": sized["xrdeg2", "l"]}),
     "rhigh_0p5x36": ("rhigh", {"w": "0.5u", "l": "36u"}),
+    "rhigh_sense1": folded("xrsense1"),
+    "rhigh_sense2": folded("xrsense2"),
+    "rhigh_ref1": folded("xrref1"),
+    "rhigh_ref2": folded("xrref2"),
+    "rhigh_driveo": folded("xrdriveo", 2.4),
     "rsil_1x28": ("rsil", {"w": "1u", "l": "28u"}),
     "rsil_reref1": ("rsil", {"w": sized["xreref1", "w"], "l": sized["xreref1", "l"]}),
     "rsil_reref2": ("rsil", {"w": sized["xreref2", "w"], "l": sized["xreref2", "l"]}),
@@ -39,6 +63,10 @@ cells = {
     "rsil_0p5x27_s40": ("rsil", {"w": "0.5u", "l": "27u", "NumberOfSegments": 40,
                                  "SegmentConnection": "Serial", "SegmentSpacing": "0.8u"}),
     "rsil_0p5x27_s4": ("rsil", {"w": "0.5u", "l": "27u", "NumberOfSegments": 4,
+                                "SegmentConnection": "Serial", "SegmentSpacing": "0.8u"}),
+    "rppd_drivec_s4": ("rppd", {"w": "0.5u", "l": sized["xrdrivec", "l"], "NumberOfSegments": 4,
+                                "SegmentConnection": "Serial", "SegmentSpacing": "0.8u"}),
+    "rppd_drivet_s4": ("rppd", {"w": "0.5u", "l": sized["xrdrivet", "l"], "NumberOfSegments": 4,
                                 "SegmentConnection": "Serial", "SegmentSpacing": "0.8u"}),
 
     "nmos_16x4": ("nmos", {"w": "64u", "l": "0.13u", "ng": 16}),
@@ -50,6 +78,10 @@ cells = {
     "pmos_1": ("pmos", {"w": "1u", "l": "0.13u", "ng": 1}),
     "nmos_1": ("nmos", {"w": "1u", "l": "0.13u", "ng": 1}),
     "pmos_10": ("pmos", {"w": "10u", "l": "0.13u", "ng": 1}),
+    "pmos_l1_4": ("pmos", {"w": "4u", "l": "1u", "ng": 1}),
+    "pmos_l0p5_5x4": ("pmos", {"w": "20u", "l": "0.5u", "ng": 4}),
+    "nmos_l1_1": ("nmos", {"w": "1u", "l": "1u", "ng": 1}),
+    "nmos_l1_1p3": ("nmos", {"w": "1.3u", "l": "1u", "ng": 1}),
     "nmos_l10_0p15": ("nmos", {"w": "0.15u", "l": "10u", "ng": 1}),
 
     # multiplier halves: the diode in two of 5 fingers, each leg in 26 and 25, which lvs merges

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import skrf
 from scipy.constants import zero_Celsius
 
 from lepstep import MeasurementError
@@ -15,7 +16,8 @@ from lepstep import model
 from lepstep.noise import noise_figure_db as bench_noise_figure_db
 from lepstep.post import environment, report
 from lepstep.readers import check_log, read_table, read_touchstone
-from lepstep.rf import phase_change_deg, s21_db
+from lepstep.rf import db20, phase_change_deg, s21_db
+from lepstep.worst import highest
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = "lepstep_core"
@@ -23,6 +25,9 @@ TONE = 28e9
 SPACING = 200e6
 BANDWIDTH = 100e6
 FREQUENCIES = np.linspace(1e9, 60e9, 119)
+# range pin levels of the control law, fractions of vdd, with 0.15 and 0.85 among them. The model and
+# the transistors share them, so both ends of the transistors' steepest step are measured
+LAW = [step / 40 for step in range(41)]
 
 # the model's nodes are the core's nets, and rf_in outside it
 BLOCKS = [
@@ -64,11 +69,14 @@ class Simulator:
         includes = [f".include {self.header}"] + ([f".include {self.netlist}"] if with_core else [])
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"lepstep model, {name}\n" + "\n".join(includes) + "\n" + body + "\n.end\n")
-        log = self.folder / f"{name}.log"
-        with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
+        # ngspice's notes on stderr would break the printed lines, so they get their own file
+        log, messages = self.folder / f"{name}.log", self.folder / f"{name}.err"
+        with log.open("w") as output, messages.open("w") as errors:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=errors)
         text = check_log(log)
-        if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b|interrupted due to error|no simulations run", text, re.I | re.M):
+        notes = check_log(messages) if messages.read_text(errors="replace").strip() else ""
+        if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b|interrupted due to error|no simulations run",
+                                               text + "\n" + notes, re.I | re.M):
             raise MeasurementError(f"{log}: ngspice failed (exit {result.returncode})")
         return text
 
@@ -96,6 +104,65 @@ def bench_control(path):
 
 
 # the extracted core
+
+def flatten(path):
+    """
+    The netlist with the core's blocks brought to its top level, each inner net and device under
+    its block's name (xinput_q1c), as the extraction labels them. An extracted core is returned as
+    it is. Only blocks that the file defines are opened, so the kit's devices stay whole.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: netlist is missing")
+    text = path.read_text()
+    blocks = {match[1].lower(): (match[2].split(), match[3].splitlines())
+              for match in re.finditer(r"^\.subckt\s+(\S+)[ \t]+(.*?)$(.*?)^\.ends", text, re.S | re.M | re.I)}
+    if CORE not in blocks:
+        raise MeasurementError(f"{path}: no subcircuit {CORE}")
+
+    def expand(lines, nets, prefix, depth):
+        if depth > 8:
+            raise MeasurementError(f"{path}: blocks nested too deep")
+        flat = []
+        for line in lines:
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            name = words[0].lower()
+            if name.startswith("x"):
+                # a block of this file, or a kit device whose model precedes its parameters
+                block = next((index for index, word in enumerate(words[1:], 1) if word.lower() in blocks), None)
+                if block is not None:
+                    ports, inner = blocks[words[block].lower()]
+                    if len(ports) != block - 1 or block != len(words) - 1:
+                        raise MeasurementError(f"{path}: '{line.strip()}' does not match its block's ports")
+                    given = dict(zip(ports, (nets(net) for net in words[1:block])))
+                    scope = f"{prefix}{name}_"
+                    flat += expand(inner, lambda net, given=given, scope=scope: given.get(net, net if net == "0" else scope + net),
+                                   scope, depth + 1)
+                    continue
+                model = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+                terminals = range(1, model)
+            elif name[0] in "crl":
+                terminals = range(1, 3)
+            else:
+                raise MeasurementError(f"{path}: cannot flatten '{line.strip()}'")
+            if not prefix or name.startswith("x"):
+                device = prefix + words[0]
+            else:
+                # a device keeps its leading letter, which tells ngspice its kind
+                device = words[0][0] + prefix + words[0]
+            flat.append(" ".join([device] + [nets(word) if index in terminals else word for index, word in enumerate(words[1:], 1)]))
+        return flat
+
+    ports, lines = blocks[CORE]
+    if not any(line.split() and line.split()[0].lower().startswith("x")
+               and any(word.lower() in blocks for word in line.split()[1:]) for line in lines):
+        return text
+    flat = expand(lines, lambda net: net, "", 0)
+    core = f".subckt {CORE} {' '.join(ports)}\n" + "\n".join(flat) + f"\n.ends {CORE}\n"
+    return re.sub(rf"^\.subckt\s+{CORE}\s.*?^\.ends[^\n]*\n?", lambda match: core, text, flags=re.S | re.M | re.I)
+
 
 def read_core(path):
     path = Path(path)
@@ -281,9 +348,13 @@ def _complex_prints(text):
     """Each printed vector, real and imaginary, in the order of the prints."""
     reals, imaginaries = {}, {}
     for line in text.splitlines():
-        match = re.match(r"^(real|imag)\(([vi]\(\w+\))\)\s+=\s+(\S+)", line.strip(), re.I)
+        match = re.match(r"^(real|imag)\(([vi]\(\w+\)|s_\d_\d)\)\s+=\s+(\S+)", line.strip(), re.I)
         if match:
-            (reals if match[1].lower() == "real" else imaginaries).setdefault(match[2].lower(), []).append(float(match[3]))
+            try:
+                value = float(match[3])
+            except ValueError:
+                raise MeasurementError(f"unreadable value in '{line.strip()}'") from None
+            (reals if match[1].lower() == "real" else imaginaries).setdefault(match[2].lower(), []).append(value)
     if reals.keys() != imaginaries.keys() or any(len(reals[name]) != len(imaginaries[name]) for name in reals):
         raise MeasurementError("a vector was printed in part only")
     return {name: [complex(real, imaginary) for real, imaginary in zip(reals[name], imaginaries[name])] for name in reals}
@@ -317,11 +388,11 @@ def probe_core(path, core):
     return f".subckt {CORE}_probe {match[1]} {ports}{match[2]}.ends {CORE}_probe\n"
 
 
-def range_block(simulator, core, passive):
+def range_block(simulator, core, levels):
     """
-    The range block in place on the core at 28 GHz, in each range. tert, the tuning plate, sec and mo
-    are driven in turn with the others held, and each switch is what its nets show less the kit parts
-    that the model places there.
+    The range block's admittances in place on the core at 28 GHz, at each range pin level (volts
+    behind the pin's 1 kohm). tert, the tuning plate, sec and mo are the ports of one sp run at each
+    level, and admittance[level][m][k] is the current into net m with net k driven and the others held.
     """
     probe = simulator.folder / "probe.spice"
     probe.write_text(probe_core(simulator.netlist, core))
@@ -331,60 +402,61 @@ def range_block(simulator, core, passive):
     if missing:
         raise MeasurementError(f"{CORE}: no probe pin for {', '.join(missing)}")
 
+    # one sp run a level, since every ac run would solve the operating point again
+    entries = [f"s_{row}_{column}" for row in range(1, len(PROBES) + 1) for column in range(1, len(PROBES) + 1)]
     runs = []
-    for probe_net in PROBES:
-        runs += [f"alter @v{probe_net}[acmag]=1", f"ac lin 1 {TONE:g} {TONE:g}",
-                 *(f"print real(i(v{net})) imag(i(v{net}))" for net in PROBES), f"alter @v{probe_net}[acmag]=0"]
+    for level in levels:
+        runs += [f"alter vrange dc={level:.9g}", f"sp lin 1 {TONE:g} {TONE:g}",
+                 *(f"print real({entry}) imag({entry})" for entry in entries)]
     body = f"""
 .include {probe}
 vsupply vcc 0 {{vdd}}
 isink iref 0 100u
-vrange rdrive 0 {{vdd}}
+vrange rdrive 0 0
 rrange rdrive range 1k
 ven endrive 0 {{vdd}}
 ren endrive en 1k
 xcore {" ".join(pins[port] for port in core["ports"])} {" ".join(BEYOND)} {CORE}_probe
 vc2 c2 0 {{vdd}}
 vout out 0 0
-vtert tert 0 dc 0 ac 0
-vsec sec 0 dc 0 ac 0
-vmo mo 0 dc 0 ac 0
-* the plate keeps its own bias behind 1 F
-vxswitch_plate plate_feed 0 dc 0 ac 0
-cplate_feed plate_feed xswitch_plate 1
+vtert tert 0 dc 0 ac 1 portnum 1 z0 {model.Z0:g}
+* the plate keeps its own bias behind 1 uF. 1 F gave a 0.06 fF error in ngspice's solution
+vxswitch_plate plate_feed 0 dc 0 ac 1 portnum 2 z0 {model.Z0:g}
+cplate_feed plate_feed xswitch_plate 1u
+vsec sec 0 dc 0 ac 1 portnum 3 z0 {model.Z0:g}
+vmo mo 0 dc 0 ac 1 portnum 4 z0 {model.Z0:g}
 .control
-{chr(10).join(runs)}
-alter vrange dc=0
 {chr(10).join(runs)}
 .endc"""
     values = _complex_prints(simulator.run("range_block", body))
 
-    # admittance[mode][m][k] into net m with net k driven
-    admittance = {}
-    for index, mode in enumerate(("high", "low")):
-        currents = {net: single(values, f"i(v{net})", count=2 * len(PROBES))[index * len(PROBES):] for net in PROBES}
-        admittance[mode] = {m: {k: -currents[m][column] for column, k in enumerate(PROBES)} for m in PROBES}
-
-    omega = 2 * math.pi * TONE
-    return range_switches(admittance, passive, omega)
+    scattering = np.array([single(values, entry, count=len(levels)) for entry in entries]).T.reshape(-1, len(PROBES), len(PROBES))
+    admittance = skrf.network.s2y(scattering, z0=model.Z0)
+    return [{m: {k: complex(y[row, column]) for column, k in enumerate(PROBES)} for row, m in enumerate(PROBES)} for y in admittance]
 
 
-def range_switches(admittance, passive, omega):
-    """The switches of each range from the range block's admittances at 28 GHz."""
+def branches(y, passive, omega):
+    """Each switch's impedance at one pin level, and the output switch's admittance, less the kit parts at its nets."""
     ctune = admittance_between(passive, "c2", "xswitch_plate", omega)
     xrout = admittance_between(passive, "sec", "mo", omega)
     xcout = admittance_between(passive, "mo", "out", omega)
     plate = "xswitch_plate"
+    impedances = {
+        "coupling_switch": 1 / y["tert"]["tert"],
+        "tuning_switch": 1 / (y[plate][plate] - ctune),
+        "sec_shunt": 1 / (y["sec"]["sec"] + y["mo"]["sec"]),
+        "mo_shunt": 1 / (y["mo"]["mo"] + y["sec"]["mo"] - xcout),
+    }
+    return impedances, -y["sec"]["mo"] - xrout
+
+
+def range_switches(admittance, passive, omega):
+    """The switches of each range from the range block's admittances at 28 GHz."""
     result = {}
     for mode, y in admittance.items():
         low = mode == "low"
-        output_switch = -y["sec"]["mo"] - xrout
-        impedances = {
-            "coupling_switch": (1 / y["tert"]["tert"], low),
-            "tuning_switch": (1 / (y[plate][plate] - ctune), low),
-            "sec_shunt": (1 / (y["sec"]["sec"] + y["mo"]["sec"]), False),
-            "mo_shunt": (1 / (y["mo"]["mo"] + y["sec"]["mo"] - xcout), False),
-        }
+        values, output_switch = branches(y, passive, omega)
+        impedances = {name: (value, low and name.endswith("switch")) for name, value in values.items()}
         if not low:
             impedances["output_switch"] = (1 / output_switch, True)
         result[mode] = {}
@@ -399,6 +471,35 @@ def range_switches(admittance, passive, omega):
             if output_switch.imag <= 0:
                 raise MeasurementError(f"range block, low range: output_switch reads {output_switch:.4g} S at 28 GHz")
             result[mode]["output_switch"] = {"capacitance": output_switch.imag / omega, "series_resistance": 0.0}
+    return result
+
+
+def level_switches(y, passive, omega, level):
+    """
+    The switches at one pin level, where each may be half on. A switch whose conductance outweighs
+    its susceptance is placed as R with its shunt C, any other as C with its series R. Both forms
+    give its measured impedance at 28 GHz.
+    """
+    impedances, output_switch = branches(y, passive, omega)
+    result = {}
+    for name, impedance in impedances.items():
+        admittance = 1 / impedance
+        on = name.endswith("switch") and admittance.real >= abs(admittance.imag)
+        if impedance.real < 0 or not (on or impedance.imag < 0):
+            raise MeasurementError(f"range block at {level:.4g} V: {name} reads {impedance:.4g} ohm at 28 GHz")
+        result[name] = lumped(impedance, on, omega)
+
+    # the off output switch's tee may read a slightly negative conductance, and then only its
+    # susceptance is kept, as in the low range
+    if output_switch.real > 0:
+        on = output_switch.real >= abs(output_switch.imag)
+        if not (on or output_switch.imag > 0):
+            raise MeasurementError(f"range block at {level:.4g} V: output_switch reads {output_switch:.4g} S at 28 GHz")
+        result["output_switch"] = lumped(1 / output_switch, on, omega)
+    elif output_switch.imag > 0:
+        result["output_switch"] = {"capacitance": output_switch.imag / omega, "series_resistance": 0.0}
+    else:
+        raise MeasurementError(f"range block at {level:.4g} V: output_switch reads {output_switch:.4g} S at 28 GHz")
     return result
 
 
@@ -545,6 +646,56 @@ def evaluate(core, coils, points, isolation, passive, switches, curves, temperat
     return results
 
 
+def transistor_law(simulator, levels):
+    """S21 at 28 GHz at each range pin level, from the sp bench itself."""
+    runs = []
+    for level in levels:
+        runs += [f"alter vrange dc={level:.9g}", f"sp lin 1 {TONE:g} {TONE:g}", "print real(s_2_1) imag(s_2_1)"]
+    text = simulator.run("law", bench_body(ROOT / "bench/sp.sp") + "\n.control\n" + "\n".join(runs) + "\n.endc")
+    return single(_complex_prints(text), "s_2_1", count=len(levels))
+
+
+def model_law(core, coils, points, isolation, passive, switches, temperature):
+    """The model's S21 at 28 GHz with each pin level's switches."""
+    law = []
+    for values in switches:
+        circuits = build(core, coils, points, isolation, passive, values, temperature)
+        blocks = [model.network(circuit, port1, port2, [TONE]) for circuit, (_, port1, port2, _) in zip(circuits, BLOCKS)]
+        law.append(complex(model.cascade(blocks).s[0, 1, 0]))
+    return law
+
+
+def law_errors(levels, modelled, measured):
+    """
+    The model's law against the transistors'. The steepest step is the largest change of the
+    transistors' gain per volt between neighbouring levels, and its errors are the larger at its
+    two ends. Phases are in degrees, wrapped to +-180.
+    """
+    levels = np.asarray(levels, dtype=float)
+    modelled, measured = np.asarray(modelled, dtype=complex), np.asarray(measured, dtype=complex)
+    if len(levels) < 2 or modelled.shape != levels.shape or measured.shape != levels.shape:
+        raise MeasurementError(f"{len(levels)} levels against {modelled.size} model and {measured.size} transistor values")
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise MeasurementError("the pin levels must rise")
+    if not np.all(np.isfinite(modelled)) or not np.all(np.isfinite(measured)) or np.any(modelled == 0) or np.any(measured == 0):
+        raise MeasurementError("an S21 of the law is zero or not a number")
+
+    gain = db20(measured)
+    error_db = np.abs(db20(modelled) - gain)
+    error_deg = np.abs((np.degrees(np.angle(modelled / measured)) + 180) % 360 - 180)
+    slope = np.abs(np.diff(gain)) / np.diff(levels)
+    step = int(np.argmax(slope))
+    ends = [step, step + 1]
+    return {
+        "steepest_v": float(levels[ends].mean()),
+        "steepest_slope_db_per_v": float(slope[step]),
+        "error_db": highest(error_db[ends]),
+        "phase_error_deg": highest(error_deg[ends]),
+        "error_max_db": highest(error_db),
+        "phase_error_max_deg": highest(error_deg),
+    }
+
+
 def transistors(simulator):
     """The sp and noise benches themselves, on the same extracted core and corner."""
     simulator.run("sp", bench_body(ROOT / "bench/sp.sp") + "\n" + bench_control(ROOT / "bench/sp.sp"))
@@ -555,7 +706,9 @@ def transistors(simulator):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     temperature = float(environment("SIGNOFF_TEMP")) + zero_Celsius
-    simulator = Simulator(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    flat = folder / "core.spice"
+    flat.write_text(flatten(environment("SIGNOFF_NETLIST")))
+    simulator = Simulator(folder, environment("SIGNOFF_HEADER"), flat)
 
     core = read_core(simulator.netlist)
     coils = model.read_coils(ROOT / "netlist/lepstep_coils.spice")
@@ -564,9 +717,15 @@ def main():
     points, isolation = operating_point(simulator, core, node, temperature)
     coefficients = transfer_curves(simulator, points, {group: hbts[0]["name"] for group, hbts in groups(core).items()})
     passive = parts(simulator, core)
-    switches = range_block(simulator, core, passive)
+    omega = 2 * math.pi * TONE
+    levels = [fraction * float(environment("SIGNOFF_VDD")) for fraction in LAW]
+    admittance = range_block(simulator, core, levels)
+    switches = range_switches({"high": admittance[-1], "low": admittance[0]}, passive, omega)
+    law_switches = [level_switches(y, passive, omega, level) for y, level in zip(admittance, levels)]
 
     results = evaluate(core, coils, points, isolation, passive, switches, coefficients, temperature)
+    law = {"model": model_law(core, coils, points, isolation, passive, law_switches, temperature),
+           "transistors": transistor_law(simulator, levels)}
     measured = transistors(simulator)
     measured_nf = {mode: bench_noise_figure_db(folder / f"noise_{mode}.txt", temperature - zero_Celsius) for mode in ("high", "low")}
 
@@ -591,10 +750,28 @@ def main():
     report("model_phase_change_deg", phase["model"])
     report("transistor_phase_change_deg", phase["transistors"])
 
+    control = law_errors(levels, law["model"], law["transistors"])
+    report("model_control_error_db", control["error_db"])
+    report("model_control_phase_error_deg", control["phase_error_deg"])
+    report("model_control_error_max_db", control["error_max_db"])
+    report("model_control_phase_error_max_deg", control["phase_error_max_deg"])
+    report("model_control_steepest_v", control["steepest_v"])
+    report("model_control_slope_db_per_v", control["steepest_slope_db_per_v"])
+
     summary = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "tone_hz": TONE, "spacing_hz": SPACING, "bandwidth_hz": BANDWIDTH,
         "range_block": switches,
+        "control": {
+            **control,
+            "levels_v": levels,
+            "switches": law_switches,
+            "impedances_ohm": [{**{name: [value.real, value.imag] for name, value in impedances.items()},
+                                "output_switch": [(1 / output_switch).real, (1 / output_switch).imag]}
+                               for impedances, output_switch in (branches(y, passive, omega) for y in admittance)],
+            **{f"{source}_s21_db": [float(db20(value)) for value in values] for source, values in law.items()},
+            **{f"{source}_phase_deg": [float(np.degrees(np.angle(value))) for value in values] for source, values in law.items()},
+        },
         "phase_change_deg": phase,
         "isolation_ohm": isolation,
         "curves": coefficients,
@@ -625,6 +802,7 @@ def summary(path):
     print(f"phase change, high range less low: model {phase['model']:.1f} deg, transistors {phase['transistors']:.1f} deg")
     print(f"dB and dBm at {result['tone_hz'] / 1e9:g} GHz; IIP3 with tones {result['spacing_hz'] / 1e6:g} MHz apart, "
           f"per stage referred to the input; SFDR in {result['bandwidth_hz'] / 1e6:g} MHz")
+    control_law(result)
 
     # the transistors' IIP3 is a record, too long for this bench
     record = ROOT / "doc/records/twotone.csv"
@@ -638,6 +816,25 @@ def summary(path):
               if checks else f"{record.relative_to(ROOT)} holds no transistor check")
     else:
         print("no transistor two-tone record: run make twotone")
+
+
+def control_law(result):
+    if "control" not in result:
+        raise MeasurementError("the summary holds no control law; run make model again")
+    law = result["control"]
+    print(f"\ncontrol law at {result['tone_hz'] / 1e9:g} GHz over the range pin (dB, deg, and each switch's impedance in ohm)")
+    print(f"{'pin V':>6} {'S21 model':>10} {'S21 trans.':>10} {'error':>6} {'phase model':>11} {'phase trans.':>12} {'error':>6}"
+          f" {'coupling':>15} {'tuning':>15} {'output':>15}")
+    for index, level in enumerate(law["levels_v"]):
+        model_db, transistor_db = law["model_s21_db"][index], law["transistors_s21_db"][index]
+        model_deg, transistor_deg = law["model_phase_deg"][index], law["transistors_phase_deg"][index]
+        switches = "".join(f" {value[0]:7.1f}{value[1]:+7.1f}j" for value in
+                           (law["impedances_ohm"][index][name] for name in ("coupling_switch", "tuning_switch", "output_switch")))
+        print(f"{level:6.3f} {model_db:10.2f} {transistor_db:10.2f} {model_db - transistor_db:6.2f} {model_deg:11.1f} "
+              f"{transistor_deg:12.1f} {(model_deg - transistor_deg + 180) % 360 - 180:6.1f}{switches}")
+    print(f"steepest step of the transistors' gain at {law['steepest_v']:.3f} V ({law['steepest_slope_db_per_v']:.1f} dB/V): "
+          f"model error {law['error_db']:.2f} dB and {law['phase_error_deg']:.1f} deg at its ends, "
+          f"{law['error_max_db']:.2f} dB and {law['phase_error_max_deg']:.1f} deg over every level")
 
 
 if __name__ == "__main__":

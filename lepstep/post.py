@@ -66,21 +66,32 @@ INPUT_CURRENT = "i(vemitter1)"
 OUTPUT_CURRENT = "i(vemitter2)"
 
 # en bench, with its 28 ghz ac runs at the nominal reference and one 5% lower
+STAGES = (INPUT_CURRENT, OUTPUT_CURRENT)
 REFERENCES = ("v(xcore.xbias.ref1)", "v(xcore.xbias.ref2)")
 SINK = 100e-6
 REFERENCE_RUNS = ("nominal", "reduced")
 GAIN_BAND_DB = 0.5
 PHASE_BAND_DEG = 5.0
 EN_STOP = 141e-9
+STEEPEST_STOP = 251e-9
 EN_EDGE = 0.1e-9
 EN_FINAL = 10e-9
 EN_HOLD = 20e-9
 OFF_FRACTION = 0.01
 STANDBY_WINDOW = 5e-9
 STANDBY_DRIFT = 0.2e-6
-STANDBY_LOW_STOP = 12e-9
 # the active state after turn-on must match the one before standby to a tenth of the tolerance
 RETURN_FRACTION = 0.1
+
+# en bench's search for the steepest pin voltage, 31 points from 0 to vdd and 11 across the
+# steepest step. the deck hands its chosen voltages on to 6 digits, so they match to 10 uV
+SWITCH_GATES = tuple(SWITCHES)
+GATES = tuple(nets[1] for nets in SWITCHES.values())
+RANGE_DRIVE = "v(rdrive)"
+GRID_POINTS = 31
+FINE_POINTS = 11
+PIN_MATCH = 1e-5
+GATE_MOVE_MIN = 0.1e-3
 
 # standby overload bench. a peak that still rises 0.05 mV/ns gains 50 mV over a
 # microsecond of standby, so it is refused as unsettled. a falling peak is kept, since
@@ -316,17 +327,19 @@ def window_mean(time, values, start, stop, points=1001):
     return float(np.mean(np.interp(np.linspace(start, stop, points), time, values)))
 
 
-def en_edges(time, en):
-    """Mid-edge times of en's one fall and one rise."""
-    if not en[0] > 0:
-        raise MeasurementError("en does not start high")
-    above = en > en[0] / 2
+def en_edges(time, en, directions):
+    """Mid-edge times of en's edges, which must go the given directions ("down", "up") in that order."""
+    top = float(np.max(en))
+    if not top > 0:
+        raise MeasurementError("en never rises above 0 V")
+    above = en > top / 2
     changes = np.flatnonzero(above[1:] != above[:-1])
-    if len(changes) != 2 or not above[changes[0]] or above[changes[1]]:
-        raise MeasurementError(f"en crosses its mid level {len(changes)} times, not once down and once up")
+    seen = ["down" if above[i] else "up" for i in changes]
+    if seen != list(directions):
+        raise MeasurementError(f"en crosses its mid level {len(changes)} times, not {' then '.join(directions)}")
     edges = []
     for i in changes:
-        fraction = (en[0] / 2 - en[i]) / (en[i + 1] - en[i])
+        fraction = (top / 2 - en[i]) / (en[i + 1] - en[i])
         edges.append(float(time[i] + fraction * (time[i + 1] - time[i])))
     return edges
 
@@ -352,6 +365,10 @@ def at_tone(path):
     return float(table["s21_db"][0]), float(table["s21_deg"][0])
 
 
+def wrapped(degrees):
+    return (degrees + 180) % 360 - 180
+
+
 def en_tolerance(run):
     """Percent of stage current, and volts on each reference node, that move the 28 GHz gain
     by GAIN_BAND_DB or its phase by PHASE_BAND_DEG, whichever is fewer."""
@@ -370,7 +387,7 @@ def en_tolerance(run):
     for mode in ("high", "low"):
         (gain, phase), (gain_reduced, phase_reduced) = (at_tone(run / f"en_{mode}_{label}.txt") for label in REFERENCE_RUNS)
         gain_slope = (gain - gain_reduced) / share
-        phase_slope = ((phase - phase_reduced + 180) % 360 - 180) / share
+        phase_slope = wrapped(phase - phase_reduced) / share
         report(f"active_s21_{mode}_db", gain)
         report(f"gain_per_pct_{mode}_db", gain_slope)
         report(f"phase_per_pct_{mode}_deg", phase_slope)
@@ -389,6 +406,64 @@ def en_tolerance(run):
     return tolerance, bands
 
 
+def steepest_step(pin, gain, path):
+    """Index of the upper point of the greatest gain change between neighbouring pin voltages."""
+    if np.any(np.diff(pin) <= 0):
+        raise MeasurementError(f"{path}: pin voltages do not rise")
+    return int(np.argmax(np.abs(np.diff(gain)))) + 1
+
+
+def same_pin(measured, chosen, what):
+    if abs(measured - chosen) > PIN_MATCH:
+        raise MeasurementError(f"{what} is at {measured:.6g} V, not at {chosen:.6g} V where the grid's steepest step lies")
+
+
+def gate_tolerance(run):
+    """Steepest pin voltage, the volts on every switch gate that move the 28 GHz gain by
+    GAIN_BAND_DB or its phase by PHASE_BAND_DEG, whichever is fewer, with the gates moving
+    together along the law, and the dc state at the steepest voltage. The gain change is
+    taken per volt of the mean gate change."""
+    grid = read_table(run / "en_grid.txt", ["s21_db", "s21_deg"], min_rows=GRID_POINTS)
+    fine = read_table(run / "en_fine.txt", ["s21_db", "s21_deg"], min_rows=FINE_POINTS)
+    for path, table, points in ((run / "en_grid.txt", grid, GRID_POINTS), (run / "en_fine.txt", fine, FINE_POINTS)):
+        if len(table["range_pin"]) != points:
+            raise MeasurementError(f"{path}: {len(table['range_pin'])} pin voltages, expected {points}")
+
+    # the bench's own choice, checked against its grids
+    coarse = steepest_step(grid["range_pin"], grid["s21_db"], run / "en_grid.txt")
+    same_pin(fine["range_pin"][0], grid["range_pin"][coarse - 1], "the fine grid's first point")
+    same_pin(fine["range_pin"][-1], grid["range_pin"][coarse], "the fine grid's last point")
+    upper = steepest_step(fine["range_pin"], fine["s21_db"], run / "en_fine.txt")
+    pins = fine["range_pin"][upper - 1], np.mean(fine["range_pin"][upper - 1:upper + 1]), fine["range_pin"][upper]
+    dc = read_table(run / "en_steepest_dc.txt", [*GATES, *STAGES, *REFERENCES])
+    if len(dc["v-sweep"]) != 3:
+        raise MeasurementError(f"{run / 'en_steepest_dc.txt'}: {len(dc['v-sweep'])} pin voltages, expected both ends and the middle of the steepest step")
+    for measured, chosen in zip(dc["v-sweep"], pins):
+        same_pin(measured, chosen, "the dc sweep")
+    (gain_lower, phase_lower), (gain_upper, phase_upper) = (at_tone(run / f"en_steepest_{end}.txt") for end in ("lower", "upper"))
+
+    moves = [float(dc[name][2] - dc[name][0]) for name in GATES]
+    mean_move = float(np.mean(np.abs(moves)))
+    if not mean_move > GATE_MOVE_MIN:
+        raise MeasurementError(f"the gates move {1e3 * mean_move:.3g} mV over the steepest step, so they do not follow the pin")
+    gain_slope = (gain_upper - gain_lower) / mean_move
+    phase_slope = wrapped(phase_upper - phase_lower) / mean_move
+    tolerance = min(GAIN_BAND_DB / abs(gain_slope) if gain_slope else np.inf,
+                    PHASE_BAND_DEG / abs(phase_slope) if phase_slope else np.inf)
+    if not np.isfinite(tolerance):
+        raise MeasurementError("neither gain nor phase moves with the gates at the steepest pin voltage")
+
+    steepest = float(pins[1])
+    report("steepest_v", steepest)
+    report("steepest_slope_db_per_v", (gain_upper - gain_lower) / (pins[2] - pins[0]))
+    for label, move in zip(SWITCH_GATES, moves):
+        report(f"{label}_gate_move_mv", 1e3 * move)
+    report("gain_per_gate_v_db", gain_slope)
+    report("phase_per_gate_v_deg", phase_slope)
+    report("gate_tolerance_mv", 1e3 * tolerance)
+    return steepest, tolerance, {name: float(dc[name][1]) for name in (*GATES, *STAGES, *REFERENCES)}
+
+
 def standby_current(time, supply, stop, label):
     """Supply current less the iref sink's over the window before stop, refused while it still moves."""
     last = window_mean(time, supply, stop - STANDBY_WINDOW, stop)
@@ -398,31 +473,11 @@ def standby_current(time, supply, stop, label):
     return last - SINK
 
 
-def en(run):
-    tolerance, reference_bands = en_tolerance(run)
-    report("tolerance_pct", tolerance)
-    for name, band in zip(("ref1", "ref2"), reference_bands):
-        report(f"{name}_tolerance_mv", 1e3 * band)
-
-    table = read_table(run / "en_tran.txt", ["v(en)", "i(vsupply)", INPUT_CURRENT, OUTPUT_CURRENT, *REFERENCES], end=EN_STOP)
+def turn_off(table, active, fall, rise):
+    """Time from fall until each stage stays below OFF_FRACTION of its active current, held until rise."""
     time = table["time"]
-    fall, rise = en_edges(time, table["v(en)"])
-    end = time[-1]
-
-    # active state before en falls
-    if fall - EN_EDGE < time[0] + 1e-12:
-        raise MeasurementError("en falls before the active state is recorded")
-    stages = (INPUT_CURRENT, OUTPUT_CURRENT)
-    active = {name: window_mean(time, table[name], time[0], fall - EN_EDGE) for name in (*stages, *REFERENCES)}
-    for name in stages:
-        if not active[name] > 0:
-            raise MeasurementError(f"{name} is {active[name]:g} A before en falls")
-    report("input_stage_ma", 1e3 * active[INPUT_CURRENT])
-    report("output_stage_ma", 1e3 * active[OUTPUT_CURRENT])
-
-    # turn-off, each stage below 1% of its active current until en rises
     offs = []
-    for name in stages:
+    for name in STAGES:
         try:
             settled = settle_time(time, table[name], 0.0, OFF_FRACTION * active[name], fall, rise - EN_EDGE)
         except MeasurementError as error:
@@ -430,39 +485,108 @@ def en(run):
         if rise - EN_EDGE - settled < EN_HOLD:
             raise MeasurementError(f"{name} turns off only {1e9 * (rise - settled):.3g} ns before en rises")
         offs.append(settled - fall)
-    report("turn_off_ns", 1e9 * max(offs))
+    return max(offs)
+
+
+def returned(table, bands, active, stop):
+    """Each signal's mean over the last EN_FINAL before stop, which must match active to
+    RETURN_FRACTION of its band."""
+    finals = {}
+    for name, band in bands.items():
+        finals[name] = window_mean(table["time"], table[name], stop - EN_FINAL, stop)
+        if abs(finals[name] - active[name]) > RETURN_FRACTION * band:
+            raise MeasurementError(f"{name} settles at {finals[name]:g}, not at its active {active[name]:g}")
+    return finals
+
+
+def turn_on(table, bands, finals, rise, stop):
+    """Time from rise until each signal stays within its band of its final value, held until stop."""
+    time = table["time"]
+    ons = {}
+    for name, band in bands.items():
+        try:
+            settled = settle_time(time, table[name], finals[name], band, rise, stop)
+        except MeasurementError as error:
+            raise MeasurementError(f"{name} never settles after en rises: {error}") from None
+        if stop - settled < EN_HOLD:
+            raise MeasurementError(f"{name} settles only {1e9 * (stop - settled):.3g} ns before {1e9 * stop:.4g} ns")
+        ons[name] = settled - rise
+    return ons
+
+
+def active_state(active):
+    for name in STAGES:
+        if not active[name] > 0:
+            raise MeasurementError(f"{name} is {active[name]:g} A in the active state")
+    return active
+
+
+def report_turn_on(run, ons):
+    groups = {"input": [INPUT_CURRENT], "output": [OUTPUT_CURRENT], "ref1": [REFERENCES[0]], "ref2": [REFERENCES[1]], "gates": GATES}
+    for label, names in groups.items():
+        report(f"turn_on_{run}_{label}_ns", 1e9 * max(ons[name] for name in names))
+    report(f"turn_on_{run}_ns", 1e9 * max(ons.values()))
+
+
+def en(run):
+    tolerance, reference_bands = en_tolerance(run)
+    report("tolerance_pct", tolerance)
+    for name, band in zip(("ref1", "ref2"), reference_bands):
+        report(f"{name}_tolerance_mv", 1e3 * band)
+    steepest, gate_band, steepest_state = gate_tolerance(run)
+
+    def bands(active):
+        limits = {name: tolerance / 100 * active[name] for name in STAGES}
+        limits.update(zip(REFERENCES, reference_bands))
+        limits.update((name, gate_band) for name in GATES)
+        return limits
+
+    # high range, en toggled from the active operating point
+    table = read_table(run / "en_tran.txt", ["v(en)", "i(vsupply)", *STAGES, *REFERENCES, *GATES], end=EN_STOP)
+    time = table["time"]
+    fall, rise = en_edges(time, table["v(en)"], ("down", "up"))
+    if fall - EN_EDGE < time[0] + 1e-12:
+        raise MeasurementError("en falls before the active state is recorded")
+    active = active_state({name: window_mean(time, table[name], time[0], fall - EN_EDGE) for name in (*STAGES, *REFERENCES, *GATES)})
+    report("input_stage_ma", 1e3 * active[INPUT_CURRENT])
+    report("output_stage_ma", 1e3 * active[OUTPUT_CURRENT])
+    offs = {"high": turn_off(table, active, fall, rise)}
 
     # standby current over the last window before en rises, once it has stopped moving
     stop = rise - EN_EDGE
-    if stop - 2 * STANDBY_WINDOW < fall + max(offs):
+    if stop - 2 * STANDBY_WINDOW < fall + offs["high"]:
         raise MeasurementError("standby is too short to read its current after turn-off")
     high = standby_current(time, -table["i(vsupply)"], stop, "standby current")
+    limits = bands(active)
+    ons = {"high": turn_on(table, limits, returned(table, limits, active, time[-1]), rise, time[-1])}
 
-    # the low range's standby, held from its operating point
-    low_table = read_table(run / "en_standby_low_tran.txt", ["i(vsupply)"], end=STANDBY_LOW_STOP)
-    low = standby_current(low_table["time"], -low_table["i(vsupply)"], low_table["time"][-1], "low range standby current")
+    # from standby in the low range, en and range together to the steepest voltage, then en
+    # toggled there. both settle to the dc operating point at that voltage rather than to a
+    # window at the end, since a driver held at its trip point still creeps by a few mV there
+    table = read_table(run / "en_steepest_tran.txt", ["v(en)", RANGE_DRIVE, "i(vsupply)", *STAGES, *REFERENCES, *GATES],
+                       end=STEEPEST_STOP)
+    time = table["time"]
+    together, fall, rise = en_edges(time, table["v(en)"], ("up", "down", "up"))
+    low = standby_current(time, -table["i(vsupply)"], together - EN_EDGE, "low range standby current")
+    if abs(table[RANGE_DRIVE][0]) > PIN_MATCH:
+        raise MeasurementError(f"range is driven from {table[RANGE_DRIVE][0]:.4g} V, not from the low range at 0 V")
+    drive = window_mean(time, table[RANGE_DRIVE], fall - EN_EDGE - EN_FINAL, fall - EN_EDGE)
+    same_pin(drive, steepest, "range in the transient")
+    active = active_state(steepest_state)
+    limits = bands(active)
+    ons["together"] = turn_on(table, limits, active, together, fall - EN_EDGE)
+    offs["steepest"] = turn_off(table, active, fall, rise)
+    ons["steepest"] = turn_on(table, limits, active, rise, time[-1])
+
+    for name, value in offs.items():
+        report(f"turn_off_{name}_ns", 1e9 * value)
+    report("turn_off_ns", 1e9 * max(offs.values()))
     report("standby_current_high_ua", 1e6 * high)
     report("standby_current_low_ua", 1e6 * low)
     report("standby_current_ua", 1e6 * max(high, low))
-
-    # turn-on, both stages and both reference nodes within their tolerance of the final state
-    ons = {}
-    bands = {name: tolerance / 100 * active[name] for name in stages}
-    bands.update(zip(REFERENCES, reference_bands))
-    for name, band in bands.items():
-        final = window_mean(time, table[name], end - EN_FINAL, end)
-        if abs(final - active[name]) > RETURN_FRACTION * band:
-            raise MeasurementError(f"{name} settles at {final:g}, not at its active {active[name]:g}")
-        try:
-            settled = settle_time(time, table[name], final, band, rise, end)
-        except MeasurementError as error:
-            raise MeasurementError(f"{name} never settles after en rises: {error}") from None
-        if end - settled < EN_HOLD:
-            raise MeasurementError(f"{name} settles only {1e9 * (end - settled):.3g} ns before the run ends")
-        ons[name] = settled - rise
-    for label, name in zip(("input", "output", "ref1", "ref2"), bands):
-        report(f"turn_on_{label}_ns", 1e9 * ons[name])
-    report("turn_on_ns", 1e9 * max(ons.values()))
+    for name, times in ons.items():
+        report_turn_on(name, times)
+    report("turn_on_ns", 1e9 * max(max(times.values()) for times in ons.values()))
 
     # 28 ghz isolation in standby
     standby = [at_tone(run / f"en_standby_{mode}.txt")[0] for mode in ("high", "low")]

@@ -1,4 +1,4 @@
-.subckt lepstep_bias iref vb1 vb2 en en_b vcc vss
+.subckt lepstep_bias iref vb1 vb2 en en_b mirror vcc vss
 
 * pmos multiplier, n-well on vcc
 xmdiode iref iref vcc vcc sg13_lv_pmos w=40u l=1u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u ; 0.24 V overdrive at 100 uA, leaves 0.3 V of margin in the legs at slow

@@ -41,7 +41,7 @@
 .param wire_c2=55 width_c2=3
 * sec is a 1 um strap along the output switch, about 10 um to the middle of its fingers
 .param wire_out=20 width_out=3
-.param wire_tert=17 width_tert=3
+.param wire_tert=13 width_tert=3
 .param wire_return=15 width_return=5
 .func wire_l(length, width) {0.2e-12*length*ln(8*wire_height/width+width/(4*wire_height))}
 .func wire_r(length, width) {wire_sheet*length/width}

@@ -2,8 +2,8 @@
 .subckt lepstep_core lg e1 c1 e2 c2 sec out tert vcc vss range en iref
 xinput lg e1 c1 vb1 en_b vcc vss lepstep_input
 xoutput c1 e2 c2 mo out vb2 vcc vss lepstep_output
-xswitch tert c2 sec mo range vcc vss lepstep_switch
-xbias iref vb1 vb2 en en_b vcc vss lepstep_bias
+xswitch tert c2 sec mo range en_b mirror vcc vss lepstep_switch
+xbias iref vb1 vb2 en en_b mirror vcc vss lepstep_bias
 
 * supply decoupling, four 2.4 pf units
 * the 0.5 nh bond wire rings against the whole 9.6 pf near 2.4 ghz, so the north

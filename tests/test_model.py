@@ -7,7 +7,8 @@ import skrf
 
 from lepstep import MeasurementError
 from lepstep import model
-from lepstep.model_bench import PROBES, ROOT, probe_core, range_switches, read_core, read_operating_point, top_nodes
+from lepstep.model_bench import (PROBES, ROOT, flatten, law_errors, level_switches, probe_core, range_block, range_switches,
+                                  read_core, read_operating_point, top_nodes, transistor_law)
 
 CASES = Path(__file__).parent / "cases"
 F = np.linspace(1e9, 60e9, 60)
@@ -274,3 +275,179 @@ def test_split_tuning_capacitor_counts_whole():
     for mode, values in whole.items():
         for name, value in values.items():
             assert found[mode][name] == pytest.approx(value, rel=1e-6, abs=0), (mode, name)
+
+
+# control law
+
+HALF_ON = {"coupling_switch": {"resistance": 60.0, "shunt_capacitance": 20e-15},
+           "tuning_switch": {"capacitance": 40e-15, "series_resistance": 90.0},
+           "output_switch": {"resistance": 30.0, "shunt_capacitance": 19e-15},
+           "sec_shunt": {"capacitance": 22e-15, "series_resistance": 4.5},
+           "mo_shunt": {"capacitance": 24e-15, "series_resistance": 3.9}}
+
+
+def test_half_on_switches_are_returned_in_their_form():
+    found = level_switches(held_block(HALF_ON), PASSIVE, OMEGA, 0.9)
+    for name, value in HALF_ON.items():
+        assert found[name] == pytest.approx(value, rel=1e-9, abs=0), name
+
+
+def test_rail_switches_read_as_in_their_range():
+    for values in RANGES.values():
+        found = level_switches(held_block(values), PASSIVE, OMEGA, 0.0)
+        for name, value in values.items():
+            assert found[name] == pytest.approx(value, rel=1e-9, abs=0), name
+
+
+def test_negative_output_conductance_keeps_its_susceptance():
+    admittance = held_block(RANGES["low"])
+    admittance["sec"]["mo"] += 1e-4
+    admittance["mo"]["sec"] += 1e-4
+    found = level_switches(admittance, PASSIVE, OMEGA, 0.0)
+    assert found["output_switch"] == pytest.approx({"capacitance": 14e-15, "series_resistance": 0.0}, rel=1e-9, abs=0)
+
+
+def test_inductive_half_on_switch_fails():
+    # the tuning switch reads 90 + j200 ohm in place of 90 ohm in series with 40 fF
+    admittance = held_block(HALF_ON)
+    plate = admittance["xswitch_plate"]
+    plate["xswitch_plate"] += 1 / complex(90.0, 200.0) - 1 / complex(90.0, -1 / (OMEGA * 40e-15))
+    with pytest.raises(MeasurementError):
+        level_switches(admittance, PASSIVE, OMEGA, 0.9)
+
+
+LEVELS = [0.0, 0.5, 1.0, 1.5]
+
+
+def law(gains_db, phases_deg):
+    return [10 ** (gain / 20) * np.exp(1j * np.radians(phase)) for gain, phase in zip(gains_db, phases_deg)]
+
+
+def test_law_errors_at_the_steepest_step():
+    # the transistors rise 3 dB between 0.5 and 1.0 V, 6 dB/V
+    transistors = law([0, 1, 4, 5], [-110, -112, -114, -116])
+    modelled = law([0.1, 1.2, 3.7, 5.05], [-109, -114, -111, -126])
+    errors = law_errors(LEVELS, modelled, transistors)
+    assert errors["steepest_v"] == pytest.approx(0.75)
+    assert errors["steepest_slope_db_per_v"] == pytest.approx(6.0)
+    assert errors["error_db"] == pytest.approx(0.3)
+    assert errors["phase_error_deg"] == pytest.approx(3.0)
+    assert errors["error_max_db"] == pytest.approx(0.3)
+    assert errors["phase_error_max_deg"] == pytest.approx(10.0)
+
+
+def test_law_errors_take_the_larger_end_in_both_orders():
+    transistors = law([0, 1, 4, 5], [0, 0, 0, 0])
+    lower = law_errors(LEVELS, law([0, 1.4, 4.1, 5], [0, -2, 1, 0]), transistors)
+    upper = law_errors(LEVELS, law([0, 1.1, 4.4, 5], [0, -1, 2, 0]), transistors)
+    assert (lower["error_db"], lower["phase_error_deg"]) == pytest.approx((0.4, 2.0))
+    assert (upper["error_db"], upper["phase_error_deg"]) == pytest.approx((0.4, 2.0))
+
+
+def test_steepest_step_is_per_volt_and_either_sign():
+    # 1 dB over 0.1 V beats 2 dB over 0.5 V, and a falling gain counts
+    levels = [0.0, 0.5, 0.6, 1.0]
+    errors = law_errors(levels, law([0, 2, 1, 1.5], [0] * 4), law([0, 2, 1, 1.5], [0] * 4))
+    assert errors["steepest_v"] == pytest.approx(0.55)
+    assert errors["steepest_slope_db_per_v"] == pytest.approx(10.0)
+    assert errors["error_max_db"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_law_phase_error_wraps():
+    errors = law_errors(LEVELS, law([0, 1, 4, 5], [179, 179, 179, 179]), law([0, 1, 4, 5], [-179, -179, -179, -179]))
+    assert errors["phase_error_max_deg"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("levels, modelled", [
+    ([0.0, 0.5, 1.0], law([0, 1, 4, 5], [0] * 4)),
+    ([0.0, 1.0, 0.5, 1.5], law([0, 1, 4, 5], [0] * 4)),
+    (LEVELS, law([0, 1, float("nan"), 5], [0] * 4)),
+    (LEVELS, [0, 1, 1, 1]),
+])
+def test_garbled_law_fails(levels, modelled):
+    with pytest.raises(MeasurementError):
+        law_errors(levels, modelled, law([0, 1, 4, 5], [0] * 4))
+
+
+class Replay:
+    """Stands in for the simulator and returns a stored ngspice log."""
+
+    def __init__(self, folder, log, change=None):
+        self.folder = folder
+        self.netlist = CASES / "model_core.spice"
+        self.text = (CASES / "model" / log).read_text()
+        if change:
+            self.text = change(self.text)
+
+    def run(self, name, body, with_core=True):
+        return self.text
+
+
+def test_transistor_law_reads_every_level(tmp_path):
+    found = transistor_law(Replay(tmp_path, "law.log"), [0.0, 0.0375, 0.075])
+    assert found == [complex(-1.277696389, -2.210353029), complex(-1.277565954, -2.210410801),
+                     complex(-1.277387941, -2.210490733)]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.rsplit("imag(s_2_1)", 1)[0],
+    lambda text: text.replace("-2.210410801e+00", "-2.2104x0801e+00"),
+])
+def test_broken_transistor_law_fails(tmp_path, change):
+    with pytest.raises(MeasurementError):
+        transistor_law(Replay(tmp_path, "law.log", change), [0.0, 0.0375, 0.075])
+
+
+def test_transistor_law_with_a_level_short_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        transistor_law(Replay(tmp_path, "law.log"), [0.0, 0.0375, 0.075, 0.1125])
+
+
+def test_range_block_reads_each_level(tmp_path):
+    core = read_core(CASES / "model_core.spice")
+    found = range_block(Replay(tmp_path, "range_block.log"), core, [0.0, 0.0375])
+    assert len(found) == 2
+
+    # tert couples to the other ports by nS only, so its admittance is that of its own reflection
+    reflection = complex(-1.133500309e-01, -1.078528698e-02)
+    assert found[0]["tert"]["tert"] == pytest.approx((1 - reflection) / (1 + reflection) / 50, rel=1e-6)
+    # the coupling switch is on in the low range, about 40 ohm with its series resistor
+    assert 1 / found[0]["tert"]["tert"] == pytest.approx(complex(39.8, -0.9), abs=0.1)
+    assert found[1]["sec"]["mo"] == pytest.approx(found[1]["mo"]["sec"], rel=1e-6)
+    assert found[1]["sec"]["mo"].real < 0
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.rsplit("real(s_4_4)", 1)[0],
+    lambda text: text.replace("-1.078528698e-02", "-1.07852x698e-02"),
+    lambda text: "",
+])
+def test_broken_range_block_fails(tmp_path, change):
+    core = read_core(CASES / "model_core.spice")
+    with pytest.raises(MeasurementError):
+        range_block(Replay(tmp_path, "range_block.log", change), core, [0.0, 0.0375])
+
+
+def test_flatten_names_inner_nets_as_the_extraction():
+    netlist = Path(__file__).parent / "cases" / "model" / "hierarchical.spice"
+    text = flatten(netlist)
+    core = text[text.index(".subckt lepstep_core"):].splitlines()
+    assert core[1:5] == ["xinput_xq1 lg xinput_inner vss vss npn13G2 nx=10",
+                         "xinput_xr xinput_inner e1 vss rppd w=1u l=2u",
+                         "xc lg vss cap_cmim w=5u l=5u", "c9 e1 vss 1e-15"]
+
+
+def test_flatten_leaves_an_extracted_core(tmp_path):
+    assert flatten(CASES / "model_core.spice") == (CASES / "model_core.spice").read_text()
+
+
+def test_flatten_with_wrong_ports_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "model" / "hierarchical.spice").read_text().replace("xinput lg e1 vss", "xinput lg e1"))
+    with pytest.raises(MeasurementError):
+        flatten(netlist)
+
+
+def test_flatten_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        flatten(tmp_path / "cells.spice")

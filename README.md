@@ -163,10 +163,13 @@ Each device below is in the netlist named with its block, with its reason beside
 
 **Transformer (netlist/lepstep_coils.spice).** The secondary Ls is 110 pH with its wires and k(p,s) = 0.91 between the coils, 0.66 from c2 to rf_out once the wires are in series, which sets the high range's output near 50 ohm. L3 is 200 pH with k(p,3) = k(s,3) = 0.50, sized by the step.
 
-**Range block (netlist/lepstep_switch.spice).** Two minimum inverters on vcc make drive, the inverse of range, and drive_b, which follows it. Each switch gate is fed through a 4.7 kohm rppd, far above the gate's reactance at 28 GHz, so an off gate floats and follows its drain instead of loading it.
-- The coupling switch xswitch, a 64 um sg13_lv_nmos in 4 um fingers, shorts L3 to vss in the low range. It measures 7.7 ohm on and 31 fF off on the 200 pH coil.
-- The tuning branch is xctune, a 6.74 um cap_cmim (68 fF) from c2 to a plate node, and xtune, a 20 um switch (about 25 ohm) from the plate to vss, on in the low range. 68 fF holds c2's resonance at 28 GHz once the shorted L3 has lowered the primary's inductance. The 25 ohm switch lowers the low range's Q to near the high range's, so a MIM corner turns both phases alike; a 160 um (3 ohm) switch turned the phase by 11 degrees between the MIM corners. In the high range the plate sits near vcc/2 through two rhigh resistors of about 100 kohm (xrhalf1, xrhalf2, 4 uA) and a 20 kohm rppd (xrplate), so c2's swing through the capacitor leaves the off switch under 1.65 V.
-- The output switch xoutsw, an 80 um switch in 4 um fingers (about 6 ohm on, 38 fF off), shorts xrout in the high range. xrout, a 25 ohm rppd from sec to the capacitor, raises the shorted tertiary's low secondary impedance (about 20 ohm) towards 50 ohm in the low range and takes about 2.5 dB of the step.
+**Range block (netlist/lepstep_switch.spice).** The range pin is a gain control from vss to vcc. A driver sets the three switch gates from it, each gate through a 4.7 kohm rppd that is far above the gate's reactance at 28 GHz, so an off gate floats and follows its drain instead of loading it.
+- The coupling switch xswitch, a 64 um sg13_lv_nmos in 4 um fingers (7.7 ohm on, 31 fF off), shorts L3 to vss through xrcouple, a 30 ohm rppd. The resistor holds the fully-on branch above the tertiary's 35 ohm, where a half-on switch absorbs the most power, so the gain falls monotonically as the gate rises (Design failures, The half-on switches dipped the gain).
+- The tuning branch is xctune, a 6.74 um cap_cmim (68 fF) from c2 to the plate, xrtune, a 60 ohm rppd, and xtune, a 20 um switch (about 25 ohm) from the plate to vss. 68 fF holds c2's resonance near 28 GHz once the shorted L3 has lowered the primary's inductance, and the branch's 85 ohm sits at the capacitor's reactance, its loss peak, so the half-on tuning switch cannot dip the gain either. In the high range the plate sits near vcc/2 through two rhigh resistors of about 100 kohm (xrhalf1, xrhalf2, 4 uA) and a 20 kohm rppd (xrplate), so c2's swing through the capacitor leaves the off switch under 1.65 V.
+- The output switch xoutsw, an 80 um switch in 4 um fingers (about 6 ohm on, 38 fF off), shorts xrout in the high range. xrout, a 25 ohm rppd from sec to the capacitor, raises the shorted tertiary's low secondary impedance towards 50 ohm in the low range and takes about 2.5 dB of the step.
+- The driver divides the pin to 0.35 of itself (xrsense1, xrsense2, about 300 kohm, which the pin sees) and compares it in a degenerated sg13_lv_pmos pair (xpsense, xpref, 20 um each, with a 12.8 kohm rppd from each source to one 10 uA tail) with 0.175 of vcc from a divider that xrefsw cuts in standby (xrref1, xrref2). Both inputs scale with vcc, so the law is ratiometric, and the window is centred at half of vcc. The tail hands its whole current to one side outside the window.
+- Each gate has a generator. A 10 uA PMOS source pushes into the node, and an NMOS sink takes 1.3 times one side of the pair, so the node is pulled to vss once that side carries 77% of the tail. The remaining current runs through a resistor into a diode-connected 0.5 um replica of the switches (xreplicac, xreplicat, xreplicao), so each gate is a switch threshold plus a resistive overdrive and the law follows the switches over process and temperature. The coupling and tuning gates follow the reference side with a 70 kohm rppd each (xrdrivec, xrdrivet), one law for both, so their phases cancel. The output gate follows the sense side with a 210 kohm rhigh (xrdriveo), which takes it to vcc before the window ends.
+- The tail and the three sources copy the bias block's multiplier line (mirror), which standby pulls to vcc, so the driver draws nothing from vcc in standby and starts with the stages when en rises. Enabled, it draws about 46 uA whatever the pin's voltage.
 
 **Bias (netlist/lepstep_bias.spice).** iref feeds a diode-connected sg13_lv_pmos (xmdiode, 40 um) that copies it 5.1 times into one reference leg for each stage (xmleg1, xmleg2, 204 um each). Each leg feeds a diode-connected Nx=2 npn13G2 at the current density of its RF device, with a 15 kohm rsil from its collector to its base bypassed by 0.49 pF, a 2.0 pF reference capacitor, a 1.5 kohm rsil to the RF base, and an rsil in its emitter at ten times the DC resistance of its stage's emitter path, coil and wires (xreref1 2.3 ohm, xreref2 2.9 ohm). The block draws 1.13 mA, and the input stage carries 5.04 mA at typ (power bench, on the e1 line). The legs' gates (mirror) reach iref through xpass, a 10 um sg13_lv_pmos whose gate is en_b, the output of a minimum inverter on en. In standby xpass opens, xoff (1 um) pulls mirror to vcc so that both legs are off, and xpd1 and xpd2 (1 um NMOS, gates on en_b) pull the two reference nodes to vss, with vb1 and vb2 following through the isolation resistors. The diode keeps its gate and drain on iref, so iref holds its level and the sink's current in standby. At turn-on only the sink discharges the legs' 3 pF of gate from vcc, and xpass is wide enough to add nothing to that.
 
