@@ -90,17 +90,32 @@ if found ge 0
   let level_v[1] = {$search}.steep_v
   wrdata control_compress_levels.txt level_v
 
-  * -40 and -20 dbm at each level, from its operating point. 5 ns, since the gain of
-  * the compression bench settles within 3 ns, and the post refuses one still moving
+  * -40 and -20 dbm at each level, each from its own operating point. a tran that follows
+  * another in the same run started from a broken state (in a scratch copy at typ the
+  * output gate fell 1.9 v below its operating point in the first ns), so each begins
+  * with reset and sets both sources again. 5 ns, since the gain of the compression
+  * bench settles within 3 ns, and the post refuses one still moving
+  reset
+  save $probes
   alter vrange dc = $drop_level
+  alter vin sin = [ 0 6.32m 28e9 ]
   tran 0.5p 5n
   wrdata control_compress_drop_m40.txt $probes
+  reset
+  save $probes
+  alter vrange dc = $drop_level
   alter vin sin = [ 0 63.2m 28e9 ]
   tran 0.5p 5n
   wrdata control_compress_drop_m20.txt $probes
+  reset
+  save $probes
   alter vrange dc = $steep_level
+  alter vin sin = [ 0 63.2m 28e9 ]
   tran 0.5p 5n
   wrdata control_compress_steep_m20.txt $probes
+  reset
+  save $probes
+  alter vrange dc = $steep_level
   alter vin sin = [ 0 6.32m 28e9 ]
   tran 0.5p 5n
   wrdata control_compress_steep_m40.txt $probes

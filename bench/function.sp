@@ -23,8 +23,10 @@ xcore lg e1_core c1 e2_core c2 sec rf_out tert vcc 0 range en iref lepstep_core
 vemitter1 e1_core e1 dc 0
 vemitter2 e2_core e2 dc 0
 xcoils rf_in lg e1 c1 e2 c2 sec tert vcc 0 0 0 lepstep_coils
-* -40 dbm available from 50 ohm
-vin source 0 dc 0 sin(0 6.32m 28e9)
+* -40 dbm available from 50 ohm, off while the range driver settles after the toggle so
+* that the run can take long steps there
+vgate tone_on 0 pwl(0 1 5.1n 1 5.2n 0 75n 0 75.1n 1)
+bin source 0 v = 6.32m * sin(6.283185307 * 28e9 * time) * v(tone_on)
 rsource source rf_in 50
 rload rf_out 0 50
 
@@ -32,9 +34,10 @@ rload rf_out 0 50
 .control
 set wr_vecnames
 set wr_singlescale
-set probes = ( v(rf_out) v(source) v(range) v(xcore.xswitch.gate) )
+set probes = ( v(rf_out) v(source) v(range) v(xcore.xswitch.gate) v(xcore.xswitch.tgate) v(xcore.xswitch.ogate) )
 save $probes
-tran 0.5p 10n
+* the tone's steps are held by the truncation error, the quiet stretch by 10 ps
+tran 0.5p 79n 0 10p
 wrdata function.txt $probes
 .endc
 .end

@@ -9,8 +9,10 @@ rbond vwire vcc 0.5
 * 100 ua drawn out of iref
 isink iref 0 100u
 
-* range pin through 1 kohm with 100 ps edges: 0.35 of vdd, up to 0.65 at 5 ns, back at 65 ns
-vrange rdrive 0 dc {0.35*vdd} pwl(0 {0.35*vdd} 5n {0.35*vdd} 5.1n {0.65*vdd} 65n {0.65*vdd} 65.1n {0.35*vdd})
+* range pin through 1 kohm with 100 ps edges: 0.35 of vdd, up to 0.65 at 5 ns, back at 205 ns.
+* 200 ns an edge, since the output gate's 210 kohm overdrive resistor leaves it still
+* moving 60 ns after the edge (a 125 ns run at 8430d6b)
+vrange rdrive 0 dc {0.35*vdd} pwl(0 {0.35*vdd} 5n {0.35*vdd} 5.1n {0.65*vdd} 205n {0.65*vdd} 205.1n {0.35*vdd})
 rrange rdrive range 1k
 
 * en pin high through 1 kohm
@@ -31,7 +33,8 @@ set wr_vecnames
 set wr_singlescale
 set probes = ( v(range) v(xcore.xswitch.gate) v(xcore.xswitch.tgate) v(xcore.xswitch.ogate) )
 save $probes
-tran 10p 125n
+* no tone, so 20 ps steps resolve the gates' ns-scale settling
+tran 20p 405n
 wrdata pin_step.txt $probes
 .endc
 .end

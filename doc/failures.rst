@@ -448,3 +448,13 @@ The law's ends moved with temperature
 -------------------------------------
 
 The pair's steering spreads with the thermal voltage, so the window's soft edges lie further out at hot than at fast. A wide window met the law error at fast but let the coupling gate's on level drift in the low range's flat zone at hot (0.12 to 0.41 dB against 0.1 dB), and a narrow one did the reverse. Taking 1 uA from the reference side ahead of its mirror, to square the on end, moved the coupling switch's off point so far that it no longer turned off at 0.85·vdd at hot (0.63 dB). Degeneration in rppd rather than rhigh, whose sheet resistance spreads 25% over the resistor corners against 10%, changed the balance by under 0.01 dB. The driver keeps the rppd degeneration, a 70 kohm overdrive resistor on the coupling and tuning gates, and the window centred at half of vdd, the setting that met control_flat at every corner in the sizing runs, where the law error at fast read 1.05 dB. Its figures on the extraction are in the README's results.
+
+The function bench read the step before the gates had moved
+-----------------------------------------------------------
+
+The function bench toggled the range pin at 5 ns and read the tone's gain over the last 2 ns of a 10 ns run, which suited the inverters of version 2. The driver moves each gate through its 70 or 210 kohm overdrive resistor into the switch's gate capacitance, so the gates need tens of ns, and the sign-off run at 8430d6b read a step of 0.003 to 0.020 dB against the locked 4 to 8 dB. The bench now turns the tone off from 5.1 to 75 ns, while the gates settle, so the run can take long steps there, and reads the low range's tone over the last 2 ns of a 79 ns run. With `signoff sim` at typ and slow on the extraction (uncommitted tree after 8430d6b) it reads 14.93 and 15.36 dB in the high range and a step of 5.98 and 6.11 dB. How long the gates take is the pin-step record's figure.
+
+A second transient started from a broken state
+----------------------------------------------
+
+The control compression bench runs four transients in one ngspice session, each after an `alter` of the pin or the tone. At the steep level at typ and hot the last, at -40 dBm after the -20 dBm run, read a tone gain still moving 0.1 dB per ns, so the post refused it and control_gain_drop had no value (sign-off run at 8430d6b). A scratch copy with the gates probed showed the operating point right at t = 0 and the gates kicked within the first ns, the output gate from 1.32 to -0.62 V, recovering over tens of ns; the same transient run first in its session, or after `reset`, held the gates within 4 mV and the gain within 0.001 dB from 1 to 10 ns (14.244 dB at typ). Each transient of the bench now begins with `reset`, `save` and the `alter` of both sources, as the compression, headroom and power benches already did.

@@ -272,7 +272,7 @@ def control_compress(run):
                 raise MeasurementError(f"{path}: {error}") from None
         drops.append(gain_drop_db(*gains))
         report(f"control_{name}_level_v", level)
-        report(f"control_gain_{name}_db", gains[0])
+        report(f"control_tone_gain_{name}_db", gains[0])
         report(f"control_gain_drop_{name}_db", drops[-1])
     report("control_gain_drop_db", highest(drops))
 

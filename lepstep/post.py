@@ -33,6 +33,10 @@ from lepstep.worst import highest, lowest
 TONE = 28e9
 PERIODS = 56
 
+# function bench: the range pin toggles at 5 ns, and the tone returns once the driver has settled
+FUNCTION_TOGGLE = 5e-9
+FUNCTION_STOP = 79e-9
+
 # two-tone bench, with every tone and product whole in the last 5 ns of 12 ns
 TWO_TONES = (28.0e9, 28.2e9)
 TWO_TONE_WINDOW = 5e-9
@@ -291,8 +295,8 @@ def ripple(run):
 
 
 def function(run):
-    table = read_table(run / "function.txt", ["v(rf_out)", "v(source)", "v(xcore.xswitch.gate)"], end=10e-9)
-    high = tone_gain(window(table, 5e-9))
+    table = read_table(run / "function.txt", ["v(rf_out)", "v(source)", "v(xcore.xswitch.gate)"], end=FUNCTION_STOP)
+    high = tone_gain(window(table, FUNCTION_TOGGLE))
     low = tone_gain(table)
     report("tone_gain_high_db", high)
     report("tone_gain_low_db", low)

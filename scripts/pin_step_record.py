@@ -14,7 +14,7 @@ from lepstep.readers import check_log, read_table
 
 CORNERS = ("typ", "slow", "fast", "hot")
 GATES = {"coupling": "v(xcore.xswitch.gate)", "tuning": "v(xcore.xswitch.tgate)", "output": "v(xcore.xswitch.ogate)"}
-EDGES = {"up": (5.05e-9, 65e-9), "down": (65.05e-9, 125e-9)}
+EDGES = {"up": (5.05e-9, 205e-9), "down": (205.05e-9, 405e-9)}
 # 5 mV of gate moves the 28 GHz gain by about 0.1 dB at the steepest pin voltage
 BAND = 5e-3
 FINAL = 5e-9
@@ -28,7 +28,7 @@ def commit():
 
 
 def settling(run):
-    table = read_table(run / "pin_step.txt", ["v(range)", *GATES.values()], end=125e-9)
+    table = read_table(run / "pin_step.txt", ["v(range)", *GATES.values()], end=405e-9)
     time = table["time"]
     result = {}
     for edge, (start, stop) in EDGES.items():

@@ -23,7 +23,11 @@ def write_table(path, columns):
 
 
 def printed_figures(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    """The post's figures, each printed once, since signoff reads every printed value of a name."""
+    pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    names = [name for name, _ in pairs]
+    assert len(names) == len(set(names)), f"a figure printed twice: {names}"
+    return dict(pairs)
 
 
 def law(u):
@@ -394,7 +398,8 @@ def test_control_compress_takes_the_worse_level(tmp_path, monkeypatch, capsys, d
     assert float(printed["control_gain_drop_drop_db"]) == pytest.approx(drop_drop, abs=0.01)
     assert float(printed["control_gain_drop_steep_db"]) == pytest.approx(steep_drop, abs=0.01)
     assert float(printed["control_gain_drop_db"]) == pytest.approx(max(drop_drop, steep_drop), abs=0.01)
-    assert float(printed["control_gain_steep_db"]) == pytest.approx(13.0, abs=0.01)
+    assert float(printed["control_tone_gain_drop_db"]) == pytest.approx(10.0, abs=0.01)
+    assert float(printed["control_tone_gain_steep_db"]) == pytest.approx(13.0, abs=0.01)
 
 
 def test_control_compress_refuses_a_level_the_search_does_not_give(tmp_path, monkeypatch):

@@ -88,8 +88,9 @@ def test_headroom_refuses_a_missing_device(tmp_path):
 
 
 def test_function_reads_each_range_in_its_own_window(tmp_path, capsys):
-    time = np.linspace(0, 10e-9, 40001)
-    source = 6.32e-3 * np.sin(2 * np.pi * TONE * time)
+    time = np.linspace(0, 79e-9, 316001)
+    # the tone is off while the driver settles, as in the bench
+    source = 6.32e-3 * np.sin(2 * np.pi * TONE * time) * ((time <= 5.1e-9) | (time >= 75e-9))
 
     # gain 8 (18.06 db) before the toggle at 5 ns, 4 (12.04 db) after it
     output = np.where(time <= 5e-9, 4.0, 2.0) * source
