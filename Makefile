@@ -139,6 +139,7 @@ pin-step: $(PACKAGES) draw
 datasheet: $(PACKAGES) draw
 	signoff sim bench/records.toml noise_sweep --corner typ,slow,fast,hot --samples 0 -j 2 --out build/records/noise_sweep
 	signoff sim $(CONFIG) noise --corner typ,slow,fast,hot --samples 0 -j 4 --at bump=20e-12 --out build/records/noise_package
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/control_law.py "sign-off run at $$(git rev-parse --short HEAD)"
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/datasheet.py
 
 test: $(PACKAGES) draw

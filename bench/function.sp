@@ -30,13 +30,16 @@ bin source 0 v = 6.32m * sin(6.283185307 * 28e9 * time) * v(tone_on)
 rsource source rf_in 50
 rload rf_out 0 50
 
-.options method=gear
+* trapezoidal integration: the truncation error lets the steps grow to about 2 ps while the
+* tone is on, where gear's damping read the tone 0.4 dB low at typ (15.33 dB at a 0.5 ps
+* step, 14.93 dB with gear at about 1.4 ps, 15.32 dB with trap; scratch copies of this deck)
+.options method=trap
 .control
 set wr_vecnames
 set wr_singlescale
 set probes = ( v(rf_out) v(source) v(range) v(xcore.xswitch.gate) v(xcore.xswitch.tgate) v(xcore.xswitch.ogate) )
 save $probes
-* the tone's steps are held by the truncation error, the quiet stretch by 10 ps
+* the truncation error sets the steps while the tone is on, and 10 ps caps them in the quiet stretch
 tran 0.5p 79n 0 10p
 wrdata function.txt $probes
 .endc

@@ -452,7 +452,7 @@ The pair's steering spreads with the thermal voltage, so the window's soft edges
 The function bench read the step before the gates had moved
 -----------------------------------------------------------
 
-The function bench toggled the range pin at 5 ns and read the tone's gain over the last 2 ns of a 10 ns run, which suited the inverters of version 2. The driver moves each gate through its 70 or 210 kohm overdrive resistor into the switch's gate capacitance, so the gates need tens of ns, and the sign-off run at 8430d6b read a step of 0.003 to 0.020 dB against the locked 4 to 8 dB. The bench now turns the tone off from 5.1 to 75 ns, while the gates settle, so the run can take long steps there, and reads the low range's tone over the last 2 ns of a 79 ns run. With `signoff sim` at typ and slow on the extraction (uncommitted tree after 8430d6b) it reads 14.93 and 15.36 dB in the high range and a step of 5.98 and 6.11 dB. How long the gates take is the pin-step record's figure.
+The function bench toggled the range pin at 5 ns and read the tone's gain over the last 2 ns of a 10 ns run, which suited the inverters of version 2. The driver moves each gate through its 70 or 210 kohm overdrive resistor into the switch's gate capacitance, so the gates need tens of ns, and the sign-off run at 8430d6b read a step of 0.003 to 0.020 dB against the locked 4 to 8 dB. The bench now turns the tone off from 5.1 to 75 ns, while the gates settle, so the run can take long steps there, and reads the low range's tone over the last 2 ns of a 79 ns run. The sign-off run at 512baea then read the high range's tone 0.4 to 0.6 dB under the sp bench's S21 (14.93 against 15.35 dB at typ, 12.75 against 13.34 dB at hot): with the step left to the truncation error, gear took steps of about 1.4 ps, 26 a period, and its damping ate the tone. At a fixed 0.5 ps step a scratch copy read 15.33 dB at typ, but 79 ns at that step would take over an hour a corner. The bench now integrates with the trapezoidal rule, which does not damp, and a scratch copy of the whole 79 ns deck at typ read 15.32 dB high and 9.26 dB low, against 15.35 and 9.20 dB from the sp bench. How long the gates take is the pin-step record's figure.
 
 A second transient started from a broken state
 ----------------------------------------------

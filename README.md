@@ -7,12 +7,12 @@ lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5
                                  |                          |
                                  L1 || rc1       rload || Lp ::: Ls -- sec --+-- xrout 25 ohm --+-- xcout 280 fF -- rf_out
                                  |                          |   :::           +---- xoutsw ------+
- rf_in -- Lg --| lepstep_input |-- c1 --| lepstep_output |--+ c2 L3 -- tert -- xswitch -- vss
+ rf_in -- Lg --| lepstep_input |-- c1 --| lepstep_output |--+ c2 L3 -- tert -- 30 ohm -- xswitch -- vss
                |   Q1 + Q2     |        |   Q3 + Q4      |  |
                     |   ^                   |   ^           +-- xct 59 fF -- vss
-                    Le  | vb1              Le2  | vb2       +-- xctune 68 fF -- xtune -- vss
+                    Le  | vb1              Le2  | vb2       +-- xctune 68 fF -- 60 ohm -- xtune -- vss
                     |   +---| lepstep_bias |----+
-                 vss_in             |                        range -- lepstep_switch inverters -- the three gates
+                 vss_in             |                        range -- lepstep_switch driver -- the three gates
                                   iref
 ```
 
@@ -107,7 +107,7 @@ The specification asks for an effective coupling of about 0.7 with the switch op
 
 The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayout PCells for every device to GDS, and layout/lepstep_core.tcl reads them into Magic, places them by coordinates, wires them and labels the pins. The sizes that the netlists may still move stand as variables at the top of the script. `make draw` builds build/layout/lepstep_core.gds, and `make layout-plot` generates doc/lepstep_core.png from it (layout/plot.py). Signal flows west to east. The two Q1 halves are mirrored about one TopMetal2 emitter strap that runs straight to e1, with the base fed at the centre of the bar. The three Q4 devices sit in a row over the two Q3 halves, each bias reference sits beside its RF device in the same orientation, and each PMOS multiplier leg is split in two and placed diagonally about the two halves of the diode device. The supply decoupling lies in the north-east and south-west corners over a Metal1 ground plane. The enable devices sit at the west edge between the south decoupling capacitors and the input DC block, beside the en pin. The legs' gates are split from the diode's: each row's leg gates are joined by a poly bridge over the diode's gate and rise on Metal2 to the pass device, while the diode's gate is strapped to its own drain, iref. The cascode node's standby sink lies just north of Q2, its drain on a 4.8 um Metal2 stub from the q1c join, with en_b brought to its gate on Metal3 between the Q1 and Q2 rings.
 
-The range block and the output network lie along the east edge. The fixed and tuning capacitors hang under the east end of the c2 bar, with the tuning switch below them and the coupling switch on the same ground bus, and the two inverters beside them. The output switch sits at the sec pin, with the output resistor beside it and the 280 fF capacitor over it, whose top plate runs north to the out pin. The plate bias resistors lie between the c2 bar and the vcc rail.
+The range switches and the output network lie along the east edge. The fixed and tuning capacitors hang under the east end of the c2 bar, with the tuning switch and its 60 ohm resistor below them, and the coupling switch on the same ground bus with its 30 ohm resistor between its drain bus and the tert pin. The range driver sits under xccb2, between the output stage's south capacitors, from x 98 to 123 um: the four divider resistors hang from y 22.4 um, the NMOS row (the pair's diodes, the three sinks and their replicas) stands over them and the PMOS row (the reference switch, the pair, the tail and the three sources) over that, so each drain link is one Metal1 strap, and the rppd degeneration and drive resistors lie in the band to the north. Each generator's replica sits 1.53 um from its sink. The two degeneration resistors share one pitch and one length, and so do the coupling and tuning drive resistors, so each pair matches. The range pin's run comes west from the east edge on Metal4 just north of the ground bus, the three drive lines go east on Metal2 to the gate resistors, and the multiplier line reaches the driver on Metal4 from the bias block. The three switch gates carry the labels xswitch_gate, xswitch_tgate and xswitch_ogate in the top cell, their drive lines xswitch_drive_c, xswitch_drive_t and xswitch_drive_o, and the pair's drains xswitch_sense and xswitch_ref, so that the benches probe them on the extraction. The output switch sits at the sec pin, with the output resistor beside it and the 280 fF capacitor over it, whose top plate runs north to the out pin. The plate bias resistors lie between the c2 bar and the vcc rail.
 
 `signoff run signoff/lepstep_core.toml` at 49ffcd5 finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS (61 devices and 13 ports), and extracts 1116 fF of wiring capacitance (lepstep_core.wiring_fF in its report). Of it, 28.5 fF lies at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
@@ -119,7 +119,7 @@ The range block and the output network lie along the east edge. The fixed and tu
 | e2 | 50 um, 5 um wide | 60 um at 5 um, 33.4 pH |
 | c2 | 24.5 um at 3 um, and a 62 um bar feeding the Q4 row at four points | 55 um at 3 um, 36.1 pH |
 | sec | a 3 um pad at the edge and a 1 um strap along the output switch, about 10 um to the middle of its fingers | 20 um at 3 um, 13.1 pH |
-| tert | 7 um, 3 um wide | 17 um at 3 um, 11.2 pH |
+| tert | 3 um of TopMetal2 to the foot of the 30 ohm coupling resistor | 13 um at 3 um, 8.6 pH |
 
 Each coil's return to vcc or its ground pin is a 15 um wire at 5 um (8.3 pH), and each coil is shortened by its wires so that each path keeps its inductance. out is not a coil terminal: it is rf_out, the top plate of the 280 fF capacitor, and its wire to the next stage is the integrator's.
 
@@ -133,11 +133,11 @@ Each coil's return to vcc or its ground pin is a 15 um wire at 5 um (8.3 pH), an
 | vss | supply | TopMetal2, south | ground and substrate of the core, the returns of Le2 and L3, and the range block |
 | vss_in | supply | | return of Le, the input stage's emitter coil |
 | vss_out | supply | | return of the secondary Ls, the output loop with its load |
-| range | input | TopMetal2, east | CMOS level. High selects the high range, low the low range |
+| range | input | TopMetal2, east | analog gain control from vss to vcc, about 300 kohm to vss at typ (262 to 435 kohm over the corners). Below 0.15·vcc the low range, above 0.85·vcc the high range, so a CMOS driver selects the two ranges; between them the gain rises on a dB-linear law, ratiometric to vcc (Gain control, below) |
 | en | input | TopMetal2, west | CMOS level. High is active, low is standby, in which every HBT is off |
 | iref | input | TopMetal2, west | bias reference. An external sink draws 100 uA out of the pin to ground, and the pin sits about one PMOS Vgs (0.55 to 0.64 V) below vcc |
 
-The core adds one TopMetal2 pin for each coil terminal: lg and e1 on the west edge, c1 on the north edge, e2 on the south edge, and c2, sec and tert on the east edge. en sits on the west edge at y 54 to 57 um, 3 um above iref. sec is the secondary's hot end, which feeds the output switch and resistor. The east edge holds, from south to north, range (y 25 to 27.1 um), tert (29.2 to 32.2), c2 (59 to 62), sec (64.2 to 67.2) and out (90.6 to 93.6).
+The core adds one TopMetal2 pin for each coil terminal: lg and e1 on the west edge, c1 on the north edge, e2 on the south edge, and c2, sec and tert on the east edge. en sits on the west edge at y 54 to 57 um, 3 um above iref. sec is the secondary's hot end, which feeds the output switch and resistor. The east edge holds, from south to north, tert (y 29.2 to 32.2 um), range (40 to 42.1), c2 (59 to 62), sec (64.2 to 67.2) and out (90.6 to 93.6).
 
 Note that iref must sink current. A source that pushes current into the pin holds it at vcc, the PMOS multiplier turns off and both stages lose their bias. The project row iref_pin holds the pin between 0.3 and 1.0 V below vcc at every corner.
 
@@ -145,7 +145,7 @@ Note that iref must sink current. A source that pushes current into the pin hold
 
 en is a CMOS input on the vcc domain, the gate of a minimum inverter. High is active and low is standby, in which the PMOS multiplier's legs are off, both bias reference nodes are pulled to vss (vb1 and vb2 follow through the isolation resistors), and every HBT is off. The benches drive en through 1 kohm with 100 ps edges, and hold it high where they judge the active state.
 
-In standby the diode device keeps its gate and drain on iref, so the pin stays about one PMOS Vgs below vcc and the external sink's 100 uA still flows from vcc (150 uW at typ), which the standby rows leave out. An integrator who turns the sink off as well saves that, and the amplifier then turns on no faster than the sink restarts. The range block has no enable and follows range in both states, so en and range may change together. In a scratch run on the schematic at typ, with a -40 dBm tone and both pins rising together from the low range in standby, the output tone overshot by 1.3 dB as the bias turned on and was within 0.25 dB of its level 54 ns after the edge from 35 ns after it. When the supply comes up with en low, the pull-up holds the legs' gates at vcc and the pull-downs hold the reference nodes at vss. A scratch run on the schematic with a 200 ns supply ramp and en low read under 1 uA on either stage's emitter line at typ, fast and hot. Both scratch runs were made before the cascode node's standby sink was added (Design failures, The cascode node floated in standby).
+In standby the diode device keeps its gate and drain on iref, so the pin stays about one PMOS Vgs below vcc and the external sink's 100 uA still flows from vcc (150 uW at typ), which the standby rows leave out. An integrator who turns the sink off as well saves that, and the amplifier then turns on no faster than the sink restarts. The range driver takes its bias from the multiplier line, which standby pulls to vcc, and its reference divider is cut by xrefsw, so in standby it draws nothing whatever the pin's voltage (standby_current_control), and it starts with the stages when en rises. en and range may change together: the en bench runs that case too. In a scratch run on the schematic at typ, with a -40 dBm tone and both pins rising together from the low range in standby, the output tone overshot by 1.3 dB as the bias turned on and was within 0.25 dB of its level 54 ns after the edge from 35 ns after it. When the supply comes up with en low, the pull-up holds the legs' gates at vcc and the pull-downs hold the reference nodes at vss. A scratch run on the schematic with a 200 ns supply ramp and en low read under 1 uA on either stage's emitter line at typ, fast and hot. Both scratch runs were made before the cascode node's standby sink was added (Design failures, The cascode node floated in standby).
 
 ### Ground returns
 
@@ -200,14 +200,16 @@ The Python packages are installed by `make sim`, `make test` and every other tar
 
 signoff empties build/signoff/lepstep.sim.sp/ and build/signoff/lepstep.sim.noise/ at the start of each `make sim`, so only the last run stays there.
 
-Four records are too long for CI. Each writes a small CSV and PNG under doc/records/ that name the commit and corner they ran on, and each writes a failed run into its CSV with the reason. bench/records.toml holds their benches, outside signoff/, since CI runs every configuration there whole.
+Six records are too long for CI. Each writes a small CSV, and all but pin-step a PNG, under doc/records/ that name the commit and corner they ran on. The compression, two-tone and turn-on records write a failed run into their CSV with the reason; the gate-sweep and pin-step records stop with the reason and write nothing. bench/records.toml holds their benches, outside signoff/, since CI runs every configuration there whole.
 
 | target | what it runs | time on 8 shared cores |
 | --- | --- | --- |
 | make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min at d1fb170 with three jobs and 55 min at 77f1082 with four, while other runs shared the machine |
 | make twotone | the model at the four corners (two-tone record, IIP3 and dynamic range), and one transistor two-tone run at typ in the low range at -30 and -25 dBm per tone as its check | about 20 to 25 min (the model at four corners in under a minute, the transistor check 19 min at 6968675 and 23 min at 49ffcd5, while other runs shared the machine) |
 | make turn-on | the extracted core at typ in the high range with a -40 dBm tone, en rising from standby, 40 ns at a 2 ps step, against a run with en held high | 8 min at f09edb5, while other runs shared the machine |
-| make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then doc/datasheet.md and its plots from the latest `signoff run signoff/lepstep.toml` and the records | under 1 min (14 s at 992b313) |
+| make gate-sweep | the extracted core at the four corners with the three range gates forced one at a time from 0 to vdd, the other two in their low-range states, S21 and its phase at 28 GHz | about 1 min (57 s at 8430d6b, while other runs shared the machine) |
+| make pin-step | the extracted core at the four corners, the pin stepped from 0.35·vdd to 0.65·vdd at 5 ns and back at 205 ns, 405 ns at a 20 ps step, with the time each gate takes to settle within 5 mV | about 15 min |
+| make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then the control law's table and plot (scripts/control_law.py, doc/control_law.md) and doc/datasheet.md with its plots from the latest `signoff run signoff/lepstep.toml` and the records | under 1 min (14 s at 992b313) |
 
 make datasheet refuses a sign-off run whose inputs differ from the tree, and noise runs older than the tree.
 
@@ -230,7 +232,7 @@ The model bench of the sign-off run at 49ffcd5 gives, beside the transistors:
 
 The model agrees with the transistors within 0.29 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.8 dBm at typ. The transistor two-tone check (`make twotone` at 49ffcd5, doc/records/twotone.csv) reads -5.06 and -5.39 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model. The output stage dominates it (-3.7 dBm against the input stage's 2.0 dBm at typ in the low range). Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
 
-lepstep has no logic beyond the range block's inverters, which are transistors in the core, so there is no logic bench and no OpenROAD flow.
+lepstep has no logic: the range driver and the standby inverter are transistors in the core, so there is no logic bench and no OpenROAD flow yet. The gain word of the plan's version 3, step 2, will bring the first (signoff/pending, gain_word).
 
 ## Benches
 
@@ -243,14 +245,18 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | compress | transient, tones at -40 and -20 dBm, the low range unless range_high is set | gain drop, c1 and Q3 base swings, output stage current at both levels, input stage ac current ratio |
 | headroom | transient, both ranges, -20 dBm | highest and lowest Vce over every HBT, c2 swing, output and input stage ac current ratios, and each range switch's highest gate-drain, gate-source and drain-source voltage |
 | power | transient from the operating point, both ranges | DC power, each stage's current, the iref pin voltage |
-| function | transient, -40 dBm tone, range toggled at 5 ns | tone gain in both ranges and the step |
+| function | transient, -40 dBm tone, range toggled from vdd to vss at 5 ns, the tone off from 5.1 to 75 ns while the driver moves the gates, 79 ns | tone gain in both ranges and the step |
 | bias | operating point of the bias block with both stages and the coils as its load, and an ac test current into each reference node | stage currents, bias current, PMOS saturation margin, each reference node's impedance peak from 10 MHz to 5 GHz over its value at 1 kHz |
 | ground | .sp from 1 to 60 GHz, both ranges, in a package: both ports off-chip, each ground pin on its own 20 pH, then one shared inductance swept from 5 to 100 pH | lowest K and highest abs(delta), S21 in both ranges, highest S11, the largest shared inductance that keeps K above 1 |
 | ripple | ac from 0.05 to 5 GHz, 1 V of ripple on the supply behind the bond wire, both ranges | transfer from vcc to rf_out at 0.1, 1 and 2.5 GHz and its highest, the output stage's current for 10 mV at 1 GHz |
 | coupling | ac analysis of the extracted core, biased, in each range, with a test current into c2, and of the coils with the range block's switches alone | transimpedance from c2 to rf_out in both ranges and the step, the c2 resonance in both ranges, the effective coupling in both states, each coil's Q at 28 GHz |
-| en | transient with no tone at a 10 ps step, en falling and rising again, a DC run at iref 100 and 95 uA, and ac runs at 28 GHz at both currents and in standby, both ranges | the tolerance on the stage currents that 0.5 dB of gain and 5 degrees of phase allow, turn-on and turn-off times, supply current in standby less the iref sink's, S21 in standby |
+| en | transient with no tone at a 10 ps step, en falling and rising again, a DC run at iref 100 and 95 uA, and ac runs at 28 GHz at both currents and in standby, both ranges; then a search of the steepest pin voltage (31 points, then 11 points 5 mV apart), the gates' tolerances there, and a transient from standby in the low range with en and range rising together to that voltage | the tolerance on the stage currents and on each gate that 0.5 dB of gain and 5 degrees of phase allow, turn-on and turn-off times in each case, supply current in standby less the iref sink's, S21 in standby |
 | standby_overload | transient in standby, both ranges, -5 dBm at 28 GHz | highest Vce over every HBT and each range switch's highest gate-drain, gate-source and drain-source voltage, each refused while it still rises |
-| model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, and the sp and noise decks for the comparison | model and transistor S21, noise figure and phase change in both ranges, the error, each stage's IIP3 and the cascade's, the dynamic range |
+| model | command bench (lepstep/model_bench.py): block decks on the extracted core, the fit, the driver's gate voltages and the switches' impedances at 41 pin voltages, and the sp and noise decks for the comparison | model and transistor S21, noise figure and phase change in both ranges, the error, S21 and its phase against the pin's voltage and their error at the steepest voltage, each stage's IIP3 and the cascade's, the dynamic range |
+| control_sp | .sp from 1 to 60 GHz and an operating point at 31 pin voltages from 0 to vdd, one deck looping over them | control_flat and its phase, control_monotonic, control_law_error, control_slope, control_phase, control_s11, control_s22, control_k, control_delta, control_current, the pin's input resistance, S21 and its phase at 28 GHz at every voltage |
+| control_noise | .noise at 28 GHz at the 31 pin voltages, one deck looping over them | control_nf |
+| control_compress | ac search of S21 at 28 GHz at 101 pin voltages, then from reset a transient at -40 and at -20 dBm at each of two levels: the highest voltage 0.5 dB below S21 at vdd and the middle of the steepest step | control_gain_drop, the worse of the two levels |
+| control_standby | transient in standby, the pin ramped from 0 to vdd over 200 ns | standby_current_control, the highest supply current less the iref sink's during the ramp |
 
 On the extraction, which simulates every MOS finger as its own device, the en bench takes about 105 s of CPU a corner and the standby overload bench about 180 s at fast, each timed with `signoff sim` before it joined the sign-off run. `signoff run signoff/lepstep.toml` took 15 min at 49ffcd5 on 8 cores while the compression sweep shared the machine, with its six planted faults taking about 2.5 min of it. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the seven planted faults, took 12 min 3 s on 8 cores at d2be09a.
 
