@@ -557,7 +557,7 @@ def main():
         standby=standby, standby_power_typ=standby_power.get("typ", float("nan")),
         tone_settle=tone_settle, turn_on_commit=title_commit(turn_on_title),
         turn_on_vintage=vintage([title_commit(turn_on_title)]),
-        control=(ROOT / "doc/control_law.md").read_text(), settle=pin_settling(read_records("pin_step.csv", "pin-step")),
+        control=(ROOT / "doc/control_law.md").read_text(), settle=pin_settling(read_records("pin_step.csv", "pin-step")[0]),
         pending="\n".join(f"| {key} | {reason.strip()} |" for key, reason in pending) or "| none | |",
     )
     (ROOT / "doc/datasheet.md").write_text(text)

@@ -1,6 +1,6 @@
 # lepstep
 
-lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2, built to stand in for the element's variable-gain amplifier. Two cascode npn13G2 stages give about 15.8 dB of gain in the high range. A third coil lies under the output transformer, and in the low range an sg13_lv switch shorts it, which lowers the coupling to the secondary, while a second switch returns a 68 fF capacitor at c2 to ground, which holds the primary's resonance at 28 GHz. The gain steps down by about 5.8 dB, flat within 0.3 dB across 26.5 to 29.5 GHz, and S21's phase moves by less than 4 degrees between the ranges, so an element needs no per-range calibration. The output is matched to 50 ohm in both ranges, by a load across the primary, a 25 ohm resistor in series with the secondary that a third switch shorts in the high range, and a 280 fF series capacitor that is also rf_out's DC block. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure. A CMOS pin en puts the amplifier in standby for time-division duplex, with every HBT off.
+lepstep is a two-range low-noise amplifier for the 28 GHz receive channel of a 5G phased-array element on IHP SG13G2, built to stand in for the element's variable-gain amplifier. Two cascode npn13G2 stages give about 15.3 dB of gain in the high range. A third coil lies under the output transformer, and in the low range an sg13_lv switch shorts it, which lowers the coupling to the secondary, while a second switch returns a 68 fF capacitor at c2 to ground, which holds the primary's resonance at 28 GHz. The gain steps down by about 6.1 dB, flat within 0.9 dB across 26.5 to 29.5 GHz, and S21's phase moves by at most 7.3 degrees between the ranges at 28 GHz. Between the two, the range pin is an analog gain control: a transistor driver sets the three switch gates from it, and the gain follows a dB-linear law between 0.15·vcc and 0.85·vcc, monotonic and within 1 dB of the law at every corner, while a CMOS driver on the pin still selects the two ranges. The output is matched to 50 ohm in both ranges, by a load across the primary, a 25 ohm resistor in series with the secondary that a third switch shorts in the high range, and a 280 fF series capacitor that is also rf_out's DC block. The input stage is a cascode, so the change of load behind it reaches neither the input match nor the noise figure. A CMOS pin en puts the amplifier in standby for time-division duplex, with every HBT off.
 
 ```
                                  vcc                        vcc
@@ -20,78 +20,95 @@ The coils are lumped coupled inductors with a Q of 15 at 28 GHz. Each has the DC
 
 ## Results
 
-All figures are from `signoff run signoff/lepstep.toml` on this tree at 49ffcd5, whose verdict was SIGNOFF OPEN. It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner. The goals of the fourth design review and of the phase-held ranges stand beside their rows.
+All figures are from `signoff run signoff/lepstep.toml` in `bash .ci/run` on a fresh clone at b44c250, whose verdict was SIGNOFF OPEN (the one open item is the listed miss base_pulldown_missing). It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner. Goals stand beside their rows, and the goals that are missed are rows of signoff/pending (Open items).
 
 | figure | typ | worst over corners | limit |
 | --- | --- | --- | --- |
-| S21 at 28 GHz, high range | 15.8 dB | 13.9 dB (hot) | at least 12 dB |
-| gain step at 28 GHz | 5.81 dB | 5.40 (fast) to 6.32 dB (hot) | 4 to 8 dB |
-| gain step, 30 mismatch samples at typ | 5.77 to 5.88 dB | | 4 to 8 dB |
-| step flatness, greatest less least step over 26.5 to 29.5 GHz | 0.17 dB (goal 0.5 dB) | 0.28 dB (hot) | at most 1.0 dB |
-| abs of S21's phase change between the ranges at 28 GHz | 0.7 deg (goal 5 deg) | 1.8 deg (slow) | at most 10 deg |
-| highest abs phase change over 26.5 to 29.5 GHz (sp bench, figure) | 2.9 deg | 3.9 deg (slow) | |
-| noise figure at 28 GHz, high range | 2.36 dB (goal 2.4 dB) | 3.41 dB (hot, goal 3.5 dB) | at most 4.5 dB |
-| noise figure change between ranges | 0.17 dB | 0.29 dB (hot) | at most 0.5 dB at typ (stretch) |
+| S21 at 28 GHz, high range | 15.3 dB | 13.3 dB (hot) | at least 12 dB |
+| gain step at 28 GHz | 6.15 dB | 5.88 (hot) to 6.32 dB (slow) | 4 to 8 dB |
+| gain step, 30 mismatch samples at typ | 6.01 to 6.25 dB | | 4 to 8 dB |
+| step flatness, greatest less least step over 26.5 to 29.5 GHz | 0.56 dB (goal 0.5 dB, missed) | 0.86 dB (hot) | at most 1.0 dB |
+| abs of S21's phase change between the ranges at 28 GHz | 4.1 deg (goal 5 deg) | 7.3 deg (hot, goal missed) | at most 10 deg |
+| highest abs phase change over 26.5 to 29.5 GHz (sp bench, figure) | 8.0 deg | 10.3 deg (hot) | |
+| noise figure at 28 GHz, high range | 2.37 dB (goal 2.4 dB) | 3.43 dB (hot, goal 3.5 dB) | at most 4.5 dB |
+| noise figure change between ranges | 0.22 dB | 0.30 dB (hot) | at most 0.5 dB at typ (stretch) |
 | highest S11, 26.5 to 29.5 GHz, both ranges | -15.1 dB | -11.7 dB (hot) | at most -8 dB |
-| highest S11 in the package, 20 pH on each ground pin (ground bench) | -14.3 dB | -12.2 dB (fast) | at most -10 dB |
-| highest S22, 26.5 to 29.5 GHz, high range | -14.8 dB | -11.2 dB (hot) | at most -10 dB |
-| highest S22, 26.5 to 29.5 GHz, low range | -12.1 dB | -11.3 dB (slow) | at most -10 dB |
-| lowest Rollett K, 1 to 60 GHz | 112 | 81 (fast) | above 1 |
+| highest S11 in the package, 20 pH on each ground pin (ground bench) | -14.2 dB | -12.1 dB (fast) | at most -10 dB |
+| highest S22, 26.5 to 29.5 GHz, high range | -13.3 dB | -10.6 dB (hot) | at most -10 dB |
+| highest S22, 26.5 to 29.5 GHz, low range | -12.7 dB | -12.0 dB (hot) | at most -10 dB |
+| lowest Rollett K, 1 to 60 GHz | 127 | 92 (fast) | above 1 |
 | highest abs(delta), 1 to 60 GHz | 0.957 | 0.957 (typ) | below 1 |
-| lowest Rollett K in the package (ground bench) | 3.8 | 2.9 (fast) | above 1 |
-| largest shared ground inductance that keeps K above 1 (ground bench, figure) | 15 pH | 10 pH (fast) | |
-| highest ripple transfer from vcc to rf_out, 0.05 to 5 GHz (ripple bench) | -31.1 dB | -30.1 dB (slow) | at most -13 dB |
-| gain drop at -20 dBm, low range | 0.31 dB | 0.38 dB (slow) | at most 1 dB |
-| peak collector-emitter voltage, -20 dBm | | 1.17 V (fast) | below 1.5 V at fast |
+| lowest Rollett K in the package (ground bench) | 3.7 | 3.2 (fast) | above 1 |
+| largest shared ground inductance that keeps K above 1 (ground bench, figure) | 15 pH | 15 pH (slow, fast) | |
+| highest ripple transfer from vcc to rf_out, 0.05 to 5 GHz (ripple bench) | -31.2 dB | -30.1 dB (slow) | at most -13 dB |
+| gain drop at -20 dBm, low range | 0.29 dB | 0.37 dB (slow) | at most 1 dB |
+| peak collector-emitter voltage, -20 dBm | | 1.15 V (fast) | below 1.5 V at fast |
 | lowest collector-emitter voltage, -20 dBm | | 0.433 V (slow, goal 0.45 V) | at least 0.4 V at slow |
-| highest range switch voltage, -20 dBm, both ranges (headroom bench) | | 1.61 V (fast, the tuning switch) | at most 1.65 V at fast |
-| DC power | 16.8 mW | | at most 20 mW at typ |
-| whole-circuit tone gain, high range (transient) | 15.8 dB | | at least 12 dB at typ |
-| whole-circuit tone step after the range pin toggles | 5.77 dB | 5.37 (fast) to 6.29 dB (hot) | 4 to 8 dB |
+| highest range switch voltage, -20 dBm, both ranges (headroom bench) | | 1.52 V (fast, the output switch) | at most 1.65 V at fast |
+| DC power | 16.9 mW | | at most 20 mW at typ |
+| whole-circuit tone gain, high range (transient) | 15.3 dB | | at least 12 dB at typ |
+| whole-circuit tone step after the range pin toggles | 6.06 dB | 5.76 (hot) to 6.22 dB (slow) | 4 to 8 dB |
 | input stage current (power bench) | 5.04 mA | | 4.85 to 5.15 mA at typ |
 | iref pin below vcc (power bench) | 0.59 V | 0.55 (fast) to 0.64 V (slow) | 0.3 to 1.0 V |
-| bias multiplier's saturation margin (bias block, schematic) | 0.37 V | 0.34 V (slow) | at least 0.1 V |
-| bias reference impedance peak over its DC value (bias block, schematic) | 0.98 | 0.996 (fast) | at most 1.15 |
-| model S21 against the transistors, both ranges | 0.09 dB | 0.29 dB (fast) | within 1 dB |
-| IIP3, low range (model) | -4.8 dBm | -5.8 dBm (slow) | at least -10 dBm (stretch) |
-| effective coupling, third coil open (coupling bench) | 0.657 | 0.657 (fast) | 0.65 to 0.75 |
-| effective coupling, third coil shorted (coupling bench) | 0.588 | 0.589 (hot) | at most 0.35 (stretch, missed) |
-| supply current in standby, iref sink excluded, the higher of both ranges (en bench) | 14.6 uA (goal 5 uA) | 18.4 uA (fast), 12.0 uA at hot | at most 20 uA at typ and 100 uA at hot |
-| turn-on time from en rising (en bench) | 35.6 ns (goal 20 ns) | 36.6 ns (slow) | at most 100 ns |
-| turn-off time from en falling (en bench) | 2.0 ns | 3.9 ns (hot) | at most 50 ns |
-| S21 at 28 GHz in standby, both ranges (en bench) | -58.9 dB | -58.3 dB (slow) | at most -15 dB |
+| bias multiplier's saturation margin (bias block, schematic) | | 0.34 V (slow) | at least 0.1 V |
+| bias reference impedance peak over its DC value (bias block, schematic) | | 0.996 (fast) | at most 1.15 |
+| model S21 against the transistors, both ranges | 0.10 dB | 0.25 dB (fast) | within 1 dB |
+| IIP3, low range (model) | -4.7 dBm | -5.8 dBm (slow) | at least -10 dBm (stretch) |
+| transimpedance step from c2 to rf_out (coupling bench) | 6.26 dB | 6.06 (hot) to 6.49 dB (slow) | 4 to 8 dB |
+| effective coupling, third coil open (coupling bench) | 0.658 | 0.658 (fast) | 0.65 to 0.75 |
+| effective coupling, third coil shorted (coupling bench) | 0.622 | 0.625 (hot) | at most 0.35 (stretch, missed) |
+| supply current in standby, iref sink excluded, the higher of both ranges (en bench) | 9.8 uA (goal 5 uA) | 12.7 uA (fast), 8.0 uA at hot | at most 20 uA at typ and 100 uA at hot |
+| turn-on time from en rising, the latest of the high range, the steepest pin voltage, and en and range rising together (en bench) | 65.6 ns (goal 20 ns) | 75.5 ns (fast, together) | at most 100 ns |
+| turn-off time from en falling (en bench) | 2.1 ns | 3.9 ns (hot) | at most 50 ns |
+| S21 at 28 GHz in standby, both ranges (en bench) | -61.2 dB | -60.7 dB (slow) | at most -15 dB |
 | peak collector-emitter voltage, -5 dBm at rf_in in standby (standby overload bench) | | 1.15 V (fast) | below 1.5 V at fast |
-| highest range switch voltage, -5 dBm at rf_in in standby (standby overload bench) | | 1.57 V (fast) | at most 1.65 V at fast |
+| highest range switch voltage, -5 dBm at rf_in in standby (standby overload bench) | | 0.79 V (fast) | at most 1.65 V at fast |
+
+### Gain control
+
+The range pin sets the gain from the low range at vss to the high range at vcc (Range block, under Design). The control benches sweep it over 31 voltages from 0 to vdd on the extraction at every corner, in the same sign-off run at b44c250:
+
+| figure, over the pin from 0 to vdd | typ | worst over corners | limit |
+| --- | --- | --- | --- |
+| greatest change of S21 at 0.15·vdd and 0.85·vdd from the rails (control_flat) | 0.063 dB, 0.37 deg | 0.099 dB (hot), 0.37 deg (typ) | at most 0.1 dB and 1 deg |
+| least change of S21 from one voltage to the next (control_monotonic) | +0.002 dB | +0.0007 dB (fast) | at least -0.02 dB |
+| greatest departure from the dB-linear law between 0.15·vdd and 0.85·vdd (control_law_error) | 0.62 dB (goal 0.3 dB, missed) | 0.99 dB (fast) | at most 1 dB |
+| greatest slope between neighbouring voltages (control_slope) | 9.2 dB/V (goal 8 dB/V, missed) | 11.4 dB/V (fast) | at most 12 dB/V |
+| greatest phase difference of S21 from the high range (control_phase) | 6.1 deg (goal 3 deg, missed) | 8.4 deg (hot) | at most 10 deg |
+| highest S11, 26.5 to 29.5 GHz (control_s11) | -15.0 dB | -11.7 dB (hot) | at most -8 dB |
+| highest S22, 26.5 to 29.5 GHz (control_s22) | -12.3 dB | -10.6 dB (hot) | at most -10 dB |
+| lowest Rollett K and highest abs(delta), 1 to 60 GHz (control_k, control_delta) | 127, 0.957 | 92 (fast), 0.957 (typ) | above 1, below 1 |
+| noise figure at 28 GHz above the high range's (control_nf) | 0.22 dB (goal 0.2 dB, missed) | 0.30 dB (hot) | at most 0.5 dB |
+| supply current above the high range's (control_current) | 0.009 mA (goal 0.1 mA) | 0.010 mA (fast) | at most 0.5 mA |
+| gain drop at -20 dBm, the worse of the drop level and the steepest level (control_gain_drop) | 0.37 dB | 0.46 dB (slow) | at most 1 dB |
+| standby supply current while the pin ramps from 0 to vdd with en low (control_standby) | 9.7 uA | 7.8 uA at hot | at most 20 uA at typ and 100 uA at hot |
+| the pin's input resistance to vss (control_sp, figure) | 300 kohm | 262 (fast) to 435 kohm (slow) | |
+| model S21 against the transistors at the steepest voltage (model_control_agreement) | 0.12 dB, 2.7 deg | 0.29 dB, 3.4 deg (fast) | within 1 dB |
+
+The steepest step lies at 1.04 V at typ and fast and at 0.44 and 0.40 V at slow and hot, since the law's soft ends move with the thermal voltage of the driver's pair. The datasheet gives the law itself, gain and phase at 28 GHz against the pin at every corner, from the control_sp runs of this sign-off run (scripts/control_law.py). The gates take up to 52 ns (coupling), 25 ns (tuning) and 121 ns (output) to settle within 5 mV after a step of the pin from 0.35·vdd to 0.65·vdd or back (`make pin-step` at b44c250, doc/records/pin_step.csv), since each is driven through its 70 or 210 kohm overdrive resistor. The driver draws about 46 uA whenever en is high, at any pin voltage, against the plan's bound of 1 uA at the rails (driver_rail_current in signoff/pending), and nothing in standby.
 
 The step and the phase across the band, from the sp bench of the same run:
 
 | corner | least step, 26.5 to 29.5 GHz | greatest step | flatness | phase change at 28 GHz, high less low | highest abs phase change in the band |
 | --- | --- | --- | --- | --- | --- |
-| typ | 5.69 dB | 5.85 dB | 0.17 dB | 0.7 deg | 2.9 deg |
-| slow | 6.05 dB | 6.15 dB | 0.10 dB | 1.8 deg | 3.9 deg |
-| fast | 5.26 dB | 5.48 dB | 0.22 dB | 0.1 deg | 2.0 deg |
-| hot | 6.13 dB | 6.41 dB | 0.28 dB | -0.3 deg | 2.7 deg |
+| typ | 5.76 dB | 6.32 dB | 0.56 dB | -4.1 deg | 8.0 deg |
+| slow | 5.85 dB | 6.62 dB | 0.77 dB | -6.0 deg | 9.3 deg |
+| fast | 5.90 dB | 6.17 dB | 0.27 dB | -0.9 deg | 5.3 deg |
+| hot | 5.38 dB | 6.24 dB | 0.86 dB | -7.3 deg | 10.3 deg |
 
-Every corner meets both goals, 0.5 dB of flatness and 5 degrees of phase change, at 28 GHz and across the band.
+Only fast meets both of version 2's goals, 0.5 dB of flatness and 5 degrees of phase change; typ misses the flatness goal and slow and hot miss both. The 30 and 60 ohm resistors that keep the gain control monotonic moved the low range (Design failures, The half-on switches dipped the gain), and no retune for these goals has been attempted (phase_change_goal and step_flatness_goal in signoff/pending).
 
-The coupling bench drives a test current into c2 of the extracted core and reads the transimpedance to rf_out in each range (coupling_step). It lies within 0.05 dB of the whole circuit's step at every corner, against the 1 dB that the sixth design review asked for:
-
-| corner | coupling_step (coupling bench) | gain_step (sp bench) |
-| --- | --- | --- |
-| typ | 5.78 dB | 5.81 dB |
-| slow | 6.10 dB | 6.13 dB |
-| fast | 5.37 dB | 5.40 dB |
-| hot | 6.36 dB | 6.32 dB |
+The coupling bench drives a test current into c2 of the extracted core and reads the transimpedance to rf_out in each range (coupling_step). It reads 6.26, 6.49, 6.18 and 6.06 dB at typ, slow, fast and hot, against the whole circuit's gain_step of 6.15, 6.32, 6.14 and 5.88 dB, within 0.18 dB at every corner, against the 1 dB that the sixth design review asked for.
 
 The datasheet, doc/datasheet.md, is generated by `make datasheet` from the sign-off run and the records, and gives every figure with its least, typical and greatest value, the figures with and without the package's bumps, and the step and phase across the band at every corner.
 
-The gain step over the 30 mismatch seeds at fast and at hot was run outside CI at 6968675, before the standby devices were added (`signoff sim signoff/lepstep.toml sp --corner fast,hot --samples 30`, doc/records/mismatch_fast_hot.txt): 5.38 to 5.46 dB at fast and 6.25 to 6.42 dB at hot, inside the 4 to 8 dB of the specification. Over the same 60 seeds, read from the run's spread lines since it judges only the step on the seeds, S21 in the high range reads 13.20 to 17.73 dB, the highest S11 -10.49 dB, the highest S22 -10.13 dB in the high range and -11.05 dB in the low range, the step's flatness at most 0.36 dB, the phase change at 28 GHz at most 1.2 degrees and over the band at most 3.6 degrees, the lowest K 67 and the highest delta 0.955. The high range's S22 at hot thus keeps only 0.13 dB from -10 dB on its worst seed.
+The gain step over the 30 mismatch seeds at fast and at hot was run outside CI at 6968675, before the standby devices and the gain control were added, and has not been rerun on this design (`signoff sim signoff/lepstep.toml sp --corner fast,hot --samples 30`, doc/records/mismatch_fast_hot.txt): 5.38 to 5.46 dB at fast and 6.25 to 6.42 dB at hot, inside the 4 to 8 dB of the specification. Over the same 60 seeds, read from the run's spread lines since it judges only the step on the seeds, S21 in the high range reads 13.20 to 17.73 dB, the highest S11 -10.49 dB, the highest S22 -10.13 dB in the high range and -11.05 dB in the low range, the step's flatness at most 0.36 dB, the phase change at 28 GHz at most 1.2 degrees and over the band at most 3.6 degrees, the lowest K 67 and the highest delta 0.955. The high range's S22 at hot thus keeps only 0.13 dB from -10 dB on its worst seed.
 
-In the package, with both ports returned off the die and 20 pH on each ground pin (ground bench of the same run), S21 in the high range reads 14.6 dB at typ and 13.2 dB at hot, 1.2 and 0.7 dB under the ideal ground, and the noise figure is in the datasheet's package table.
+In the package, with both ports returned off the die and 20 pH on each ground pin (ground bench of the same run), S21 in the high range reads 14.3 dB at typ and 12.7 dB at hot, 1.1 and 0.7 dB under the ideal ground, and the noise figure is in the datasheet's package table.
 
 The ripple bench reads -96.9, -48.2 and -33.9 dB from vcc to rf_out at 0.1, 1 and 2.5 GHz at typ in the high range, since rf_out is DC blocked, and 10 mV of ripple at 1 GHz moves the output stage's current by 0.84 mA.
 
-At slow the lowest collector-emitter voltage at -20 dBm is 0.433 V. At fast it is 0.52 V. The highest voltage on a range switch at -20 dBm at fast is 1.61 V, on the tuning switch; the coupling and output switches read 1.59 V each.
+At slow the lowest collector-emitter voltage at -20 dBm is 0.433 V. At fast it is 0.53 V. The highest voltage on a range switch at -20 dBm at fast is 1.52 V, on the output switch; the coupling and tuning switches read 1.26 and 1.31 V, below version 2's 1.59 and 1.61 V since the 30 and 60 ohm resistors take part of the swing.
 
 ![S11 and S21 of both ranges at the typical corner](doc/sp_typ.png)
 
@@ -109,7 +126,7 @@ The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayou
 
 The range switches and the output network lie along the east edge. The fixed and tuning capacitors hang under the east end of the c2 bar, with the tuning switch and its 60 ohm resistor below them, and the coupling switch on the same ground bus with its 30 ohm resistor between its drain bus and the tert pin. The range driver sits under xccb2, between the output stage's south capacitors, from x 98 to 123 um: the four divider resistors hang from y 22.4 um, the NMOS row (the pair's diodes, the three sinks and their replicas) stands over them and the PMOS row (the reference switch, the pair, the tail and the three sources) over that, so each drain link is one Metal1 strap, and the rppd degeneration and drive resistors lie in the band to the north. Each generator's replica sits 1.53 um from its sink. The two degeneration resistors share one pitch and one length, and so do the coupling and tuning drive resistors, so each pair matches. The range pin's run comes west from the east edge on Metal4 just north of the ground bus, the three drive lines go east on Metal2 to the gate resistors, and the multiplier line reaches the driver on Metal4 from the bias block. The three switch gates carry the labels xswitch_gate, xswitch_tgate and xswitch_ogate in the top cell, their drive lines xswitch_drive_c, xswitch_drive_t and xswitch_drive_o, and the pair's drains xswitch_sense and xswitch_ref, so that the benches probe them on the extraction. The output switch sits at the sec pin, with the output resistor beside it and the 280 fF capacitor over it, whose top plate runs north to the out pin. The plate bias resistors lie between the c2 bar and the vcc rail.
 
-`signoff run signoff/lepstep_core.toml` at 49ffcd5 finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS (61 devices and 13 ports), and extracts 1116 fF of wiring capacitance (lepstep_core.wiring_fF in its report). Of it, 28.5 fF lies at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+`signoff run signoff/lepstep_core.toml` in the CI run at b44c250 finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS (83 devices and 13 ports), and extracts 1283 fF of wiring capacitance (lepstep_core.wiring_fF in its report). At 49ffcd5, before the driver was drawn, 28.5 fF of the then 1116 fF lay at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
 | pin | drawn run to the devices | wire in the coil netlist |
 | --- | --- | --- |
@@ -213,7 +230,7 @@ Six records are too long for CI. Each writes a small CSV, and all but pin-step a
 
 make datasheet refuses a sign-off run whose inputs differ from the tree, and noise runs older than the tree.
 
-The compression record (`make compress-sweep`, recorded at 77f1082, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
+The compression record has not been rerun on this design: its run at b44c250 was stopped to keep the machine for CI, and it stays as recorded at 77f1082, before the gain control, whose 30 ohm and 60 ohm series resistors changed the switches' swings. That record (`make compress-sweep`, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
 
 ## Model
 
@@ -221,16 +238,18 @@ lepstep/model.py is a small-signal model written as its equations. Each HBT is a
 
 The third-order terms of each HBT group (collector current, base current, base-emitter and base-collector charge) come from its transfer curves, a DC sweep of one device at its own collector-emitter voltage and temperature without self-heating. Each stage's IIP3 follows from the method of nonlinear currents on the whole linear network with the stage's HBTs nonlinear, so its degeneration and the impedances at 2f1 and f1-f2 are in it. The two stages combine as 1/IIP3 = 1/IIP3_in + 1/IIP3_out, referred to the input. The dynamic range is (2/3)(IIP3 - floor) with the floor -174 dBm/Hz + NF + 10 log10(100 MHz).
 
-The model bench of the sign-off run at 49ffcd5 gives, beside the transistors:
+The model bench of the sign-off run at b44c250 gives, beside the transistors:
 
 | corner | S21 high, model / transistors | S21 low, model / transistors | noise figure high, model / transistors | phase change at 28 GHz, model / transistors |
 | --- | --- | --- | --- | --- |
-| typ | 15.73 / 15.82 dB | 9.99 / 10.01 dB | 2.19 / 2.36 dB | 0.66 / 0.73 deg |
-| slow | 16.43 / 16.42 dB | 10.40 / 10.29 dB | 1.89 / 2.14 dB | 1.72 / 1.79 deg |
-| fast | 16.78 / 17.08 dB | 11.41 / 11.68 dB | 1.46 / 1.56 dB | -0.42 / 0.14 deg |
-| hot | 14.09 / 13.93 dB | 7.81 / 7.61 dB | 3.16 / 3.41 dB | -0.19 / -0.35 deg |
+| typ | 15.29 / 15.35 dB | 9.10 / 9.20 dB | 2.20 / 2.37 dB | -3.47 / -4.06 deg |
+| slow | 15.90 / 15.87 dB | 9.50 / 9.54 dB | 1.90 / 2.15 dB | -5.42 / -5.96 deg |
+| fast | 16.49 / 16.74 dB | 10.36 / 10.60 dB | 1.47 / 1.57 dB | -0.34 / -0.90 deg |
+| hot | 13.51 / 13.34 dB | 7.53 / 7.46 dB | 3.17 / 3.43 dB | -6.99 / -7.31 deg |
 
-The model agrees with the transistors within 0.29 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.8 dBm at typ. The transistor two-tone check (`make twotone` at 49ffcd5, doc/records/twotone.csv) reads -5.06 and -5.39 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model. The output stage dominates it (-3.7 dBm against the input stage's 2.0 dBm at typ in the low range). Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
+The model agrees with the transistors within 0.25 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.7 dBm at typ. The output stage dominates it (-3.6 dBm against the input stage's 2.0 dBm at typ in the low range). The transistor two-tone check of the two-tone record was last completed at 49ffcd5, before the gain control (-5.06 and -5.39 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model then); its run at 8430d6b passed signoff's 30 minute limit while CI shared the machine, so doc/records/twotone.csv is still the record of 49ffcd5, and the records' time-outs are now doubled. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
+
+The gain control enters the model through the range block alone. The model bench measures the block's admittances in place on the extracted core at 28 GHz, with tert, the tuning plate, sec and mo as the ports of one sp run, at 41 pin voltages from 0 to vdd, so each switch at each voltage is the impedance that the driver's gate voltage gives it, placed as R with its shunt C when it conducts and as C with its series R when it does not. The cascade at each voltage then gives S21 and its phase against the pin's voltage, beside the sp bench's own at the same voltages. At the steepest step of the transistors' law the model is within 0.12 dB and 2.7 degrees at typ and 0.29 dB and 3.4 degrees at fast (model_control_agreement), and within 0.29 dB over the whole control at every corner (model bench of the sign-off run at b44c250).
 
 lepstep has no logic: the range driver and the standby inverter are transistors in the core, so there is no logic bench and no OpenROAD flow yet. The gain word of the plan's version 3, step 2, will bring the first (signoff/pending, gain_word).
 
@@ -258,17 +277,18 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | control_compress | ac search of S21 at 28 GHz at 101 pin voltages, then from reset a transient at -40 and at -20 dBm at each of two levels: the highest voltage 0.5 dB below S21 at vdd and the middle of the steepest step | control_gain_drop, the worse of the two levels |
 | control_standby | transient in standby, the pin ramped from 0 to vdd over 200 ns | standby_current_control, the highest supply current less the iref sink's during the ramp |
 
-On the extraction, which simulates every MOS finger as its own device, the en bench takes about 105 s of CPU a corner and the standby overload bench about 180 s at fast, each timed with `signoff sim` before it joined the sign-off run. `signoff run signoff/lepstep.toml` took 15 min at 49ffcd5 on 8 cores while the compression sweep shared the machine, with its six planted faults taking about 2.5 min of it. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the seven planted faults, took 12 min 3 s on 8 cores at d2be09a.
+On the extraction, which simulates every MOS finger as its own device, the en bench, with its runs at the steepest pin voltage and with en and range rising together, took about 22 min a corner and the control compression bench about 15 min a corner in the CI run at b44c250, with eight runs sharing 8 cores; signoff stops a run after 30 min, and in an earlier CI try at 512baea, with the compression record and two scratch decks also on the machine, both benches passed that limit and the run failed. The function bench takes about 4 min a corner alone. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the eight planted faults, took 72 min 18 s on 8 cores at b44c250, with the pin-step record and the model half of the two-tone record sharing the machine for part of it, against the plan's 30 min; the spec check alone took 54 min and the faults 17 min.
 
-Seven planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at 49ffcd5 six were caught:
+Eight planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at b44c250 seven were caught:
 
 | fault | slip | must fail | caught by |
 | --- | --- | --- | --- |
-| switch_gate_from_range | the coupling switch's gate tied to the range pin, past the inverter | gain_step (signoff/lepstep.toml) | gain_step 0.04 dB at fast |
-| tuning_switch_from_range | the tuning switch's gate tied to the range pin, so the tank is retuned in the wrong range | phase_change (signoff/lepstep.toml) | phase_change 52 deg at slow |
+| switch_gate_from_range | the coupling switch's gate resistor fed from the range pin instead of its drive line | gain_step (signoff/lepstep.toml) | gain_step 1.52 dB at fast |
+| tuning_switch_from_range | the tuning switch's gate resistor fed from the range pin instead of its drive line, so the tank is retuned in the wrong range | phase_change (signoff/lepstep.toml) | phase_change 21.5 deg at fast |
+| driver_degeneration_missing | the driver pair's degeneration resistors left out, both sources on the tail | control_slope (signoff/lepstep.toml) | 28.5 dB/V at slow |
 | bias_bypass_missing | xcbypass1 left out of the input stage reference | bias_stability (signoff/lepstep.toml) | 3.14 at fast |
-| interstage_cap_small | the interstage capacitor 5 um on a side instead of 12 um | s21_high (signoff/lepstep.toml) | 6.7 dB at hot |
-| returns_on_core_ground | Le's and Ls's returns joined to the core's vss in the coil netlist | ground_stability (signoff/lepstep.toml) | 0.48 at fast |
+| interstage_cap_small | the interstage capacitor 5 um on a side instead of 12 um | s21_high (signoff/lepstep.toml) | 6.2 dB at hot |
+| returns_on_core_ground | Le's and Ls's returns joined to the core's vss in the coil netlist | ground_stability (signoff/lepstep.toml) | 0.57 at fast |
 | base_pulldown_missing | xpd1, the input stage reference's pull-down, left out | standby_current (signoff/lepstep.toml) | not caught, a listed miss (Open items) |
 | q1_emitter_off_strap | one Q1 half's emitter left off the emitter strap in the drawing | lvs (signoff/lepstep_core.toml) | LVS: 7 npn13g2 in the layout against 6 in the schematic, and vb1 split |
 
@@ -276,4 +296,4 @@ The noise figure follows the IEEE definition. The source is a plain 50 ohm resis
 
 ## Open items
 
-signoff/pending lists what is not met, and CI prints it. It holds five rows, so both configurations' last lines are SIGNOFF OPEN and SIGNOFF PASS. coupling_shorted is the stretch row that four recorded attempts show out of reach (Coupling reached, above). safe_input is the fourth design review's goal of -12 dBm of safe input in both ranges: on this design every HBT stays under 1.5 V at fast up to -14 dBm in the high range and -13 dBm in the low range, with Q4's collector swing at c2 setting both, and no attempt to raise it has been made yet. standby_current_goal and turn_on_goal are the standby figures' goals of 5 uA at typ and 20 ns, not reached and not yet attempted: the tuning plate's bias divider and the cascode node's sink set the standby current, and the reference loops' overshoot the turn-on time. The planted fault base_pulldown_missing is a listed miss. Without xpd1 the input stage reference drains through its own HBT, slower than through the pull-down but well inside turn_off's 50 ns, and it settles near the same standby current, so no limit of the specification tells the two apart and the design is not weakened so that one would. In the sign-off run its en bench refuses the run, because the standby current still falls at the end of its window, and signoff counts that as no value rather than a failed row. The crossed corners of the specification's ranges were last run at f6770ac, before the ranges were retuned and the output matched, and have not been run on this design. The --release runs were made on the design before the noise retune and have not been rerun; --release cannot pass while these rows stand open. signoff runs no antenna rules on the drawn core. The design history is in Design failures (doc/failures.rst) and the review in Design review (doc/design_review.rst).
+signoff/pending lists what is not met or not built, and CI prints it, so both configurations' last lines are SIGNOFF OPEN and SIGNOFF PASS. coupling_shorted is the stretch row that four recorded attempts show out of reach (Coupling reached, above). safe_input is the fourth design review's goal of -12 dBm of safe input in both ranges: every HBT stays under 1.5 V at fast up to -14 dBm in the high range and -13 dBm in the low range in the last compression record, with Q4's collector swing at c2 setting both, and no attempt to raise it has been made yet. standby_current_goal and turn_on_goal are the standby figures' goals of 5 uA at typ and 20 ns, not reached and not yet attempted: the tuning plate's bias divider and the cascode node's sink set the standby current, and the reference loops' overshoot the turn-on time. The gain control brings six more. control_law_error_goal (0.3 dB) is not reached after the three attempts of the failure note 'The law's ends moved with temperature'; control_slope_goal (8 dB/V) and control_phase_goal (3 degrees) are not reached and not yet attempted on their own. phase_change_goal (5 degrees) and step_flatness_goal (0.5 dB), which version 2 met, are no longer reached at slow and hot, since the 30 and 60 ohm resistors that keep the control monotonic moved the low range; no retune for them has been attempted. driver_rail_current is the plan's bound of 1 uA for the driver with the pin at a rail: it draws about 46 uA at any pin voltage, since nothing parks its pair and generators at the rails, and no such circuit has been designed. coil_tolerance, gain_word and integrator_views are the parts of version 3 not built yet: the coil tolerance of step 1, the digital gain word of step 2 and the integrator's views of step 3. The planted fault base_pulldown_missing is a listed miss. Without xpd1 the input stage reference drains through its own HBT, slower than through the pull-down but well inside turn_off's 50 ns, and it settles near the same standby current, so no limit of the specification tells the two apart and the design is not weakened so that one would. In the sign-off run its en bench refuses the run, because the standby current still falls at the end of its window, and signoff counts that as no value rather than a failed row. The crossed corners of the specification's ranges were last run at f6770ac, before the ranges were retuned and the output matched, and have not been run on this design. The --release runs were made on the design before the noise retune and have not been rerun; --release cannot pass while these rows stand open. signoff runs no antenna rules on the drawn core. The design history is in Design failures (doc/failures.rst) and the review in Design review (doc/design_review.rst).
