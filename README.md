@@ -223,7 +223,7 @@ Six records are too long for CI. Each writes a small CSV, and all but pin-step a
 | --- | --- | --- |
 | make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min at d1fb170 with three jobs and 55 min at 77f1082 with four, while other runs shared the machine |
 | make twotone | the model at the four corners (two-tone record, IIP3 and dynamic range), and one transistor two-tone run at typ in the low range at -30 and -25 dBm per tone as its check | about 20 to 25 min (the model at four corners in under a minute, the transistor check 19 min at 6968675 and 23 min at 49ffcd5, while other runs shared the machine) |
-| make turn-on | the extracted core at typ in the high range with a -40 dBm tone, en rising from standby, 40 ns at a 2 ps step, against a run with en held high | 8 min at f09edb5, while other runs shared the machine |
+| make turn-on | the extracted core at typ in the high range with a -40 dBm tone, en rising from standby, 40 ns at a 2 ps step, against a run with en held high | 8 min at f09edb5 and 20 min at 8430d6b, while other runs shared the machine; at 8430d6b the tone settled within 0.5 dB and 5 degrees 32.5 ns after en rose (doc/records/turn_on.csv) |
 | make gate-sweep | the extracted core at the four corners with the three range gates forced one at a time from 0 to vdd, the other two in their low-range states, S21 and its phase at 28 GHz | about 1 min (57 s at 8430d6b, while other runs shared the machine) |
 | make pin-step | the extracted core at the four corners, the pin stepped from 0.35·vdd to 0.65·vdd at 5 ns and back at 205 ns, 405 ns at a 20 ps step, with the time each gate takes to settle within 5 mV | about 15 min |
 | make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then the control law's table and plot (scripts/control_law.py, doc/control_law.md) and doc/datasheet.md with its plots from the latest `signoff run signoff/lepstep.toml` and the records | under 1 min (14 s at 992b313) |
