@@ -230,7 +230,7 @@ Six records are too long for CI. Each writes a small CSV, and all but pin-step a
 
 make datasheet refuses a sign-off run whose inputs differ from the tree, and noise runs older than the tree.
 
-The compression record has not been rerun on this design: its run at b44c250 was stopped to keep the machine for CI, and it stays as recorded at 77f1082, before the gain control, whose 30 ohm and 60 ohm series resistors changed the switches' swings. That record (`make compress-sweep`, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
+The compression record has not been rerun on this design: its run at b44c250 was stopped to keep the machine for CI, a shorter one at cf079b8 (-40 and -15 to -9 dBm at typ and fast) was stopped for lack of time with six levels at typ done, and it stays as recorded at 77f1082, before the gain control, whose 30 ohm and 60 ohm series resistors changed the switches' swings. That record (`make compress-sweep`, doc/records/compress_sweep.csv) puts the input 1 dB point at -12.1 dBm in the high range and -11.7 dBm in the low range at typ, and -10.5 and -9.1 dBm at fast. At fast every HBT stays under 1.5 V up to -14 dBm in the high range and -13 dBm in the low range, where Q4 is the first to reach it in both. The two-tone record (`make twotone` at 6968675) is in the model section below.
 
 ## Model
 
@@ -247,7 +247,7 @@ The model bench of the sign-off run at b44c250 gives, beside the transistors:
 | fast | 16.49 / 16.74 dB | 10.36 / 10.60 dB | 1.47 / 1.57 dB | -0.34 / -0.90 deg |
 | hot | 13.51 / 13.34 dB | 7.53 / 7.46 dB | 3.17 / 3.43 dB | -6.99 / -7.31 deg |
 
-The model agrees with the transistors within 0.25 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.7 dBm at typ. The output stage dominates it (-3.6 dBm against the input stage's 2.0 dBm at typ in the low range). The transistor two-tone check of the two-tone record was last completed at 49ffcd5, before the gain control (-5.06 and -5.39 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model then); its run at 8430d6b passed signoff's 30 minute limit while CI shared the machine, so doc/records/twotone.csv is still the record of 49ffcd5, and the records' time-outs are now doubled. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
+The model agrees with the transistors within 0.25 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.7 dBm at typ. The output stage dominates it (-3.6 dBm against the input stage's 2.0 dBm at typ in the low range). The transistor two-tone check of the two-tone record was last completed at 49ffcd5, before the gain control (-5.06 and -5.39 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model then); its run at 8430d6b passed signoff's 30 minute limit while CI shared the machine, and a rerun at b44c250 was stopped for lack of time after its -30 dBm level, so doc/records/twotone.csv is still the record of 49ffcd5. The records' time-outs are now doubled. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
 
 The gain control enters the model through the range block alone. The model bench measures the block's admittances in place on the extracted core at 28 GHz, with tert, the tuning plate, sec and mo as the ports of one sp run, at 41 pin voltages from 0 to vdd, so each switch at each voltage is the impedance that the driver's gate voltage gives it, placed as R with its shunt C when it conducts and as C with its series R when it does not. The cascade at each voltage then gives S21 and its phase against the pin's voltage, beside the sp bench's own at the same voltages. At the steepest step of the transistors' law the model is within 0.12 dB and 2.7 degrees at typ and 0.29 dB and 3.4 degrees at fast (model_control_agreement), and within 0.29 dB over the whole control at every corner (model bench of the sign-off run at b44c250).
 
