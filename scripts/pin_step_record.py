@@ -28,7 +28,7 @@ def commit():
 
 
 def settling(run):
-    table = read_table(run / "pin_step.txt", ["v(range)", *GATES.values()], end=405e-9)
+    table = read_table(run / "pin_step.txt", ["v(range)", *GATES.values()], end=EDGES["down"][1])
     time = table["time"]
     result = {}
     for edge, (start, stop) in EDGES.items():
