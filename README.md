@@ -168,7 +168,7 @@ In standby the diode device keeps its gate and drain on iref, so the pin stays a
 
 The three ground pins must reach the package or board ground on their own bumps or vias and must not be joined on the die. vss carries the core's current, the supply decoupling's return, the range block and the local loops of the output stage (Le2) and the third coil (L3). vss_in carries only the input stage's emitter current through Le, which closes through the source. vss_out carries only the secondary's current, which closes through the load. Where the output loop shares a bump with Le's return, its current feeds back into the input stage.
 
-The input match assumes 20 pH of bump on vss_in in series with Le's 78 pH: Le was cut from 85 to 78 pH so that S11 stays under -10 dB both on an ideal ground and on that bump. The package bench (bench/ground.sp) returns both ports off-chip and puts 20 pH on each pin. There the lowest Rollett K is 2.9 at fast (project rows ground_stability and ground_stability_delta) and the highest in-band S11 -12.2 dB at fast (s11_package). Joined on one shared bump, the pins keep K above 1 only up to 10 pH at fast, the figure shared_bump_max_ph, swept from 5 to 100 pH in 5 pH steps.
+The input match assumes 20 pH of bump on vss_in in series with Le's 78 pH: Le was cut from 85 to 78 pH so that S11 stays under -10 dB both on an ideal ground and on that bump. The package bench (bench/ground.sp) returns both ports off-chip, puts 20 pH on each pin and draws iref through an ideal 100 uA sink. There the lowest Rollett K is 3.2 at fast (project rows ground_stability and ground_stability_delta) and the highest in-band S11 -12.1 dB at fast (s11_package). Joined on one shared bump, the pins keep K above 1 up to 15 pH at slow and fast, the figure shared_bump_max_ph, swept from 5 to 100 pH in 5 pH steps. These package figures hold for the ideal sink alone. With 1 pF across the sink, returned off the die like the ports and the supply, the 15 pH shared bump fails at fast (K 0.98 in the high range at 24 GHz), and on the three separate 20 pH bumps the lowest K falls to 1.78, still above 1 (ground bench at fast with that capacitor added, run outside sign-off at 02a7d2b). The sink's capacitance returns the iref pin straight to the package ground while the die's vss sits on its bump.
 
 ## Design
 

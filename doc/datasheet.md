@@ -56,7 +56,7 @@ rf_in is the outer end of Lg and rf_out is the core's out pin, in a 50 ohm syste
 
 ## Application notes
 
-- vss, vss_in and vss_out must each reach the package or board ground on their own bump or via, and must not be joined on the die. vss carries the core's current, the decoupling's return and the local loops of Le2 and L3. vss_in carries only the input stage's emitter current through Le, and vss_out only the secondary's current, which closes through the load. The input match assumes 20 pH of bump on vss_in in series with Le's 78 pH, and the package table below gives S11 with and without it. With both ports returned off the die and 20 pH on each pin, the lowest Rollett K is 3.2 (fast). Joined on one shared bump, the pins keep K above 1 only up to 15 pH at typ (ground.shared_bump_max_ph), because the output loop's current then crosses Le's return and feeds back into the input stage.
+- vss, vss_in and vss_out must each reach the package or board ground on their own bump or via, and must not be joined on the die. vss carries the core's current, the decoupling's return and the local loops of Le2 and L3. vss_in carries only the input stage's emitter current through Le, and vss_out only the secondary's current, which closes through the load. The input match assumes 20 pH of bump on vss_in in series with Le's 78 pH, and the package table below gives S11 with and without it. With both ports returned off the die and 20 pH on each pin, the lowest Rollett K is 3.2 (fast). Joined on one shared bump, the pins keep K above 1 only up to 15 pH at typ (ground.shared_bump_max_ph), because the output loop's current then crosses Le's return and feeds back into the input stage. These package figures are with an ideal 100 uA sink on iref. With 1 pF across the sink, returned off the die like the ports and the supply, the 15 pH shared bump fails at fast (K 0.98 in the high range at 24 GHz) and on separate 20 pH bumps the lowest K falls to 1.78 (from the ground bench at fast with that capacitor added, run outside sign-off at 02a7d2b), since the sink's capacitance returns iref straight to the package ground while vss sits on its bump.
 - iref must sink 100 uA to ground. The pin sits one PMOS gate voltage below vcc (0.3 to 1.0 V, the iref_pin row). A source that pushes current into the pin holds it at vcc and leaves both stages unbiased.
 - range is an analog input on the vcc domain (Gain control, below). Above 0.85·vcc the high range is selected, with the coupling and tuning switches off and the output switch shorting the 25 ohm resistor. Below 0.15·vcc the coupling switch shorts L3 through 30 ohm, the tuning switch returns the 68 fF capacitor to vss through 60 ohm and the output switch opens, so a CMOS driver on vcc still selects either range. The benches drive the pin through 1 kohm.
 - en is a CMOS input on the vcc domain, the gate of a minimum inverter. At vcc the amplifier is active. At 0 V the PMOS multiplier's legs are off and both bias reference nodes are pulled to vss, so every HBT is off (Standby, below). The benches drive the pin through 1 kohm with 100 ps edges.
@@ -252,7 +252,7 @@ The drawn core:
 
 ## Known limits
 
-- In the package the lowest Rollett K is 3.2 (fast), but the ground pins keep K above 1 on one shared bump only up to 15 pH at typ. A package or board that joins vss, vss_in and vss_out near the die must keep their common inductance below that.
+- In the package the lowest Rollett K is 3.2 (fast), but the ground pins keep K above 1 on one shared bump only up to 15 pH at typ. Both figures are with an ideal 100 uA sink on iref, and 1 pF across the sink lowers both at fast (Application notes). A package or board that joins vss, vss_in and vss_out near the die must keep their common inductance below that.
 - With -20 dBm at 28 GHz at fast, the highest voltage across any range switch is 1.52 V, on the output switch, 0.13 V under the 1.65 V rating of the thin-oxide devices. The compression sweep records no switch voltages, so the switches' stress above -20 dBm is not known, and the RF input rating rests on the HBTs alone.
 - The absolute maximum RF input is -14 dBm, short of the -12 dBm goal of the fourth design review (Design review). Q4 is the first HBT to reach 1.5 V above it, in the high range at fast (run at 77f1082 at typ and fast).
 - The effective coupling from c2 to rf_out is 0.66 with the third coil open and 0.62 with it shorted (typ), against the specification's about 0.3 shorted. The last recorded attempt raised k(p,3) and k(s,3) to 0.85 on this design and reached 0.40 shorted with a whole-circuit step of 16.1 to 16.6 dB, past the binding 8 dB. The third coil is sized by the step, and the stretch row coupling_shorted (at most 0.35) stays unmet and out of reach (Design failures, Shorted coupling out of reach).
@@ -263,17 +263,18 @@ The drawn core:
 
 | item | reason |
 | --- | --- |
-| coupling_shorted | stretch row missed: 0.59 with the third coil shorted against at most 0.35 (about 0.3 in the specification). On the first design, raising k_p3 = k_s3 to 0.70, 0.74 and 0.78 gave 0.49, 0.46 and 0.42 with steps of 8.4 to 11.1 dB; on the retuned design 0.85 gives 0.40 with a 16 dB step, past the binding 4 to 8 dB, so it is out of reach (doc/records/coupling_shorted, doc/failures.rst) |
-| safe_input | goal not reached and not yet attempted: every HBT under 1.5 V at fast up to -12 dBm in both ranges. Best figure on the phase-held ranges with the matched output (make compress-sweep, recorded at d1fb170): -14 dBm in the high range, where Q4 reads 1.48 V at -14 dBm and 1.56 V at -13 dBm, and -13 dBm in the low range, where Q4 reads 1.47 V at -13 dBm and 1.55 V at -12 dBm (doc/records/compress_sweep.csv). Q4's collector swing at c2 sets it in both ranges; no attempt to lower it has been made or recorded yet |
-| standby_current_goal | goal not reached and not yet attempted: the standby figures' goal of 5 uA at typ. Best figure 14.6 uA at typ in the low range and 9.8 uA in the high range (en bench on the extraction). The tuning plate's bias divider draws about 7.5 uA from vcc in the high range and more in the low range, where the on tuning switch grounds the plate behind its 20 kohm resistor, and the cascode node's sink draws about 3 uA; the divider has no enable |
-| turn_on_goal | goal not reached and not yet attempted: the standby figures' goal of 20 ns. Best figure 29 to 37 ns over the corners (en bench on the extraction). The stage currents first reach their active value about 17 ns after en rises, then overshoot by about 48% as each reference loop's 15 kohm and 0.49 pF compensation lags, and settle inside the tolerance about 10 to 20 ns later. The bypass capacitors stop the loop's ringing, so they were not changed |
+| coupling_shorted | stretch row missed: 0.62 with the third coil shorted (coupling bench in the CI run at b44c250, 0.59 before the gain control's 30 ohm resistor) against at most 0.35 (about 0.3 in the specification). On the first design, raising k_p3 = k_s3 to 0.70, 0.74 and 0.78 gave 0.49, 0.46 and 0.42 with steps of 8.4 to 11.1 dB; on the retuned design 0.85 gives 0.40 with a 16 dB step, past the binding 4 to 8 dB, so it is out of reach (doc/records/coupling_shorted, doc/failures.rst) |
+| safe_input | goal not reached and not yet attempted: every HBT under 1.5 V at fast up to -12 dBm in both ranges. Best figure on the phase-held ranges with the matched output, before the gain control (make compress-sweep, recorded at d1fb170 and not rerun on this design): -14 dBm in the high range, where Q4 reads 1.48 V at -14 dBm and 1.56 V at -13 dBm, and -13 dBm in the low range, where Q4 reads 1.47 V at -13 dBm and 1.55 V at -12 dBm (doc/records/compress_sweep.csv). Q4's collector swing at c2 sets it in both ranges; no attempt to lower it has been made or recorded yet |
+| standby_current_goal | goal not reached and not yet attempted: the standby figures' goal of 5 uA at typ. Best figure 9.8 uA at typ, 12.7 uA at fast (en bench in the CI run at b44c250; the two inverters of the range block are gone, and the driver draws nothing in standby). The tuning plate's bias divider draws about 7.5 uA from vcc in the high range, and the cascode node's sink about 3 uA; the divider has no enable |
+| turn_on_goal | goal not reached and not yet attempted: the standby figures' goal of 20 ns. Best figures 35.7 ns at typ in the high range and 65.6 ns with en and range rising together, 75.5 ns at fast (en bench in the CI run at b44c250). The stage currents first reach their active value about 17 ns after en rises, then overshoot, peaking about 2 ns later at 1.9 times that value in the input stage and 2.1 times in the output stage at typ, 2.8 and 3.3 times at fast (the en bench's first transient, high range, run outside sign-off at 02a7d2b; no row reads the peak), as each reference loop's 15 kohm and 0.49 pF compensation lags; the range gates, driven through 70 and 210 kohm, take longer still when the pin rises with en |
 | lepstep:faults:base_pulldown_missing | listed miss: no row's limit catches it. With xpd1 left out, the input stage reference drains only through its own HBT, so the stage current falls below 1% 12 to 18 ns after en falls instead of 1 to 4 ns (en bench on the schematic, before the cascode node's sink was added) and then settles near the same standby current. turn_off binds 50 ns, and in the sign-off run at f09edb5 the en bench refused the fault's run at typ because the standby current still fell 3.64 uA in the last 5 ns of its window, which signoff counts as no value rather than a failed row. No bound of the specification separates the two, and the design is not weakened to catch it |
-| control_law_error_goal | goal not reached: S21 within 0.3 dB of the dB-linear law at every corner. Best figures 0.62 dB at typ, 0.67 at slow, 0.99 at fast and 0.22 at hot, against the 1 dB limit (control_sp bench on the extraction at 8430d6b). Three attempts are recorded in the failure note 'The law's ends moved with temperature' (a wide window, a narrow window, 1 uA taken from the reference side, degeneration in rppd against rhigh); each traded the law error at fast against control_flat at hot, since the pair's steering spreads with the thermal voltage |
-| control_slope_goal | goal not reached and not yet attempted on its own: at most 8 dB/V between neighbouring pin voltages. Best figures 9.2 dB/V at typ, 10.7 at slow, 11.4 at fast and 7.5 at hot against the 12 dB/V limit (control_sp bench on the extraction at 8430d6b). The window that would spread the step further is the one that breaks control_flat at hot (failure note 'The law's ends moved with temperature') |
-| control_phase_goal | goal not reached and not yet attempted: S21's phase within 3 degrees of the high range over the whole control. Best figures 6.1 degrees at typ, 8.0 at slow, 3.6 at fast and 8.4 at hot against the 10 degree limit (control_sp bench on the extraction at 8430d6b). The coupling and tuning branches turn the phase in opposite directions, and their laws part at slow and hot |
-| phase_change_goal | goal no longer reached: the version 2 goal of 5 degrees between the ranges at 28 GHz. Best figures -4.1 degrees at typ, -6.0 at slow, -0.9 at fast and -7.3 at hot against the 10 degree limit (sp bench on the extraction at 8430d6b), where version 2 read 1.8 degrees or less. The 30 and 60 ohm resistors in series with the coupling and tuning switches, which keep the control monotonic, moved the low range's phase; no retune of the tuning capacitor for it has been attempted |
-| step_flatness_goal | goal no longer reached: the version 2 goal of 0.5 dB of step flatness over 26.5 to 29.5 GHz. Best figure 0.85 dB at hot against the 1 dB limit (sp bench on the extraction at 8430d6b), where version 2 read 0.28 dB; the same series resistors cause it, and no attempt to restore it has been made |
-| driver_rail_current | not met and not yet attempted: the range driver draws under 1 uA with the pin at either rail. It draws about 46 uA at any pin voltage (control_current is 0.008 to 0.010 mA above the high range because the high range itself now carries the driver; control_sp bench on the extraction at 8430d6b). Its pair, mirror and three gate generators are biased whenever en is high; a zone detector that parks them at the rails has not been designed. In standby it draws nothing (standby_current_control) |
+| control_law_error_goal | goal not reached: S21 within 0.3 dB of the dB-linear law at every corner. Best figures 0.62 dB at typ, 0.67 at slow, 0.99 at fast and 0.22 at hot, against the 1 dB limit (control_sp bench in the CI run at b44c250). Three attempts are recorded in the failure note 'The law's ends moved with temperature' (a wide window, a narrow window, 1 uA taken from the reference side, degeneration in rppd against rhigh); each traded the law error at fast against control_flat at hot, since the pair's steering spreads with the thermal voltage |
+| control_slope_goal | goal not reached and not yet attempted on its own: at most 8 dB/V between neighbouring pin voltages. Best figures 9.2 dB/V at typ, 10.7 at slow, 11.4 at fast and 7.5 at hot against the 12 dB/V limit (control_sp bench in the CI run at b44c250). The window that would spread the step further is the one that breaks control_flat at hot (failure note 'The law's ends moved with temperature') |
+| control_phase_goal | goal not reached and not yet attempted: S21's phase within 3 degrees of the high range over the whole control. Best figures 6.1 degrees at typ, 8.0 at slow, 3.6 at fast and 8.4 at hot against the 10 degree limit (control_sp bench in the CI run at b44c250). The coupling and tuning branches turn the phase in opposite directions, and their laws part at slow and hot |
+| control_nf_goal | goal not reached and not yet attempted: the noise figure over the control at most 0.2 dB above the high range's. Best figures 0.22 dB at typ, 0.17 at slow, 0.15 at fast and 0.30 at hot against the 0.5 dB limit (control_noise bench in the CI run at b44c250); the greatest is the low range's own, as in nf_change, since the shorted third coil lowers the output stage's load, and no attempt to lower it has been made |
+| phase_change_goal | goal no longer reached: the version 2 goal of 5 degrees between the ranges at 28 GHz. Best figures -4.1 degrees at typ, -6.0 at slow, -0.9 at fast and -7.3 at hot against the 10 degree limit (sp bench in the CI run at b44c250), where version 2 read 1.8 degrees or less. The 30 and 60 ohm resistors in series with the coupling and tuning switches, which keep the control monotonic, moved the low range's phase; no retune of the tuning capacitor for it has been attempted |
+| step_flatness_goal | goal no longer reached: the version 2 goal of 0.5 dB of step flatness over 26.5 to 29.5 GHz. Best figure 0.86 dB at hot against the 1 dB limit (sp bench in the CI run at b44c250), where version 2 read 0.28 dB; the same series resistors cause it, and no attempt to restore it has been made |
+| driver_rail_current | not met and not yet attempted: the range driver draws under 1 uA with the pin at either rail. It draws about 46 uA at any pin voltage (control_current is 0.008 to 0.010 mA above the high range because the high range itself now carries the driver; control_sp bench in the CI run at b44c250). Its pair, mirror and three gate generators are biased whenever en is high; a zone detector that parks them at the rails has not been designed. In standby it draws nothing (standby_current_control) |
 | coil_tolerance | not built: version 3's coil tolerance (the plan's 'Step 1 also: a coil tolerance'): the coil table in the datasheet, the coil bench at the corners of the box of k(p,s) 0.81 to 0.91, k(p,3) and k(s,3) within 0.05 and each of Lp, Ls and L3 within 5%, and its rows; the goal of k(p,s) 0.71 too |
 | gain_word | not built: version 3 step 2, the digital gain word, its register and decoder, the resistor-string DAC and their rows |
 | integrator_views | not built: version 3 step 3, the LEF abstract, the behavioural view and the Touchstone files |
