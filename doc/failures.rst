@@ -458,3 +458,8 @@ A second transient started from a broken state
 ----------------------------------------------
 
 The control compression bench runs four transients in one ngspice session, each after an `alter` of the pin or the tone. At the steep level at typ and hot the last, at -40 dBm after the -20 dBm run, read a tone gain still moving 0.1 dB per ns, so the post refused it and control_gain_drop had no value (sign-off run at 8430d6b). A scratch copy with the gates probed showed the operating point right at t = 0 and the gates kicked within the first ns, the output gate from 1.32 to -0.62 V, recovering over tens of ns; the same transient run first in its session, or after `reset`, held the gates within 4 mV and the gain within 0.001 dB from 1 to 10 ns (14.244 dB at typ). Each transient of the bench now begins with `reset`, `save` and the `alter` of both sources, as the compression, headroom and power benches already did.
+
+The standby sink's source strip sat too close to the cascode base bar
+----------------------------------------------------------------------
+
+The standby sink's source strip (0.5 um wide) sat 0.18 um above the 3.98 um cascode base bar over a 10.8 um run. 0.18 um is the plain Metal1 space, but beside a line wider than 0.3 um over a run of more than 1.0 um the kit asks 0.22 um (M1.e). A KLayout space check of the merged Metal1 in the drawn GDS (a scratch script, not committed) finds that gap; the kit's deck through its run_drc.py, in deep and in flat mode, and `signoff run signoff/lepstep_core.toml` report no M1.e violation on the same GDS. The bar's top edge is now 40 nm lower, 0.22 um from the strip, with its via stack and riser following, and the same space check finds no Metal1 gap under 0.22 um over a run of more than 1 um. The sp bench at typ on the extraction (`signoff sim signoff/lepstep.toml sp --corner typ --samples 0` at 092d3a3 and on the tree with this change) moves S21 in the high range from 15.3462 to 15.346 dB and K from 127.48 to 127.432.

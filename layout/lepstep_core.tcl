@@ -191,11 +191,12 @@ stack 6 7 29.5 -7.5 34.5 -3.8
 rect metal7 29.5 -7.5 34.5 53
 pin c1 metal7 29.5 50 34.5 53
 
-# cascode base up to its capacitor and resistor
-rect metal1 23.025 1.02 41.625 5
-stack 1 6 24 3.3 41 5
+# cascode base up to its capacitor and resistor; the bar's top edge stays 0.22 um below the
+# standby sink's source strip, the Metal1 space beside a wide line over a long run (M1.e)
+rect metal1 23.025 1.02 41.625 4.96
+stack 1 6 24 3.3 41 4.96
 rect metal6 24 3.3 41 12
-rect metal1 23.1 5 24.1 13
+rect metal1 23.1 4.96 24.1 13
 rect metal1 16 12.6 24.1 13
 name xinput_cb metal1 23.1 6 24.1 8
 place cmim_26 xccb 18.5 11
@@ -685,7 +686,7 @@ stack 1 4 32.18 45.2 32.7 45.7
 
 # standby sink north of q2, its drain in the gap between the q1 and q2 rings
 # the channel sits as low as the source contact's Metal1 space to the cascode base bar
-# allows, and the drain 1.21 um from q1's TRANS, to keep the q1c stub short
+# (0.22 um, M1.e) allows, and the drain 1.21 um from q1's TRANS, to keep the q1c stub short
 place nmos_l10_0p15 xsink 68.35 92.16
 stack 1 2 68.35 92.06 68.85 92.56
 rect metal2 68.35 87.7 68.85 92.56
