@@ -20,7 +20,7 @@ The coils are lumped coupled inductors with a Q of 15 at 28 GHz. Each has the DC
 
 ## Results
 
-All figures are from `signoff run signoff/lepstep.toml` in `bash .ci/run` on a fresh clone at b44c250, whose verdict was SIGNOFF OPEN (the one open item is the listed miss base_pulldown_missing). It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner. Goals stand beside their rows, and the goals that are missed are rows of signoff/pending (Open items).
+All figures are from `signoff run signoff/lepstep.toml` in `bash .ci/run` on a fresh clone at 1f8f0ba, whose verdict was SIGNOFF OPEN (the one open item is the listed miss base_pulldown_missing). It simulates the extracted core (typical corner: tt, 1.5 V, 27 C) unless the row names another run. The worst case over the four corners is given where the limit binds every corner. Goals stand beside their rows, and the goals that are missed are rows of signoff/pending (Open items).
 
 | figure | typ | worst over corners | limit |
 | --- | --- | --- | --- |
@@ -60,13 +60,13 @@ All figures are from `signoff run signoff/lepstep.toml` in `bash .ci/run` on a f
 | supply current in standby, iref sink excluded, the higher of both ranges (en bench) | 9.8 uA (goal 5 uA) | 12.7 uA (fast), 8.0 uA at hot | at most 20 uA at typ and 100 uA at hot |
 | turn-on time from en rising, the latest of the high range, the steepest pin voltage, and en and range rising together (en bench) | 65.6 ns (goal 20 ns) | 75.5 ns (fast, together) | at most 100 ns |
 | turn-off time from en falling (en bench) | 2.1 ns | 3.9 ns (hot) | at most 50 ns |
-| S21 at 28 GHz in standby, both ranges (en bench) | -61.2 dB | -60.7 dB (slow) | at most -15 dB |
+| S21 at 28 GHz in standby, both ranges (en bench) | -61.1 dB | -60.7 dB (slow) | at most -15 dB |
 | peak collector-emitter voltage, -5 dBm at rf_in in standby (standby overload bench) | | 1.15 V (fast) | below 1.5 V at fast |
 | highest range switch voltage, -5 dBm at rf_in in standby (standby overload bench) | | 0.79 V (fast) | at most 1.65 V at fast |
 
 ### Gain control
 
-The range pin sets the gain from the low range at vss to the high range at vcc (Range block, under Design). The control benches sweep it over 31 voltages from 0 to vdd on the extraction at every corner, in the same sign-off run at b44c250:
+The range pin sets the gain from the low range at vss to the high range at vcc (Range block, under Design). The control benches sweep it over 31 voltages from 0 to vdd on the extraction at every corner, in the same sign-off run at 1f8f0ba:
 
 | figure, over the pin from 0 to vdd | typ | worst over corners | limit |
 | --- | --- | --- | --- |
@@ -85,7 +85,7 @@ The range pin sets the gain from the low range at vss to the high range at vcc (
 | the pin's input resistance to vss (control_sp, figure) | 300 kohm | 262 (fast) to 435 kohm (slow) | |
 | model S21 against the transistors at the steepest voltage (model_control_agreement) | 0.12 dB, 2.7 deg | 0.29 dB, 3.4 deg (fast) | within 1 dB |
 
-The steepest step lies at 1.04 V at typ and fast and at 0.44 and 0.40 V at slow and hot, since the law's soft ends move with the thermal voltage of the driver's pair. The datasheet gives the law itself, gain and phase at 28 GHz against the pin at every corner, from the control_sp runs of this sign-off run (scripts/control_law.py). The gates take up to 52 ns (coupling), 25 ns (tuning) and 121 ns (output) to settle within 5 mV after a step of the pin from 0.35·vdd to 0.65·vdd or back (`make pin-step` at b44c250, doc/records/pin_step.csv), since each is driven through its 70 or 210 kohm overdrive resistor. The driver draws about 46 uA whenever en is high, at any pin voltage, against the plan's bound of 1 uA at the rails (driver_rail_current in signoff/pending), and nothing in standby.
+The steepest step lies at 1.04 and 1.05 V at typ and fast and at 0.44 and 0.40 V at slow and hot, since the law's soft ends move with the thermal voltage of the driver's pair. The datasheet gives the law itself, gain and phase at 28 GHz against the pin at every corner, from the control_sp runs of this sign-off run (scripts/control_law.py). The gates take up to 53 ns (coupling), 25 ns (tuning) and 121 ns (output) to settle within 5 mV after a step of the pin from 0.35·vdd to 0.65·vdd or back (`make pin-step` at 1f8f0ba, doc/records/pin_step.csv), since each is driven through its 70 or 210 kohm overdrive resistor. The driver draws about 46 uA whenever en is high, at any pin voltage, against the plan's bound of 1 uA at the rails (driver_rail_current in signoff/pending), and nothing in standby.
 
 The step and the phase across the band, from the sp bench of the same run:
 
@@ -126,7 +126,7 @@ The core is 185 by 140 um (25,900 um2). layout/pcells.py writes the kit's KLayou
 
 The range switches and the output network lie along the east edge. The fixed and tuning capacitors hang under the east end of the c2 bar, with the tuning switch and its 60 ohm resistor below them, and the coupling switch on the same ground bus with its 30 ohm resistor between its drain bus and the tert pin. The range driver sits under xccb2, between the output stage's south capacitors, from x 98 to 123 um: the four divider resistors hang from y 22.4 um, the NMOS row (the pair's diodes, the three sinks and their replicas) stands over them and the PMOS row (the reference switch, the pair, the tail and the three sources) over that, so each drain link is one Metal1 strap, and the rppd degeneration and drive resistors lie in the band to the north. Each generator's replica sits 1.53 um from its sink. The two degeneration resistors share one pitch and one length, and so do the coupling and tuning drive resistors, so each pair matches. The range pin's run comes west from the east edge on Metal4 just north of the ground bus, the three drive lines go east on Metal2 to the gate resistors, and the multiplier line reaches the driver on Metal4 from the bias block. The three switch gates carry the labels xswitch_gate, xswitch_tgate and xswitch_ogate in the top cell, their drive lines xswitch_drive_c, xswitch_drive_t and xswitch_drive_o, and the pair's drains xswitch_sense and xswitch_ref, so that the benches probe them on the extraction. The output switch sits at the sec pin, with the output resistor beside it and the 280 fF capacitor over it, whose top plate runs north to the out pin. The plate bias resistors lie between the c2 bar and the vcc rail.
 
-`signoff run signoff/lepstep_core.toml` in the CI run at b44c250 finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS (83 devices and 13 ports), and extracts 1283 fF of wiring capacitance (lepstep_core.wiring_fF in its report). At 49ffcd5, before the driver was drawn, 28.5 fF of the then 1116 fF lay at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
+`signoff run signoff/lepstep_core.toml` in the CI run at 1f8f0ba finds no DRC error in the kit's deck, matches the layout to the five netlists in LVS (83 devices and 13 ports), and extracts 1282 fF of wiring capacitance (lepstep_core.wiring_fF in its report). At 49ffcd5, before the driver was drawn, 28.5 fF of the then 1116 fF lay at c2, which the fixed capacitor's sizing counts, 19.7 fF at sec and 20.0 fF at mo, mostly the output switch's interleaved fingers, 8.8 fF at the tuning plate and 7.2 fF at out. A run folder's cells.spice (build/signoff/lepstep/spec/sp/typ/cells.spice, read after the CI run) holds lepstep_core as Magic extracted it, so the extraction is what ngspice simulates. Magic extracts no inductance, so the drawn run from each device to its pin is part of that pin's wire in netlist/lepstep_coils.spice, with 10 um more to the coil.
 
 | pin | drawn run to the devices | wire in the coil netlist |
 | --- | --- | --- |
@@ -223,9 +223,9 @@ Six records are too long for CI. Each writes a small CSV, and all but pin-step a
 | --- | --- | --- |
 | make compress-sweep | the extracted core at 28 GHz, both ranges, -40 to -5 dBm at typ and fast, with the gain, the 1 dB point and every HBT's peak Vce | 74 min at d1fb170 with three jobs and 55 min at 77f1082 with four, while other runs shared the machine |
 | make twotone | the model at the four corners (two-tone record, IIP3 and dynamic range), and one transistor two-tone run at typ in the low range at -30 and -25 dBm per tone as its check | about 20 to 25 min (the model at four corners in under a minute, the transistor check 19 min at 6968675 and 23 min at 49ffcd5, while other runs shared the machine) |
-| make turn-on | the extracted core at typ in the high range with a -40 dBm tone, en rising from standby, 40 ns at a 2 ps step, against a run with en held high | 8 min at f09edb5 and 20 min at 8430d6b, while other runs shared the machine; at 8430d6b the tone settled within 0.5 dB and 5 degrees 32.5 ns after en rose (doc/records/turn_on.csv) |
-| make gate-sweep | the extracted core at the four corners with the three range gates forced one at a time from 0 to vdd, the other two in their low-range states, S21 and its phase at 28 GHz | about 1 min (57 s at 8430d6b, while other runs shared the machine) |
-| make pin-step | the extracted core at the four corners, the pin stepped from 0.35·vdd to 0.65·vdd at 5 ns and back at 205 ns, 405 ns at a 20 ps step, with the time each gate takes to settle within 5 mV | about 15 min |
+| make turn-on | the extracted core at typ in the high range with a -40 dBm tone, en rising from standby, 40 ns at a 2 ps step, against a run with en held high | 8 min at f09edb5 and 20 min at 8430d6b, while other runs shared the machine, and 20 min at 1f8f0ba, beside the pin-step record for its first 5 min; at 1f8f0ba the tone settled within 0.5 dB and 5 degrees 32.5 ns after en rose (doc/records/turn_on.csv) |
+| make gate-sweep | the extracted core at the four corners with the three range gates forced one at a time from 0 to vdd, the other two in their low-range states, S21 and its phase at 28 GHz | about 1 min (57 s at 8430d6b, while other runs shared the machine, and 64 s at 1f8f0ba alone) |
+| make pin-step | the extracted core at the four corners, the pin stepped from 0.35·vdd to 0.65·vdd at 5 ns and back at 205 ns, 405 ns at a 20 ps step, with the time each gate takes to settle within 5 mV | about 15 min (5 min 27 s at 1f8f0ba, beside the turn-on record) |
 | make datasheet | the noise figure from 24 to 32 GHz at the four corners, the noise bench at the four corners with 20 pH on each ground pin (the package), then the control law's table and plot (scripts/control_law.py, doc/control_law.md) and doc/datasheet.md with its plots from the latest `signoff run signoff/lepstep.toml` and the records | under 1 min (14 s at 992b313) |
 
 make datasheet refuses a sign-off run whose inputs differ from the tree, and noise runs older than the tree.
@@ -238,7 +238,7 @@ lepstep/model.py is a small-signal model written as its equations. Each HBT is a
 
 The third-order terms of each HBT group (collector current, base current, base-emitter and base-collector charge) come from its transfer curves, a DC sweep of one device at its own collector-emitter voltage and temperature without self-heating. Each stage's IIP3 follows from the method of nonlinear currents on the whole linear network with the stage's HBTs nonlinear, so its degeneration and the impedances at 2f1 and f1-f2 are in it. The two stages combine as 1/IIP3 = 1/IIP3_in + 1/IIP3_out, referred to the input. The dynamic range is (2/3)(IIP3 - floor) with the floor -174 dBm/Hz + NF + 10 log10(100 MHz).
 
-The model bench of the sign-off run at b44c250 gives, beside the transistors:
+The model bench of the sign-off run at 1f8f0ba gives, beside the transistors:
 
 | corner | S21 high, model / transistors | S21 low, model / transistors | noise figure high, model / transistors | phase change at 28 GHz, model / transistors |
 | --- | --- | --- | --- | --- |
@@ -249,7 +249,7 @@ The model bench of the sign-off run at b44c250 gives, beside the transistors:
 
 The model agrees with the transistors within 0.25 dB in both ranges at every corner, and its phase change within 0.6 degrees. Its low-range IIP3 is -4.7 dBm at typ. The output stage dominates it (-3.6 dBm against the input stage's 2.0 dBm at typ in the low range). The transistor two-tone check of the two-tone record was last completed at 49ffcd5, before the gain control (-5.06 and -5.39 dBm at -30 and -25 dBm per tone, 0.3 to 0.6 dB below the model then); its run at 8430d6b passed signoff's 30 minute limit while CI shared the machine, and a rerun at b44c250 was stopped for lack of time after its -30 dBm level, so doc/records/twotone.csv is still the record of 49ffcd5. The records' time-outs are now doubled. Q4 runs at a third of Q3's current density per device, so much of its 28 GHz emitter current flows through its base-emitter capacitance, and that share is nonlinear.
 
-The gain control enters the model through the range block alone. The model bench measures the block's admittances in place on the extracted core at 28 GHz, with tert, the tuning plate, sec and mo as the ports of one sp run, at 41 pin voltages from 0 to vdd, so each switch at each voltage is the impedance that the driver's gate voltage gives it, placed as R with its shunt C when it conducts and as C with its series R when it does not. The cascade at each voltage then gives S21 and its phase against the pin's voltage, beside the sp bench's own at the same voltages. At the steepest step of the transistors' law the model is within 0.12 dB and 2.7 degrees at typ and 0.29 dB and 3.4 degrees at fast (model_control_agreement), and within 0.29 dB over the whole control at every corner (model bench of the sign-off run at b44c250).
+The gain control enters the model through the range block alone. The model bench measures the block's admittances in place on the extracted core at 28 GHz, with tert, the tuning plate, sec and mo as the ports of one sp run, at 41 pin voltages from 0 to vdd, so each switch at each voltage is the impedance that the driver's gate voltage gives it, placed as R with its shunt C when it conducts and as C with its series R when it does not. The cascade at each voltage then gives S21 and its phase against the pin's voltage, beside the sp bench's own at the same voltages. At the steepest step of the transistors' law the model is within 0.12 dB and 2.7 degrees at typ and 0.29 dB and 3.4 degrees at fast (model_control_agreement), and within 0.29 dB over the whole control at every corner (model bench of the sign-off run at 1f8f0ba).
 
 lepstep has no logic: the range driver and the standby inverter are transistors in the core, so there is no logic bench and no OpenROAD flow yet. The gain word of the plan's version 3, step 2, will bring the first (signoff/pending, gain_word).
 
@@ -277,9 +277,9 @@ Every bench is a plain ngspice deck in bench/. The whole-circuit decks instantia
 | control_compress | ac search of S21 at 28 GHz at 101 pin voltages, then from reset a transient at -40 and at -20 dBm at each of two levels: the highest voltage 0.5 dB below S21 at vdd and the middle of the steepest step | control_gain_drop, the worse of the two levels |
 | control_standby | transient in standby, the pin ramped from 0 to vdd over 200 ns | standby_current_control, the highest supply current less the iref sink's during the ramp |
 
-On the extraction, which simulates every MOS finger as its own device, the en bench, with its runs at the steepest pin voltage and with en and range rising together, took about 22 min a corner and the control compression bench about 15 min a corner in the CI run at b44c250, with eight runs sharing 8 cores; signoff stops a run after 30 min, and in an earlier CI try at 512baea, with the compression record and two scratch decks also on the machine, both benches passed that limit and the run failed. The function bench takes about 4 min a corner alone. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the eight planted faults, took 72 min 18 s on 8 cores at b44c250, with the pin-step record and the model half of the two-tone record sharing the machine for part of it, against the plan's 30 min; the spec check alone took 54 min and the faults 17 min.
+On the extraction, which simulates every MOS finger as its own device, the en bench, with its runs at the steepest pin voltage and with en and range rising together, took about 22 min a corner and the control compression bench about 15 min a corner in the CI run at b44c250, with eight runs sharing 8 cores; signoff stops a run after 30 min, and in an earlier CI try at 512baea, with the compression record and two scratch decks also on the machine, both benches passed that limit and the run failed. The function bench takes about 4 min a corner alone. `bash .ci/run` on a fresh clone with an empty HOME, with both sign-off runs, the model bench and the eight planted faults, took 70 min 27 s on 8 cores at 1f8f0ba, alone on the machine, against the plan's 30 min; the spec check alone took 53 min and the faults 17 min.
 
-Eight planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at b44c250 seven were caught:
+Eight planted faults are patches in tests/faults/, each a slip that a designer could make. Every one changes the schematic and the drawing alike where it touches a drawn block, and signoff rebuilds the drawing with `make draw` before it runs the row that must fail. In the sign-off run at 1f8f0ba seven were caught:
 
 | fault | slip | must fail | caught by |
 | --- | --- | --- | --- |

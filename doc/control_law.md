@@ -2,9 +2,9 @@
 
 | corner | 0.00·vcc | 0.15·vcc | 0.30·vcc | 0.50·vcc | 0.70·vcc | 0.85·vcc | 1.00·vcc | pin resistance |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | 9.20 dB, +4.1 deg | 9.26 dB, +4.4 deg | 10.02 dB, +5.0 deg | 12.03 dB, +6.1 deg | 14.32 dB, +2.3 deg | 15.33 dB, -0.0 deg | 15.35 dB, +0.0 deg | 300 kohm |
-| slow | 9.54 dB, +6.0 deg | 9.60 dB, +6.3 deg | 10.45 dB, +6.8 deg | 12.71 dB, +8.0 deg | 14.93 dB, +3.0 deg | 15.85 dB, -0.0 deg | 15.87 dB, +0.0 deg | 435 kohm |
+| typ | 9.20 dB, +4.1 deg | 9.26 dB, +4.4 deg | 10.01 dB, +5.0 deg | 12.03 dB, +6.1 deg | 14.32 dB, +2.3 deg | 15.33 dB, -0.0 deg | 15.35 dB, +0.0 deg | 300 kohm |
+| slow | 9.54 dB, +6.0 deg | 9.60 dB, +6.3 deg | 10.44 dB, +6.8 deg | 12.71 dB, +8.0 deg | 14.93 dB, +3.0 deg | 15.85 dB, -0.0 deg | 15.87 dB, +0.0 deg | 435 kohm |
 | fast | 10.60 dB, +0.9 deg | 10.63 dB, +1.2 deg | 10.94 dB, +1.9 deg | 13.21 dB, +3.5 deg | 16.18 dB, +0.4 deg | 16.73 dB, -0.0 deg | 16.74 dB, +0.0 deg | 262 kohm |
 | hot | 7.46 dB, +7.3 deg | 7.56 dB, +7.6 deg | 8.72 dB, +7.8 deg | 10.35 dB, +8.4 deg | 12.03 dB, +4.7 deg | 13.27 dB, -0.0 deg | 13.34 dB, +0.0 deg | 327 kohm |
 
-![S21 and its phase at 28 GHz against the range pin, every corner (sign-off run at b44c250)](control_law.png)
+![S21 and its phase at 28 GHz against the range pin, every corner (sign-off run at 1f8f0ba)](control_law.png)
